@@ -1,0 +1,57 @@
+# ============================================================================
+# Makefile -- miyra-refdrive build, simulation and sign-off
+# ============================================================================
+CORNER  ?= typ
+PYTHON  ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all cosim sizing sim cal test check layout model datasheet clean
+
+all: cosim
+
+# ----------------------------------------------------------------------------
+# Build
+# ----------------------------------------------------------------------------
+
+cosim: build/cosim/refdrive_cal.so
+
+build/cosim/refdrive_cal.so: rtl/refdrive_cal.sv scripts/build_cosim.sh
+	bash scripts/build_cosim.sh
+
+sizing:
+	$(PYTHON) scripts/sizing.py --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Simulation
+# ----------------------------------------------------------------------------
+
+sim: cosim
+	$(PYTHON) -m refdrive.top --corner $(CORNER) --plot build/run/top/$(CORNER)/sampling.png
+	@echo "plot: build/run/top/$(CORNER)/sampling.png"
+
+cal: cosim
+	$(PYTHON) -m refdrive.cal --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Checks
+# ----------------------------------------------------------------------------
+
+test:
+	$(PYTHON) -m pytest -q
+
+check: cosim test
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	$(PYTHON) scripts/wall_times.py
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+# ----------------------------------------------------------------------------
+# Not built yet (listed in signoff/pending)
+# ----------------------------------------------------------------------------
+
+layout model datasheet:
+	@echo "make $@: not built yet, see signoff/pending" >&2
+	@exit 1
+
+clean:
+	rm -rf build

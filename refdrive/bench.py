@@ -1,0 +1,150 @@
+# ============================================================================
+# bench.py -- whole-circuit decks for the top and cal benches
+# ============================================================================
+import os
+import time as clock
+from pathlib import Path
+
+import numpy as np
+
+from refdrive import corners
+
+ROOT = corners.ROOT
+PERIOD = 10e-9
+EDGE = 100e-12
+RESET_RELEASE = 200e-9
+STDCELLS = corners.PDK / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+COSIM = ROOT / "build" / "cosim" / "refdrive_cal.so"
+SIDES = [16.3e-6, 11.5e-6] + [8.1e-6] * 7          # 0.4, 0.2, then 0.1 pF per side
+SWITCHES = [(20e-6, 40e-6), (10e-6, 20e-6)] + [(6e-6, 12e-6)] * 7
+
+
+class Setting:
+    """Corner, run folder and the netlist files of one bench run, inside signoff or by hand."""
+
+    def __init__(self, bench, corner=None):
+        self.inside = "SIGNOFF_HEADER" in os.environ
+        self.corner = os.environ.get("SIGNOFF_CORNER") if self.inside else (corner or "typ")
+        values = corners.corners()[self.corner]
+        self.vdd = float(os.environ.get("SIGNOFF_VDD", values["vdd"]))
+        self.vddd = float(os.environ.get("SIGNOFF_VDDD", values["params"]["vddd"]))
+        self.folder = Path(os.environ["SIGNOFF_DIR"]) if self.inside else ROOT / "build" / "run" / bench / self.corner
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.started = clock.monotonic()
+
+    def netlist(self):
+        if self.inside:
+            return f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
+        cells = sorted((ROOT / "circuits").glob("*.sp"))
+        return corners.header(self.corner) + f".include {STDCELLS}\n" + "".join(f".include {path}\n" for path in cells)
+
+    def run(self, name, text):
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(text)
+        return corners.ngspice(deck, self.folder)
+
+    def wall(self):
+        print(f"wall time at {self.corner}: {clock.monotonic() - self.started:.0f} s")
+
+
+# ----------------------------------------------------------------------------
+# Sources
+# ----------------------------------------------------------------------------
+
+def pwl(points):
+    return " ".join(f"{t:.5e} {v:.6g}" for t, v in points)
+
+
+def pulses(windows, high, low=0.0):
+    """PWL points of a signal that is high in each (start, stop) window, with EDGE ramps."""
+    points = [(0.0, low)]
+    for start, stop in windows:
+        points += [(start, low), (start + EDGE, high), (stop, high), (stop + EDGE, low)]
+    return points
+
+
+def supplies(setting):
+    return f"""
+* supplies, bandgap, bias and clock through their source impedances
+Vvdda  vdda_src 0 {setting.vdd}
+Rvdda  vdda_src vdda 0.2
+Vvddd  vddd_src 0 {setting.vddd}
+Rvddd  vddd_src vddd 1
+Vref   vref_src 0 1.2
+Rref   vref_src vref_in 1k
+Ibias  vdda ibias 10u
+Rbias  vdda ibias 10meg
+Vclk   clk_src 0 pulse(0 {setting.vddd} {PERIOD / 2} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})
+Rclk   clk_src clk 50
+Vrst   rst_src 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + EDGE} {setting.vddd})
+Rrst   rst_src rst_n 50
+"""
+
+
+def dut():
+    trims = " ".join(f"codep{k}" for k in range(8)) + " halfp " + " ".join(f"coden{k}" for k in range(8)) + " halfn"
+    return f"""
+* reference driver and its calibration logic
+Xdut vdda vddd 0 vref_in ibias vrefp vrefn vc1p vcm vc1n vl3_0 vl3_1 vl3_2 vl3_3 vl3_4 vl3_5
++ {trims} pre sel swap stb pd cmp refdrive_analog
+Xcal vddd 0 clk rst_n cmp {trims} pre sel swap stb pd ready refdrive_cal
+.model refdrive_cal_logic d_cosim simulation="{COSIM}"
+"""
+
+
+# ----------------------------------------------------------------------------
+# MDAC load
+# ----------------------------------------------------------------------------
+
+def mdac_load(setting, start, cycles, seed, idle=False):
+    """Nine sampling networks and the last stage, clocked from start; idle keeps every switch open."""
+    rng = np.random.default_rng(seed)
+    codes = rng.integers(-1, 2, size=(9, cycles))
+    inputs = rng.uniform(0.5, 1.5, size=(10, 2, cycles))
+    cycle_starts = start + PERIOD * np.arange(cycles)
+    phase1 = [(t + 0.2e-9, t + 4.6e-9) for t in cycle_starts]
+    phase2 = [(t + 5.2e-9, t + 9.6e-9) for t in cycle_starts]
+    if idle:
+        phase1, phase2 = [], []
+    vdd = setting.vdd
+    lines = [f".include {ROOT / 'benches' / 'mdac_load.sp'}", "* MDAC clocks, gated off until after READY"]
+    for name, windows in (("p1", phase1), ("p2", phase2)):
+        lines.append(f"V{name} {name}_src 0 pwl({pwl(pulses(windows, vdd))})")
+        lines.append(f"R{name} {name}_src {name} 20")
+        lines.append(f"V{name}b {name}b_src 0 pwl({pwl(pulses(windows, 0.0, vdd))})")
+        lines.append(f"R{name}b {name}b_src {name}b 20")
+    lines.append("Vcmx cmx_src 0 1.0\nRcmx cmx_src vcmx 10")
+    for stage in range(10):
+        for side, name in enumerate(("p", "n")):
+            # Each residue settles during phase 1, then is held while the stage samples it.
+            points = [(0.0, 1.0)] + [(t + 0.1e-9, level) for t, level in zip(cycle_starts, inputs[stage, side])]
+            points = [(0.0, 1.0)] + [q for (t, level) in points[1:] for q in ((t - 0.2e-9, None), (t, level))]
+            points = _hold(points)
+            lines.append(f"Vin{stage}{name} in{stage}{name}_src 0 pwl({pwl(points)})")
+            lines.append(f"Rin{stage}{name} in{stage}{name}_src in{stage}{name} 50")
+    for stage in range(9):
+        controls = []
+        for label, value in (("up", 1), ("dn", -1), ("md", 0)):
+            windows = [w for w, code in zip(phase2, codes[stage]) if code == value]
+            lines.append(f"V{label}{stage} {label}{stage}_src 0 pwl({pwl(pulses(windows, vdd))})")
+            lines.append(f"R{label}{stage} {label}{stage}_src {label}{stage} 20")
+            lines.append(f"V{label}{stage}b {label}{stage}b_src 0 pwl({pwl(pulses(windows, 0.0, vdd))})")
+            lines.append(f"R{label}{stage}b {label}{stage}b_src {label}{stage}b 20")
+            controls += [f"{label}{stage}", f"{label}{stage}b"]
+        wn, wp = SWITCHES[stage]
+        lines.append(f"Xstage{stage} vdda 0 vrefp vrefn vcmx vc1p vcm vc1n in{stage}p in{stage}n p1 p1b p2 p2b "
+                     f"{' '.join(controls)} mdac_stage side={SIDES[stage]:.3g} wn={wn:.3g} wp={wp:.3g}")
+    lines.append("Xflash vdda 0 vl3_0 vl3_1 vl3_2 vl3_3 vl3_4 vl3_5 in9p p1 p1b p2 p2b flash3_load")
+    return "\n".join(lines) + "\n", phase2
+
+
+def _hold(points):
+    """Replace the None placeholders by the level held before each step."""
+    held, out = points[0][1], []
+    for t, level in points:
+        if level is None:
+            out.append((t, held))
+        else:
+            out.append((t, level))
+            held = level
+    return out
