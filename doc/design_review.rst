@@ -1,0 +1,92 @@
+Design review
+=============
+
+1 Cases and their coverage
+--------------------------
+
+The plan was reviewed before design work, and a second review of the plan added five cases. The table below gives each failing case, its severity, the fix and the test or run that covers it. Where that test is not built yet the table says so, and signoff/pending lists it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR1
+     - serious
+     - Each search returns the floor of its crossing, so averaging whole codes leaves a buffer anywhere in (-1, +0.5] step and the difference up to 1.47 steps.
+     - A half-weight cell per buffer; the logic applies a + b + 1 in half steps.
+     - logic_sim sweeps the crossing over one step and the comparator offset over +-10 steps for both buffers in both orders (built, 0 failures). The cal bench in steps is written but cannot run until the buffers are in.
+   * - DR2
+     - serious
+     - The output moves with ln W, so the step is 1.2 to 1.4 times larger at code 0 and grows from slow to fast.
+     - Range sized at slow, largest step 0.22 mV at code 0 of fast.
+     - trim bench: not built yet.
+   * - DR3
+     - serious
+     - A switched trim cell puts 30 to 120 fC on a capacitive gate, and the slow loop leaves early bits wrong.
+     - A PMOS follower of 10 mS or more drives the shared gate; three cycles per bit.
+     - transient trim bench and cal bench: not built yet.
+   * - DR4
+     - serious
+     - The random-code load shifts each output at the sampling instant through a capacitive gate.
+     - The same low-impedance gate driver.
+     - top prints shift_p_mv and shift_n_mv, sampled outputs with the load against idle cycles between READY and the first MDAC clock; cannot run until the buffers are in.
+   * - DR5
+     - serious
+     - The real kick is 39 to 61 mV, which leaves 0.19 mV in the difference at 33 mS.
+     - gm + gmb of 38 mS or more at fast.
+     - top prints kick_p_mv, kick_n_mv and the residues; cannot run until the buffers are in.
+   * - DR6
+     - serious
+     - The uncalibrated chain (op-amp A offset, R1 and R3 ratios) gives 0.7 to 0.8 mV sigma with small devices.
+     - Input pair of 3000 um2 or more, R1 and R3 units of 2000 um2 or more, common centroid.
+     - 30-sample chain mismatch bench: not built yet.
+   * - DR7
+     - serious
+     - Turning the mux to Vrefn pulls charge through the R3 tap and leaves VREFN high at the first strobe.
+     - Precharge from the buffer output, 16 cycles after a select change and 8 after a swap.
+     - cal records each output against its target at every strobe (strobes.csv); the fixed mismatch seed run is not built yet.
+   * - DR8
+     - serious
+     - CPU time was planned for the top bench alone.
+     - cal without the MDAC load; model on 16 forced cycles; faults on short benches.
+     - scripts/wall_times.py prints every bench's wall time per corner after the sign-off run in CI.
+   * - DR9
+     - moderate
+     - A 0.3 mA preamp has 65 uV of noise, three sigma 0.2 mV.
+     - A preamp of about 1 mA, powered down after READY.
+     - comparator_noise bench: not built yet.
+   * - DR10
+     - moderate
+     - A comparator offset on a buffer that needs +15 mV clips the swapped search at 255.
+     - Offset sigma 2 mV and comparator offset 0.5 mV by design.
+     - logic_sim runs the clipping case (built); the offset bench is not built yet.
+   * - SR1
+     - serious
+     - The width trim is worth I/(gm + gmb) ln W, which grows by 1.38 from -40 C to 85 C, so a correction of 2 mV calibrated cold leaves 0.76 mV hot.
+     - Budget the drift; lower offset sigma and a follower bias that holds I/(gm + gmb) over temperature.
+     - Not built yet (trim_drift in signoff/pending).
+   * - SR2
+     - serious
+     - Next-stage comparators switch charge on VC1P, VCM and VC1N; taken from the same string, VRN moves by about 0.8 mV.
+     - VRN from a separate unloaded rppd string in divider_r3; top loads VC1P, VCM, VC1N and VL3 with switched comparator and CMFB caps.
+     - Built into divider_r3 and the top bench's load; the top bench cannot run until the buffers are in.
+   * - SR3
+     - serious
+     - Mismatch of the binary cells opens a gap at code 128, up to 0.48 mV at +1 sigma.
+     - Thermometer-code the top four bits with equal interleaved cells before drawing refbuf_core.
+     - Not built yet (trim_thermometer in signoff/pending).
+   * - SR4
+     - serious
+     - MDAC clocks running during calibration kick the outputs and the search settles on a wrong code.
+     - All MDAC reference switches stay open until READY is high.
+     - The top bench keeps its MDAC clocks off until 20 cycles after the planned READY with the networks connected, and fails when READY is later; cannot run until the buffers are in.
+   * - SR5
+     - serious
+     - The top row can pass on the schematic buffer core while the extracted core misses.
+     - The top bench includes the extracted refbuf_core of the same run and fails without it.
+     - Not built yet (layout and extracted_top in signoff/pending).
