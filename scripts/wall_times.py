@@ -15,9 +15,11 @@ rows = []
 for folder in sorted(path for path in runs.glob("*/*") if path.is_dir()):
     starts = [path.stat().st_mtime for path in folder.iterdir() if path.name in ("cells.spice", "header.spice")]
     ends = [path.stat().st_mtime for path in folder.iterdir() if path.suffix == ".log"]
-    if not starts or not ends:
-        sys.exit(f"{folder}: no start or end file, so its wall time is unknown")
-    rows.append((folder.parent.name, folder.name, max(ends) - min(starts)))
+    if not starts:
+        rows.append((folder.parent.name, folder.name, "did not start (see the sign-off report)"))
+    elif not ends:
+        rows.append((folder.parent.name, folder.name, "no log, wall time unknown"))
+    else:
+        rows.append((folder.parent.name, folder.name, f"{max(ends) - min(starts):8.1f}"))
 for bench, point, seconds in rows:
-    print(f"  {bench:<18} {point:<40} {seconds:8.1f}")
-print(f"longest run: {max(seconds for *_, seconds in rows):.1f} s")
+    print(f"  {bench:<18} {point:<40} {seconds}")
