@@ -1,10 +1,10 @@
 Op-amp A loop gain
-*-----------------------------------------------------------------------
-* opamp_a_loop.sp
-* Op-amp A loop gain with its real loads
-*-----------------------------------------------------------------------
+* ============================================================================
+* opamp_a_loop.sp -- op-amp A loop gain with its real loads
+* ============================================================================
 
-.param vdd=3.3 vddd=1.2
+* Supplies come from the corner's vdd and vddd. A .param of either here would
+* override the corner's, so the deck sets none and runs under signoff.
 
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
@@ -16,18 +16,18 @@ Op-amp A loop gain
 .include ../circuits/divider_r2.sp
 .include ../circuits/divider_r3.sp
 
-*-----------------------------------------------------------------------
+* ----------------------------------------------------------------------------
 * Supply, bias current and reference input
-*-----------------------------------------------------------------------
+* ----------------------------------------------------------------------------
 VDDA    vdda 0       {vdd}
 IBIAS   vdda ibias   10u
 RBIAS   vdda ibias   10meg
 VREF    vref_src 0   1.2
 RREF    vref_src vref_in 1k
 
-*-----------------------------------------------------------------------
+* ----------------------------------------------------------------------------
 * Reference chain
-*-----------------------------------------------------------------------
+* ----------------------------------------------------------------------------
 XBIAS   vdda 0 ibias ib_opa ib_refp ib_refn ib_cmp bias
 XOPA    vdda 0 ib_opa vref_in inn vtop opamp_a
 XR1     vtop fb 0 divider_r1
@@ -48,9 +48,9 @@ XCWT    vtop 0 cparasitic c=100f
 XCEAN   vrn  0 cap_cmim w=36.5u l=36.5u
 XCCMPN  vrn  0 cap_cmim w=25.8u l=25.8u
 
-*-----------------------------------------------------------------------
+* ----------------------------------------------------------------------------
 * Loop break
-*-----------------------------------------------------------------------
+* ----------------------------------------------------------------------------
 * Voltage and current injection at the FB to INN wire. Both sides keep their
 * own impedances, so the loop gain follows from the two runs without approximation.
 VINJ    inn fb  dc 0 ac 1
@@ -61,11 +61,16 @@ set units=degrees
 op
 print v(vtop) v(fb) v(vrn) v(vl3_0) v(vl3_5) i(vdda)
 
-ac dec 40 1 1g
+* Loop error on the reference difference, Vrefp - Vrefn = VTOP x 8/12
+let share_mv = 1000*(5/4)*(8/12)*(v(fb) - v(vref_in))
+print share_mv
+
+* The dominant pole sits at 2 to 8 Hz, so the sweep starts well below it for A0.
+ac dec 40 0.01 1g
 let tv = -v(fb)/v(inn)
 alter VINJ ac = 0
 alter IINJ ac = 1
-ac dec 40 1 1g
+ac dec 40 0.01 1g
 let iforward = -i(vinj)
 let ti = (1 - iforward)/iforward
 let tloop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)

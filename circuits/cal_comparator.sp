@@ -18,15 +18,15 @@ XMP_stb     STBB  STB   VDDA  VDDA  sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p p
 
 * buffer pair select, open in power-down
 XMN_enpa    ENP   SEL   VSS   VSS   sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMN_enpb    ENP   PD    VSS   VSS   sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN_enpd    ENP   PD    VSS   VSS   sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP_enpa    enp_M SEL   VDDA  VDDA  sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMP_enpb    ENP   PD    enp_M VDDA  sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMP_enpd    ENP   PD    enp_M VDDA  sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMN_enpb    ENPB  ENP   VSS   VSS   sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP_enpb    ENPB  ENP   VDDA  VDDA  sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMN_enna    ENN   SELB  VSS   VSS   sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMN_ennb    ENN   PD    VSS   VSS   sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN_ennd    ENN   PD    VSS   VSS   sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP_enna    enn_M SELB  VDDA  VDDA  sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMP_ennb    ENN   PD    enn_M VDDA  sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMP_ennd    ENN   PD    enn_M VDDA  sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMN_ennb    ENNB  ENN   VSS   VSS   sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP_ennb    ENNB  ENN   VDDA  VDDA  sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
@@ -35,14 +35,14 @@ XMN_tgpa    TGTP  SWAPB VSS   VSS   sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p 
 XMN_tgpb    TGTP  PRE   VSS   VSS   sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP_tgpa    tgp_M SWAPB VDDA  VDDA  sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMP_tgpb    TGTP  PRE   tgp_M VDDA  sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMN_tgpb    TGTPB TGTP  VSS   VSS   sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMP_tgpb    TGTPB TGTP  VDDA  VDDA  sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN_tgtpb   TGTPB TGTP  VSS   VSS   sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP_tgtpb   TGTPB TGTP  VDDA  VDDA  sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMN_tgna    TGTN  SWAP  VSS   VSS   sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMN_tgnb    TGTN  PRE   VSS   VSS   sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP_tgna    tgn_M SWAP  VDDA  VDDA  sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMP_tgnb    TGTN  PRE   tgn_M VDDA  sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMN_tgnb    TGTNB TGTN  VSS   VSS   sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMP_tgnb    TGTNB TGTN  VDDA  VDDA  sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN_tgtnb   TGTNB TGTN  VSS   VSS   sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP_tgtnb   TGTNB TGTN  VDDA  VDDA  sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ----------------------------------------------------------------------------
 * Input mux, precharge and swap
@@ -80,7 +80,7 @@ XMN_park_inn INN   PD    VSS   VSS   sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.1
 XMP_ibsw    IB    PD    BIASP VDDA  sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMP_diode   BIASP BIASP VDDA  VDDA  sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMP_bpoff   BIASP PDB   VDDA  VDDA  sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMP_tail    TAIL  BIASP VDDA  VDDA  sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u m=100
+XMP_tail    TAIL  BIASP VDDA  VDDA  sg13_hv_pmos w=400u l=1u ng=100 as=77.2p ad=76p ps=446.6u pd=438u
 
 * input pair
 XMP_inp     PREN  INP   TAIL  TAIL  sg13_hv_pmos w=320u l=0.4u ng=16 as=61.2p ad=54.4p ps=366.1u pd=325.4u

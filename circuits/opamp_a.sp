@@ -1,35 +1,70 @@
-*-----------------------------------------------------------------------
-* opamp_a.sp
-* Two-stage Miller OTA for the VTOP loop
-*-----------------------------------------------------------------------
-
+* ============================================================================
+* opamp_a.sp -- two-stage Miller OTA for the VTOP loop
+* ============================================================================
 .subckt opamp_a VDDA VSS IB INP INN OUT
 
+* ----------------------------------------------------------------------------
 * Bias
-XMB     IB   IB   VDDA VDDA sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMBN    BN   IB   VDDA VDDA sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMBP    BP   IB   VDDA VDDA sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMNC    BN   BN   VSS  VSS  sg13_hv_nmos w=4u l=6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPC    BP   BP   VSS  VSS  sg13_hv_nmos w=30u l=1u ng=1 as=10.2p ad=10.2p ps=60.68u pd=60.68u
+* ----------------------------------------------------------------------------
+* IB diode and unit copies, 10 uA each
+XMB     IB   IB   VDDA VDDA sg13_hv_pmos w=4u   l=2u   ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+XMBN    BN   IB   VDDA VDDA sg13_hv_pmos w=4u   l=2u   ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+XMBP    BP   IB   VDDA VDDA sg13_hv_pmos w=4u   l=2u   ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
 
-* Input stage
-XM5     TAIL IB   VDDA VDDA sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XM1     P1   INN  TAIL TAIL sg13_hv_pmos w=600u l=5.4u ng=30 as=108.8p ad=102p ps=650.9u pd=610.2u
-XM2     P2   INP  TAIL TAIL sg13_hv_pmos w=600u l=5.4u ng=30 as=108.8p ad=102p ps=650.9u pd=610.2u
-XM1C    D1   BP   P1   P1   sg13_hv_pmos w=40u l=1u ng=2 as=13.6p ad=6.8p ps=81.36u pd=40.68u
-XM2C    X    BP   P2   P2   sg13_hv_pmos w=40u l=1u ng=2 as=13.6p ad=6.8p ps=81.36u pd=40.68u
-XM3C    D1   BN   N1   VSS  sg13_hv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XM4C    X    BN   N2   VSS  sg13_hv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XM3     N1   D1   VSS  VSS  sg13_hv_nmos w=30u l=26u ng=2 as=10.2p ad=5.1p ps=61.36u pd=30.68u
-XM4     N2   D1   VSS  VSS  sg13_hv_nmos w=30u l=26u ng=2 as=10.2p ad=5.1p ps=61.36u pd=30.68u
+* IB filter
+* M7 copies IB 120 times, so the noise of the diode and of the bias sink would
+* reach VTOP above the loop's bandwidth. 5 pF to VDDA puts the gate pole at 0.6 MHz.
+XCIB    IB   VDDA cap_cmim w=57.7u l=57.7u
 
-* Output stage
-XM6     OUT  X    VSS  VSS  sg13_hv_nmos w=400u l=1u ng=20 as=74.8p ad=68p ps=447.5u pd=406.8u
-XM7     OUT  IB   VDDA VDDA sg13_hv_pmos w=480u l=2u ng=24 as=88.4p ad=81.6p ps=528.8u pd=488.2u
+* NMOS cascode gate
+* L of 5 um sets BN at 1.05 to 1.17 V, so that M4 and M4C each keep 85 mV or
+* more beyond saturation under X. Fast is the tight corner, with X at 0.63 V.
+XMNC    BN   BN   VSS  VSS  sg13_hv_nmos w=4u   l=5u   ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+
+* PMOS cascode gate
+* Wide diode near threshold (BP 0.57 to 0.76 V) leaves the input pair 0.4 V of Vds
+XMPC    BP   BP   VSS  VSS  sg13_hv_nmos w=30u  l=1u   ng=1  as=10.2p  ad=10.2p  ps=60.68u pd=60.68u
+
+* ----------------------------------------------------------------------------
+* First stage
+* ----------------------------------------------------------------------------
+* Tail, 2:1 from IB for 10 uA per side
+XM5     TAIL IB   VDDA VDDA sg13_hv_pmos w=8u   l=2u   ng=1  as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
+
+* Input pair
+* 3240 um2 per device for 80 uV of threshold sigma (kit mismatch model), in
+* weak inversion at gm/ID 16
+XM1     P1   INN  TAIL TAIL sg13_hv_pmos w=600u l=5.4u ng=30 as=108.8p ad=102p   ps=650.9u pd=610.2u
+XM2     P2   INP  TAIL TAIL sg13_hv_pmos w=600u l=5.4u ng=30 as=108.8p ad=102p   ps=650.9u pd=610.2u
+
+* Cascodes, 40 um for a Vdsat of 0.10 to 0.16 V in the stack under X
+XM1C    D1   BP   P1   P1   sg13_hv_pmos w=40u  l=1u   ng=2  as=13.6p  ad=6.8p   ps=81.36u pd=40.68u
+XM2C    X    BP   P2   P2   sg13_hv_pmos w=40u  l=1u   ng=2  as=13.6p  ad=6.8p   ps=81.36u pd=40.68u
+XM3C    D1   BN   N1   VSS  sg13_hv_nmos w=40u  l=1u   ng=2  as=13.6p  ad=6.8p   ps=81.36u pd=40.68u
+XM4C    X    BN   N2   VSS  sg13_hv_nmos w=40u  l=1u   ng=2  as=13.6p  ad=6.8p   ps=81.36u pd=40.68u
+
+* Mirror load
+* Long for mismatch, 95 uV of input-referred sigma for the pair against 110 uV
+* from the input pair. Wide for a Vdsat of 0.25 to 0.29 V. Its pole sits near the
+* crossing at any practical size, and Rz and Cc are set with that doublet in the loop.
+XM3     N1   D1   VSS  VSS  sg13_hv_nmos w=60u  l=26u  ng=4  as=15.3p  ad=10.2p  ps=92.04u pd=61.36u
+XM4     N2   D1   VSS  VSS  sg13_hv_nmos w=60u  l=26u  ng=4  as=15.3p  ad=10.2p  ps=92.04u pd=61.36u
+
+* ----------------------------------------------------------------------------
+* Second stage
+* ----------------------------------------------------------------------------
+* Source of 1.2 mA, of which the R1, R2 and R3 strings take 0.75 to 0.9 mA
+XM7     OUT  IB   VDDA VDDA sg13_hv_pmos w=480u l=2u   ng=24 as=88.4p  ad=81.6p  ps=528.8u pd=488.2u
+
+* Common source, 0.3 to 0.45 mA and gm 3.7 to 5.5 mS
+XM6     OUT  X    VSS  VSS  sg13_hv_nmos w=400u l=1u   ng=20 as=74.8p  ad=68p    ps=447.5u pd=406.8u
 
 * Miller compensation
-XRZ     OUT  CZ   VSS  rppd w=4u l=30u
-XCC     CZ   X    cap_cmim w=81.6u l=81.6u
+* Cc of 15 pF and Rz of 2.9 kOhm put the zero near four times the crossing,
+* which gives back most of the phase that the mirror doublet takes. A larger Rz
+* on a smaller Cc gives the same margin, but its own noise reaches VTOP.
+XRZ     OUT  CZ   VSS  rppd w=4u l=45u
+XCC     CZ   X    cap_cmim w=100u l=100u
 
 * Wire loads
 XCW1    X    VSS  cparasitic c=20f

@@ -81,8 +81,33 @@ Rrst   rst_src rst_n 50
 """
 
 
+def trim_lines(side):
+    """The 20 trim lines of one buffer: 15 thermometer units, 4 low bits, the half cell."""
+    return [f"unit{side}{k}" for k in range(15)] + [f"low{side}{k}" for k in range(4)] + [f"half{side}"]
+
+
+def line_levels(side, code, half):
+    """Logic level of each trim line of one buffer for a code and half bit."""
+    levels = {f"unit{side}{k}": int(k < code >> 4) for k in range(15)}
+    levels |= {f"low{side}{k}": (code >> k) & 1 for k in range(4)}
+    levels[f"half{side}"] = half
+    return levels
+
+
+def code_of(side, levels):
+    """Code and half bit of one buffer from the logic levels of its trim lines."""
+    units = [levels[f"unit{side}{k}"] for k in range(15)]
+    if units != sorted(units, reverse=True):
+        raise ValueError(f"the units of buffer {side} are not a thermometer code: {units}")
+    code = 16 * sum(units) + sum(levels[f"low{side}{k}"] << k for k in range(4))
+    return code, levels[f"half{side}"]
+
+
+TRIMS = trim_lines("p") + trim_lines("n")
+
+
 def dut():
-    trims = " ".join(f"codep{k}" for k in range(8)) + " halfp " + " ".join(f"coden{k}" for k in range(8)) + " halfn"
+    trims = " ".join(TRIMS)
     return f"""
 * reference driver and its calibration logic
 Xdut vdda vddd 0 vref_in ibias vrefp vrefn vc1p vcm vc1n vl3_0 vl3_1 vl3_2 vl3_3 vl3_4 vl3_5

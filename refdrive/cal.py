@@ -9,8 +9,7 @@ import numpy as np
 from refdrive import bench, measure
 
 STOP = bench.RESET_RELEASE + 2.2e-6
-BITS = [f"code{side}{k}" for side in "pn" for k in range(8)] + ["halfp", "halfn"]
-SAVED = ["v(vrefp)", "v(vrefn)", "v(xdut.vtop)", "v(xdut.vrn)", "v(stb)", "v(sel)", "v(ready)"] + [f"v({bit})" for bit in BITS]
+SAVED = ["v(vrefp)", "v(vrefn)", "v(xdut.vtop)", "v(xdut.vrn)", "v(stb)", "v(sel)", "v(ready)"] + [f"v({line})" for line in bench.TRIMS]
 
 
 def transient(setting):
@@ -33,21 +32,21 @@ def operating_points(setting, codes):
     lines = [f"* cal operating points at {setting.corner}", setting.netlist(), bench.supplies(setting)]
     nodes = {"pre": 0, "sel": 0, "swap": 0, "stb": 0, "pd": 1}
     for side in "pn":
-        code, half = codes[side]
-        nodes |= {f"code{side}{k}": (code >> k) & 1 for k in range(8)} | {f"half{side}": half}
+        nodes |= bench.line_levels(side, *codes[side])
     for node, level in nodes.items():
         lines += [f"V{node} {node}_src 0 {level * setting.vddd}", f"R{node} {node}_src {node} 1k"]
-    trims = " ".join(f"codep{k}" for k in range(8)) + " halfp " + " ".join(f"coden{k}" for k in range(8)) + " halfn"
     lines.append("Xdut vdda vddd 0 vref_in ibias vrefp vrefn vc1p vcm vc1n vl3_0 vl3_1 vl3_2 vl3_3 vl3_4 vl3_5")
-    lines.append(f"+ {trims} pre sel swap stb pd cmp refdrive_analog")
+    lines.append(f"+ {' '.join(bench.TRIMS)} pre sel swap stb pd cmp refdrive_analog")
     control = ["op", "print v(vrefp)-v(xdut.vtop) v(vrefn)-v(xdut.vrn)"]
+
+    # one step up on each buffer in turn, the half bit kept
     for side in "pn":
-        code, _ = codes[side]
+        code, half = codes[side]
         neighbour = code + 1 if code < 255 else code - 1
-        control += [f"alter V{side_bit} dc={((neighbour >> k) & 1) * setting.vddd}"
-                    for k in range(8) for side_bit in [f"code{side}{k}"]]
+        moved = bench.line_levels(side, neighbour, half)
+        control += [f"alter V{node} dc={level * setting.vddd}" for node, level in moved.items()]
         control += ["op", f"print v(vref{side})-v(xdut.{'vtop' if side == 'p' else 'vrn'})"]
-        control += [f"alter V{side_bit} dc={((code >> k) & 1) * setting.vddd}" for k in range(8) for side_bit in [f"code{side}{k}"]]
+        control += [f"alter V{node} dc={level * setting.vddd}" for node, level in bench.line_levels(side, code, half).items()]
     lines += [".control", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -72,8 +71,8 @@ def main():
     if not len(ready):
         raise measure.MeasureError("READY never rose")
     end = time[-1:]
-    final = {name: int(measure.sample(time, waves[f"v({name})"], end)[0] > half) for name in BITS}
-    codes = {side: (sum(final[f"code{side}{k}"] << k for k in range(8)), final[f"half{side}"]) for side in "pn"}
+    final = {name: int(measure.sample(time, waves[f"v({name})"], end)[0] > half) for name in bench.TRIMS}
+    codes = {side: bench.code_of(side, final) for side in "pn"}
 
     # Each output against its target at every strobe, for the review of the search.
     strobes = measure.edges(time, waves["v(stb)"], setting.vdd / 2, falling=False)

@@ -8,10 +8,12 @@ module refdrive_cal (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       cmp,
-  output logic [7:0] code_p,
-  output logic       half_p,
-  output logic [7:0] code_n,
-  output logic       half_n,
+  output logic [7:0]  code_p,
+  output logic [14:0] unit_p,
+  output logic        half_p,
+  output logic [7:0]  code_n,
+  output logic [14:0] unit_n,
+  output logic        half_n,
   output logic       pre,
   output logic       sel,
   output logic       swap,
@@ -193,6 +195,19 @@ module refdrive_cal (
   assign code_n = offset_n ^ MidCode;
   assign pd = ~active;
 
+  // --------------------------------------------------------------------------
+  // Thermometer decode of the top four bits
+  // --------------------------------------------------------------------------
+
+  // Unit k is on when the top four bits exceed k, so code 128 turns on units
+  // 0 to 7. The low four bits drive the binary cells as they are.
+  function automatic logic [14:0] thermometer(input logic [3:0] top);
+    for (int k = 0; k < 15; k++) thermometer[k] = (top > 4'(k));
+  endfunction
+
+  assign unit_p = thermometer(code_p[7:4]);
+  assign unit_n = thermometer(code_n[7:4]);
+
 endmodule
 
 // ============================================================================
@@ -201,26 +216,31 @@ endmodule
 
 // The d_cosim shim takes ports in the order that the compiler chose, and it
 // maps the first node of a vector to its MSB, so the SPICE side lists them
-// from the top bit down.
+// from the top bit down. The shim reads each output bit with a 32-bit shift,
+// so the 46 outputs leave in two halves of 23 bits, upper half first. Only the
+// 20 trim lines of each buffer leave the logic, so the top four code bits stay
+// inside.
 module refdrive_cal_cosim (
   input  logic [2:0]  din,
-  output logic [23:0] dout
+  output logic [22:0] dout_upper,
+  output logic [22:0] dout_lower
 );
+
+  logic [7:0]  code_p, code_n;
+  logic [14:0] unit_p, unit_n;
+  logic        half_p, half_n, pre, sel, swap, strobe, pd, ready;
 
   refdrive_cal core (
     .clk    (din[0]),
     .rst_n  (din[1]),
     .cmp    (din[2]),
-    .code_p (dout[7:0]),
-    .half_p (dout[8]),
-    .code_n (dout[16:9]),
-    .half_n (dout[17]),
-    .pre    (dout[18]),
-    .sel    (dout[19]),
-    .swap   (dout[20]),
-    .strobe (dout[21]),
-    .pd     (dout[22]),
-    .ready  (dout[23])
+    .code_p, .unit_p, .half_p,
+    .code_n, .unit_n, .half_n,
+    .pre, .sel, .swap, .strobe, .pd, .ready
   );
+
+  assign {dout_upper, dout_lower} = {ready, pd, strobe, swap, sel, pre,
+                                     half_n, code_n[3:0], unit_n,
+                                     half_p, code_p[3:0], unit_p};
 
 endmodule

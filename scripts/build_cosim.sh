@@ -19,4 +19,12 @@ if [ ! -f .so ]; then
     exit 1
 fi
 mv .so refdrive_cal.so
+
+# The SPICE side lists the upper half first, so the shim must take the ports in
+# that order.
+order=$(sed -n 's/^VL_DATA([0-9]*,\([a-z_]*\),.*/\1/p' _obj_dir/outputs.h | tr '\n' ' ')
+if [ "$order" != "dout_upper dout_lower " ]; then
+    echo "error: d_cosim outputs in the order '$order', not 'dout_upper dout_lower'" >&2
+    exit 1
+fi
 echo "built $out/refdrive_cal.so"

@@ -39,17 +39,21 @@ figure() {
 
 run tb_reset  "$rtl" "$tests/tb_reset.sv"                        || exit 1
 run tb_search "$rtl" "$tests/cal_model.sv" "$tests/tb_search.sv" || exit 1
+run tb_decode "$rtl" "$tests/tb_decode.sv"                      || exit 1
 
-grep '^FAIL' tb_reset.log tb_search.log | head -n 40
+grep '^FAIL' tb_reset.log tb_search.log tb_decode.log | head -n 40
 
 unknown=$(figure tb_reset reset_unknown)
 samples=$(figure tb_reset reset_samples)
 runs=$(figure tb_search runs)
 checks=$(figure tb_search checks)
 search_failures=$(figure tb_search failures)
+decode_codes=$(figure tb_decode decode_codes)
+decode_failures=$(figure tb_decode decode_failures)
+carry=$(sed -n 's/^carry_worst_steps = \([0-9.][0-9.]*\)$/\1/p' tb_search.log | tail -n 1)
 
 # A bench that stopped before its summary has not run.
-for value in "$unknown" "$samples" "$runs" "$checks" "$search_failures"; do
+for value in "$unknown" "$samples" "$runs" "$checks" "$search_failures" "$decode_codes" "$decode_failures" "$carry"; do
     if [ -z "$value" ]; then
         echo "error: a bench ended without its summary" >&2
         exit 1
@@ -65,4 +69,7 @@ echo "reset_unknown = $unknown"
 echo "search_runs = $runs"
 echo "search_checks = $checks"
 echo "search_failures = $search_failures"
-echo "failures = $((unknown + search_failures))"
+echo "decode_codes = $decode_codes"
+echo "decode_failures = $decode_failures"
+echo "carry_worst_steps = $carry"
+echo "failures = $((unknown + search_failures + decode_failures))"

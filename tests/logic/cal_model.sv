@@ -4,14 +4,17 @@
 
 `timescale 1ns / 1ps
 
-// Levels are in trim steps. A buffer sits at code + half / 2 steps and meets
-// its target at the crossing. The comparator offset adds to its positive
-// input, so a positive offset makes OUT rise early with SWAP low.
+// Levels are in trim steps. A buffer sits at code + half / 2 steps, plus the
+// width errors of the cells that are on, and meets its target at the
+// crossing. The comparator offset adds to its positive input, so a positive
+// offset makes OUT rise early with SWAP low.
 module cal_model (
-  input  logic [7:0] code_p,
-  input  logic       half_p,
-  input  logic [7:0] code_n,
-  input  logic       half_n,
+  input  logic [14:0] unit_p,
+  input  logic [3:0]  low_p,
+  input  logic        half_p,
+  input  logic [14:0] unit_n,
+  input  logic [3:0]  low_n,
+  input  logic        half_n,
   input  logic       pre,
   input  logic       sel,
   input  logic       swap,
@@ -24,15 +27,43 @@ module cal_model (
   output logic       cmp
 );
 
+  // Cell width errors in steps, set by the testbench; zero for a linear trim
+  real unit_error_p [15];
+  real unit_error_n [15];
+  real binary_error_p [4];
+  real binary_error_n [4];
+
+  initial
+    for (int k = 0; k < 15; k++) begin
+      unit_error_p[k] = 0.0;
+      unit_error_n[k] = 0.0;
+      if (k < 4) begin
+        binary_error_p[k] = 0.0;
+        binary_error_n[k] = 0.0;
+      end
+    end
+
+  // Side 1 is the Vrefn buffer
+  function automatic real trim_level(input bit side, input logic [14:0] unit, input logic [3:0] low,
+                                     input logic half);
+    real sum;
+    sum = 0.5 * half;
+    for (int k = 0; k < 15; k++)
+      if (unit[k]) sum += 16.0 + (side ? unit_error_n[k] : unit_error_p[k]);
+    for (int k = 0; k < 4; k++)
+      if (low[k]) sum += (1 << k) + (side ? binary_error_n[k] : binary_error_p[k]);
+    return sum;
+  endfunction
+
   real level, target, offset, positive, negative;
 
   always @* begin
     if (sel) begin
-      level  = code_n + 0.5 * half_n;
+      level  = trim_level(1'b1, unit_n, low_n, half_n);
       target = crossing_n;
       offset = offset_n;
     end else begin
-      level  = code_p + 0.5 * half_p;
+      level  = trim_level(1'b0, unit_p, low_p, half_p);
       target = crossing_p;
       offset = offset_p;
     end

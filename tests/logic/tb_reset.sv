@@ -11,7 +11,8 @@ module tb_reset;
   logic       clk = 1'b0;
   logic       rst_n;
   logic       cmp = 1'b0;
-  logic [7:0] code_p, code_n;
+  logic [7:0]  code_p, code_n;
+  logic [14:0] unit_p, unit_n;
   logic       half_p, half_n, pre, sel, swap, strobe, pd, ready;
 
   int unknown = 0;
@@ -22,7 +23,7 @@ module tb_reset;
 
   refdrive_cal dut (
     .clk, .rst_n, .cmp,
-    .code_p, .half_p, .code_n, .half_n,
+    .code_p, .unit_p, .half_p, .code_n, .unit_n, .half_n,
     .pre, .sel, .swap, .strobe, .pd, .ready
   );
 
@@ -31,10 +32,10 @@ module tb_reset;
 
   task automatic sample();
     samples++;
-    if ($isunknown({code_p, half_p, code_n, half_n, pre, sel, swap, strobe, pd, ready})) begin
+    if ($isunknown({code_p, unit_p, half_p, code_n, unit_n, half_n, pre, sel, swap, strobe, pd, ready})) begin
       unknown++;
-      $display("FAIL unknown output at t=%0t: %b %b %b %b %b%b%b%b%b%b", $realtime,
-               code_p, half_p, code_n, half_n, pre, sel, swap, strobe, pd, ready);
+      $display("FAIL unknown output at t=%0t: %b %b %b %b %b %b %b%b%b%b%b%b", $realtime,
+               code_p, unit_p, half_p, code_n, unit_n, half_n, pre, sel, swap, strobe, pd, ready);
     end
   endtask
 

@@ -12,13 +12,15 @@ module tb_search;
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
   logic       cmp;
-  logic [7:0] code_p, code_n;
-  logic       half_p, half_n, pre, sel, swap, strobe, pd, ready;
+  logic [7:0]  code_p, code_n;
+  logic [14:0] unit_p, unit_n;
+  logic        half_p, half_n, pre, sel, swap, strobe, pd, ready;
 
   real crossing_p, crossing_n, offset_p, offset_n;
 
   int failures = 0;
   int checks   = 0;
+  real worst_distance = 0.0;
   int strobes  = 0;
   int cycles   = 0;
   realtime code_change = 0.0;
@@ -29,12 +31,12 @@ module tb_search;
 
   refdrive_cal dut (
     .clk, .rst_n, .cmp,
-    .code_p, .half_p, .code_n, .half_n,
+    .code_p, .unit_p, .half_p, .code_n, .unit_n, .half_n,
     .pre, .sel, .swap, .strobe, .pd, .ready
   );
 
   cal_model model (
-    .code_p, .half_p, .code_n, .half_n,
+    .unit_p, .low_p(code_p[3:0]), .half_p, .unit_n, .low_n(code_n[3:0]), .half_n,
     .pre, .sel, .swap, .strobe, .pd,
     .crossing_p, .crossing_n, .offset_p, .offset_n,
     .cmp
@@ -44,7 +46,7 @@ module tb_search;
   // Checks on every strobe
   // --------------------------------------------------------------------------
 
-  always @(code_p or code_n or half_p or half_n) code_change = $realtime;
+  always @(unit_p or unit_n or code_p or code_n or half_p or half_n) code_change = $realtime;
   always @(sel or pd) select_change = $realtime;
   always @(swap) swap_change = $realtime;
 
@@ -90,9 +92,12 @@ module tb_search;
   // One calibration from reset
   // --------------------------------------------------------------------------
 
+  // With cell errors the result is judged as the trimmed level against the
+  // crossing, since the search then no longer follows the linear model.
   task automatic calibrate(input real cross_p, input real cross_n,
-                           input real off_p, input real off_n, input bit clip_case);
-    real level_p, level_n;
+                           input real off_p, input real off_n, input bit clip_case,
+                           input bit with_errors = 1'b0);
+    real level_p, level_n, distance_p, distance_n;
     int  start;
 
     crossing_p = cross_p;
@@ -115,9 +120,18 @@ module tb_search;
 
     level_p = code_p + 0.5 * half_p;
     level_n = code_n + 0.5 * half_n;
-    check(level_p == expected_level(cross_p, off_p), "Vrefp code differs from the expected search");
-    check(level_n == expected_level(cross_n, off_n), "Vrefn code differs from the expected search");
-    if (!clip_case) begin
+    if (with_errors) begin
+      distance_p = model.trim_level(1'b0, unit_p, code_p[3:0], half_p) - cross_p;
+      distance_n = model.trim_level(1'b1, unit_n, code_n[3:0], half_n) - cross_n;
+      if ($abs(distance_p) > worst_distance) worst_distance = $abs(distance_p);
+      if ($abs(distance_n) > worst_distance) worst_distance = $abs(distance_n);
+      check($abs(distance_p) <= 1.0, "Vrefp more than one step from its crossing with cell errors");
+      check($abs(distance_n) <= 1.0, "Vrefn more than one step from its crossing with cell errors");
+    end else begin
+      check(level_p == expected_level(cross_p, off_p), "Vrefp code differs from the expected search");
+      check(level_n == expected_level(cross_n, off_n), "Vrefn code differs from the expected search");
+    end
+    if (!clip_case && !with_errors) begin
       check(level_p - cross_p <= 0.5 && cross_p - level_p <= 0.5, "Vrefp beyond half a step");
       check(level_n - cross_n <= 0.5 && cross_n - level_n <= 0.5, "Vrefn beyond half a step");
     end
@@ -128,6 +142,38 @@ module tb_search;
   endtask
 
   always @(posedge clk) cycles++;
+
+  // --------------------------------------------------------------------------
+  // Calibration with cell width errors
+  // --------------------------------------------------------------------------
+
+  // Each cell's width error has a variance in proportion to its width, scaled
+  // so that a carry (one unit against the 15 steps of binary cells it
+  // replaces) has a sigma of CarrySigma steps. Draws are clipped at three
+  // sigma. The result is judged as the trimmed level against the crossing.
+  localparam real CarrySigma = 0.3;
+
+  int  error_seed = 11;
+
+  function automatic real draw(input real sigma);
+    real value;
+    value = sigma * $dist_normal(error_seed, 0, 100000) / 100000.0;
+    if (value > 3.0 * sigma)  value = 3.0 * sigma;
+    if (value < -3.0 * sigma) value = -3.0 * sigma;
+    return value;
+  endfunction
+
+  task automatic draw_cell_errors();
+    for (int k = 0; k < 15; k++) begin
+      model.unit_error_p[k] = draw(CarrySigma * $sqrt(16.0 / 31.0));
+      model.unit_error_n[k] = draw(CarrySigma * $sqrt(16.0 / 31.0));
+    end
+    for (int k = 0; k < 4; k++) begin
+      model.binary_error_p[k] = draw(CarrySigma * $sqrt((1 << k) / 31.0));
+      model.binary_error_n[k] = draw(CarrySigma * $sqrt((1 << k) / 31.0));
+    end
+  endtask
+
 
   // --------------------------------------------------------------------------
   // Sweeps
@@ -169,6 +215,17 @@ module tb_search;
     repeat (100) @(negedge clk);
     calibrate(90.3125, 170.6875, 1.0, -2.0, 1'b0);
     runs++;
+
+    // Crossings next to every carry of the top four bits, with cell errors
+    // drawn anew for each run and comparator offsets of up to 2 steps.
+    for (int run = 0; run < 60; run++) begin
+      draw_cell_errors();
+      calibrate(16.0 * (1 + run % 15) - 0.3 + 0.02 * (run % 31),
+                16.0 * (15 - run % 15) + 0.4 - 0.03 * (run % 17),
+                2.0 * $sin(run), -1.5 * $cos(run), 1'b0, 1'b1);
+      runs++;
+    end
+    $display("carry_worst_steps = %0.4f", worst_distance);
 
     $display("runs = %0d", runs);
     $display("checks = %0d", checks);

@@ -1,0 +1,72 @@
+* ============================================================================
+* refbuf_n.sp -- Vrefn buffer around the shared replica core
+* ============================================================================
+.subckt refbuf_n VDDA VSS IB VIN FB REP OUT
++ T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 B0 B1 B2 B3 H
+
+* ----------------------------------------------------------------------------
+* Bias
+* ----------------------------------------------------------------------------
+* PMOS diode on the bias block's 10 uA sink
+XMB     IB    IB    VDDA  VDDA  sg13_hv_pmos w=4u    l=2u   ng=1   as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* sink gate line
+* The diode is two fingers of the sink unit. At Vds = Vgs it carries about
+* 2.5 % more than a sink finger at 0.5 V, so it is fed 5.25 units (54 uA)
+* rather than 52.5 uA to land near 4.2 mA.
+XMsf    BS    IB    VDDA  VDDA  sg13_hv_pmos w=21u   l=2u   ng=5   as=4.62p ad=4.62p ps=27.4u pd=27.4u
+XMsd    BS    BS    VSS   VSS   sg13_hv_nmos w=20u   l=2u   ng=2   as=6.8p ad=3.8p ps=41.36u pd=20.76u
+
+* ----------------------------------------------------------------------------
+* Error amplifier
+* ----------------------------------------------------------------------------
+* FB on the inverting input: a higher EAOUT lifts VG and REP.
+XEA     VDDA  VSS   IB    VIN   FB    EAOUT ea_vrefn
+
+* dominant pole, 3.3 pF for 22 MHz and 65 degrees or more
+XCc     EAOUT VSS   cap_cmim w=46.9u l=46.9u
+
+* ----------------------------------------------------------------------------
+* Gate driver
+* ----------------------------------------------------------------------------
+* PMOS follower with its n-well on VG
+* 1000 um at L 0.4 gives gm 11.7 mS at 1 mA and a gate 0.85 V below VG at slow
+* (kit DC sweep). With the well on VDDA the EA output would have to sit near
+* 0.15 V.
+XMdrv   VSS   EAOUT VG    VG    sg13_hv_pmos w=1000u l=0.4u ng=100 as=193p ad=190p ps=1059u pd=1038u
+
+* source, 100 units for 1 mA
+XMdb    VG    IB    VDDA  VDDA  sg13_hv_pmos w=400u  l=2u   ng=100 as=77.2p ad=76p ps=446.6u pd=438u
+
+* ----------------------------------------------------------------------------
+* Core
+* ----------------------------------------------------------------------------
+Xcore   VDDA  VSS   VG    REP   OUT
++ T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 B0 B1 B2 B3 H refbuf_core
+
+* ----------------------------------------------------------------------------
+* Sinks
+* ----------------------------------------------------------------------------
+* One unit of 10 um by 2 um fingers, 20 on REP and 160 on OUT for exactly 8:1.
+* 400 um2 on REP gives a ratio sigma of 0.24 %, and the Vdsat is 0.26 V at slow
+* (kit DC sweep at 0.5 V of drain).
+XMsr    REP   BS    VSS   VSS   sg13_hv_nmos w=200u  l=2u   ng=20  as=41p ad=38p ps=228.2u pd=207.6u
+XMso    OUT   BS    VSS   VSS   sg13_hv_nmos w=1600u l=2u   ng=160 as=307p ad=304p ps=1681u pd=1661u
+
+* ----------------------------------------------------------------------------
+* Output decoupling
+* ----------------------------------------------------------------------------
+* 20 pF at 1.5 fF/um2
+XCout0  OUT   VSS   cap_cmim w=81.6u l=81.6u
+XCout1  OUT   VSS   cap_cmim w=81.6u l=81.6u
+
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+XCw_ib    IB    VSS cparasitic c=30f
+XCw_bs    BS    VSS cparasitic c=150f
+XCw_eaout EAOUT VSS cparasitic c=50f
+XCw_vg    VG    VSS cparasitic c=100f
+XCw_fb    FB    VSS cparasitic c=40f
+XCw_vin   VIN   VSS cparasitic c=40f
+.ends refbuf_n
