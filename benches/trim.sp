@@ -40,11 +40,13 @@ Rbias  vdda ibias 10meg
 * ----------------------------------------------------------------------------
 * Trim lines from one code source
 * ----------------------------------------------------------------------------
-* The code is a voltage, so a DC sweep steps through all 256 codes with the
-* previous point as its start. Both buffers take the same code. The lines
-* stand for the logic's outputs at VDDD levels and drive the level shifters
-* through 200 Ohm.
-Vcode  code 0 dc 128 pwl(0 128)
+* The code is a voltage that the control section steps through all 256 codes,
+* and every threshold of the lines sits half way between two codes, so a step
+* of one code moves exactly the lines that differ. Both buffers take the same
+* code. The lines stand for the logic's outputs at VDDD levels and drive the
+* level shifters through 200 Ohm.
+Vcode  code 0 pwl(0 128)
+Vhalf  half 0 pwl(0 0)
 Bunitp0   unitp0_src 0 V = {vddd}*(V(code) > 15.5)
 Bunitp1   unitp1_src 0 V = {vddd}*(V(code) > 31.5)
 Bunitp2   unitp2_src 0 V = {vddd}*(V(code) > 47.5)
@@ -64,7 +66,7 @@ Blowp0    lowp0_src 0 V = {vddd}*(floor((V(code) + 0.5)/1) - 2*floor((V(code) + 
 Blowp1    lowp1_src 0 V = {vddd}*(floor((V(code) + 0.5)/2) - 2*floor((V(code) + 0.5)/4))
 Blowp2    lowp2_src 0 V = {vddd}*(floor((V(code) + 0.5)/4) - 2*floor((V(code) + 0.5)/8))
 Blowp3    lowp3_src 0 V = {vddd}*(floor((V(code) + 0.5)/8) - 2*floor((V(code) + 0.5)/16))
-Vhalfp     halfp_src 0 0
+Bhalfp     halfp_src 0 V = {vddd}*(V(half) > 0.5)
 Runitp0    unitp0_src unitp0 200
 Runitp1    unitp1_src unitp1 200
 Runitp2    unitp2_src unitp2 200
@@ -104,7 +106,7 @@ Blown0    lown0_src 0 V = {vddd}*(floor((V(code) + 0.5)/1) - 2*floor((V(code) + 
 Blown1    lown1_src 0 V = {vddd}*(floor((V(code) + 0.5)/2) - 2*floor((V(code) + 0.5)/4))
 Blown2    lown2_src 0 V = {vddd}*(floor((V(code) + 0.5)/4) - 2*floor((V(code) + 0.5)/8))
 Blown3    lown3_src 0 V = {vddd}*(floor((V(code) + 0.5)/8) - 2*floor((V(code) + 0.5)/16))
-Vhalfn     halfn_src 0 0
+Bhalfn     halfn_src 0 V = {vddd}*(V(half) > 0.5)
 Runitn0    unitn0_src unitn0 200
 Runitn1    unitn1_src unitn1 200
 Runitn2    unitn2_src unitn2 200
@@ -141,40 +143,98 @@ Xdut vdda vddd 0 vref_in ibias vrefp vrefn vc1p vcm vc1n vl3_0 vl3_1 vl3_2 vl3_3
 
 .control
 * ----------------------------------------------------------------------------
-* DC transfer
+* Transfer, one code every 60 ns
 * ----------------------------------------------------------------------------
-* Two sweeps from mid code, where the operating point is found, down to 0
-* and up to 255.
-dc Vcode 128 0 -1
-let below_p = (v(vrefp) - v(xdut.vtop))*1000
-let below_n = (v(vrefn) - v(xdut.vrn))*1000
-dc Vcode 128 255 1
-let above_p = (v(vrefp) - v(xdut.vtop))*1000
-let above_n = (v(vrefn) - v(xdut.vrn))*1000
-let steps_down_p = dc1.below_p[0,127] - dc1.below_p[1,128]
-let steps_down_n = dc1.below_n[0,127] - dc1.below_n[1,128]
-let steps_up_p = above_p[1,127] - above_p[0,126]
-let steps_up_n = above_n[1,127] - above_n[0,126]
-let step_p_mv = vecmax(abs(steps_down_p))
-let step_n_mv = vecmax(abs(steps_down_n))
-if vecmax(abs(steps_up_p)) gt step_p_mv
-  let step_p_mv = vecmax(abs(steps_up_p))
+* A DC sweep cannot follow the level-shifter latches from code to code, so
+* the codes are stepped in a transient and each is read 2 ns before the next.
+* Slots 0 and 1 hold code 128, slots 2 to 128 climb to 255, slots 129 and 130
+* hold 127, slots 131 to 257 descend to 0, and slot 258 adds the half cell.
+let slots = 259
+let hold = 60e-9
+let codes = vector(slots)
+let slot = 0
+while slot lt slots
+  let codes[slot] = 128
+  if slot ge 2
+    let codes[slot] = 127 + slot
+  end
+  if slot ge 129
+    let codes[slot] = 127
+  end
+  if slot ge 131
+    let codes[slot] = 257 - slot
+  end
+  if slot ge 258
+    let codes[slot] = 0
+  end
+  let slot = slot + 1
 end
-if vecmax(abs(steps_up_n)) gt step_n_mv
-  let step_n_mv = vecmax(abs(steps_up_n))
+let steps = vector(4*slots - 2)
+let steps[1] = 128
+let slot = 1
+while slot lt slots
+  let steps[4*slot - 2] = slot*hold
+  let steps[4*slot - 1] = codes[slot - 1]
+  let steps[4*slot] = slot*hold + 10e-12
+  let steps[4*slot + 1] = codes[slot]
+  let slot = slot + 1
 end
-let reverse_p = vecmin(steps_down_p)
-let reverse_n = vecmin(steps_down_n)
-if vecmin(steps_up_p) lt reverse_p
-  let reverse_p = vecmin(steps_up_p)
+alter @Vcode[pwl] = steps
+let half_on = vector(4)
+let half_on[0] = 258*hold
+let half_on[2] = 258*hold + 10e-12
+let half_on[3] = 1
+alter @Vhalf[pwl] = half_on
+
+tran 2n 15.54u 0 2n
+let out_p = (v(vrefp) - v(xdut.vtop))*1000
+let out_n = (v(vrefn) - v(xdut.vrn))*1000
+linearize out_p out_n
+let read_p = vector(259)
+let read_n = vector(259)
+let slot = 0
+while slot lt 259
+  let read_p[slot] = out_p[30*slot + 29]
+  let read_n[slot] = out_n[30*slot + 29]
+  let slot = slot + 1
 end
-if vecmin(steps_up_n) lt reverse_n
-  let reverse_n = vecmin(steps_up_n)
+
+* steps up from 128, then down from 128 through 127
+let up_steps_p = read_p[2,128] - read_p[1,127]
+let up_steps_n = read_n[2,128] - read_n[1,127]
+let down_steps_p = read_p[130,257] - read_p[129,256]
+let down_steps_n = read_n[130,257] - read_n[129,256]
+let down_steps_p[0] = read_p[130] - read_p[1]
+let down_steps_n[0] = read_n[130] - read_n[1]
+let step_p_mv = vecmax(abs(up_steps_p))
+let step_n_mv = vecmax(abs(up_steps_n))
+if vecmax(abs(down_steps_p)) gt step_p_mv
+  let step_p_mv = vecmax(abs(down_steps_p))
 end
-let up_p = above_p[127] - above_p[0]
-let down_p = above_p[0] - dc1.below_p[128]
-let up_n = above_n[127] - above_n[0]
-let down_n = above_n[0] - dc1.below_n[128]
+if vecmax(abs(down_steps_n)) gt step_n_mv
+  let step_n_mv = vecmax(abs(down_steps_n))
+end
+
+* a step against the trim direction, the smallest in each direction
+let reverse_p = vecmin(up_steps_p)
+let reverse_n = vecmin(up_steps_n)
+if vecmin(-down_steps_p) lt reverse_p
+  let reverse_p = vecmin(-down_steps_p)
+end
+if vecmin(-down_steps_n) lt reverse_n
+  let reverse_n = vecmin(-down_steps_n)
+end
+
+let mid_p = read_p[1]
+let mid_n = read_n[1]
+let up_p = read_p[128] - read_p[1]
+let up_n = read_n[128] - read_n[1]
+let down_p = read_p[1] - read_p[257]
+let down_n = read_n[1] - read_n[257]
+let carry_p = read_p[1] - read_p[130]
+let carry_n = read_n[1] - read_n[130]
+let half_p = read_p[258] - read_p[257]
+let half_n = read_n[258] - read_n[257]
 let range_p_mv = up_p
 if down_p lt up_p
   let range_p_mv = down_p
@@ -183,10 +243,6 @@ let range_n_mv = up_n
 if down_n lt up_n
   let range_n_mv = down_n
 end
-let mid_p = above_p[0]
-let mid_n = above_n[0]
-let carry_p = dc1.below_p[0] - dc1.below_p[1]
-let carry_n = dc1.below_n[0] - dc1.below_n[1]
 echo "untrimmed_p_mv = $&mid_p"
 echo "untrimmed_n_mv = $&mid_n"
 echo "span_up_p_mv = $&up_p"
@@ -201,31 +257,19 @@ echo "smallest_step_p_mv = $&reverse_p"
 echo "smallest_step_n_mv = $&reverse_n"
 echo "carry_128_p_mv = $&carry_p"
 echo "carry_128_n_mv = $&carry_n"
-set step_p = "$&step_p_mv"
-set step_n = "$&step_n_mv"
-set mean_p = "$&up_p"
-set mean_n = "$&up_n"
-
-* the half cell at code 128
-alter Vcode dc = 128
-alter Vhalfp dc = {vddd}
-alter Vhalfn dc = {vddd}
-op
-let half_p = (v(vrefp) - v(xdut.vtop))*1000 - $&mid_p
-let half_n = (v(vrefn) - v(xdut.vrn))*1000 - $&mid_n
 echo "half_p_mv = $&half_p"
 echo "half_n_mv = $&half_n"
-alter Vhalfp dc = 0
-alter Vhalfn dc = 0
-
+set mean_p = "$&up_p"
+set mean_n = "$&up_n"
 * ----------------------------------------------------------------------------
 * Bit settling through the level shifters
 * ----------------------------------------------------------------------------
 * From code 128 the code steps to 192, 127, 128 and 64, every 200 ns, the
 * largest moves of the search and the carry at mid code. The search strobes
-* two clock cycles after it applies a code, so the error is taken 20 ns after
-* each change against the value 180 ns later, in steps of the mean above mid
-* code.
+* three clock cycles after it applies a code, so the error is taken 30 ns
+* after each change against the value 170 ns later, in steps of the mean above
+* mid code.
+alter @Vhalf[pwl] = [ 0 0 ]
 alter @Vcode[pwl] = [ 0 128 200n 128 200.01n 192 400n 192 400.01n 127 600n 127 600.01n 128 800n 128 800.01n 64 ]
 tran 0.1n 1000n 0 0.2n
 let error_p = v(vrefp) - v(xdut.vtop)
@@ -233,7 +277,7 @@ let error_n = v(vrefn) - v(xdut.vrn)
 set settle_p = 0
 set settle_n = 0
 foreach change 200 400 600 800
-  let strobe = ($change + 20)*1e-9
+  let strobe = ($change + 30)*1e-9
   let settled = ($change + 200)*1e-9
   meas tran strobe_p find error_p at=$&strobe
   meas tran settled_p find error_p at=$&settled

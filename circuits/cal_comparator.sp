@@ -120,7 +120,7 @@ XMP_qb      q_M2  QB    q_M1  VDDA  sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p p
 XMP_qc      Q     PD    q_M2  VDDA  sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMN_qba     QB    SA_OP VSS   VSS   sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMN_qbb     QB    Q     VSS   VSS   sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMP_qba     qb_M  SA_OP VDDA  VDDA  sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMP_qba     qb_M  SA_OP VDDA  VDDA  sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMP_qbb     QB    Q     qb_M  VDDA  sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * down-shifter on VDDD

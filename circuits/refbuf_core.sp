@@ -1,7 +1,7 @@
 * ============================================================================
 * refbuf_core.sp -- replica and trimmed output follower
 * ============================================================================
-.subckt refbuf_core VDDA VSS VG REP OUT
+.subckt refbuf_core VDDA VSS VG VGR REP OUT
 + T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 B0 B1 B2 B3 H
 
 * ----------------------------------------------------------------------------
@@ -48,8 +48,10 @@ XMh      DH     VG    OUT   VSS   sg13_hv_nmos w=2u l=1.8u ng=1 as=0.68p ad=0.68
 * Replica
 * ----------------------------------------------------------------------------
 * One eighth of the follower at code 128 (84 of 672 fingers), at the same
-* current density, so its gate-source voltage equals the follower's.
-XMrep    DREP   VG    REP   VSS   sg13_hv_nmos w=336u l=1.8u ng=84 as=65.04p ad=63.84p ps=376.5u pd=367.9u
+* current density, so its gate-source voltage equals the follower's. Its gate
+* VGR has a driver of its own, so the MDAC kick on the follower gate never
+* reaches the loop.
+XMrep    DREP   VGR   REP   VSS   sg13_hv_nmos w=336u l=1.8u ng=84 as=65.04p ad=63.84p ps=376.5u pd=367.9u
 
 * ----------------------------------------------------------------------------
 * Drain switches to VDDA
@@ -99,6 +101,7 @@ XMdum3   VSS    VSS   VSS   VSS   sg13_hv_nmos w=4u l=1.8u ng=1 as=1.36p ad=1.36
 XCw_vg    VG    VSS cparasitic c=400f
 XCw_out   OUT   VSS cparasitic c=600f
 XCw_rep   REP   VSS cparasitic c=80f
+XCw_vgr   VGR   VSS cparasitic c=50f
 XCw_base  DBASE VSS cparasitic c=200f
 XCw_drep  DREP  VSS cparasitic c=40f
 XCw_du0   DU0    VSS cparasitic c=15f

@@ -37,11 +37,19 @@ XMdrv   VSS   EAOUT VG    VG    sg13_hv_pmos w=1000u l=0.4u ng=100 as=193p ad=19
 
 * source, 100 units for 1 mA
 XMdb    VG    IB    VDDA  VDDA  sg13_hv_pmos w=400u  l=2u   ng=100 as=77.2p ad=76p ps=446.6u pd=438u
+XCvg    VG    VSS   cap_cmim w=115.4u l=115.4u
+
+* Replica gate driver, 12 % of the follower gate's at the same density, so both
+* gates sit one Vsg above EAOUT. The follower gate is held by 20 pF as well.
+* Each MDAC kick pushes a shared gate by about 20 mV through Cgs, and the loop
+* then left the output 2 to 9 mV off at the next sampling instant.
+XMdrvr  VSS   EAOUT VGR   VGR   sg13_hv_pmos w=120u  l=0.4u ng=12  as=25.8p ad=22.8p ps=145.2u pd=124.6u
+XMdbr   VGR   IB    VDDA  VDDA  sg13_hv_pmos w=48u   l=2u   ng=12  as=10.32p ad=9.12p ps=61.16u pd=52.56u
 
 * ----------------------------------------------------------------------------
 * Core
 * ----------------------------------------------------------------------------
-Xcore   VDDA  VSS   VG    REP   OUT
+Xcore   VDDA  VSS   VG    VGR   REP   OUT
 + T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 B0 B1 B2 B3 H refbuf_core
 
 * ----------------------------------------------------------------------------

@@ -35,11 +35,19 @@ XCC     CZ    VSS   cap_cmim w=40.8u l=40.8u
 * PMOS follower with its n-well on VG, 11.6 mS at 1 mA at slow
 XMDRV   VSS   EAOUT VG    VG    sg13_hv_pmos w=1000u l=0.4u ng=100 as=193p  ad=190p    ps=1059u  pd=1038u
 XMSRC   VG    IB    VDDA  VDDA  sg13_hv_pmos w=2000u l=1u ng=400 as=381.5p  ad=380p    ps=2163u  pd=2152u
+XCVG    VG    VSS   cap_cmim w=115.4u l=115.4u
+
+* Replica gate driver, 12 % of the follower gate's at the same density, so both
+* gates sit one Vsg above EAOUT. The follower gate is held by 20 pF as well.
+* Each MDAC kick pulls a shared gate by about 20 mV through Cgs, and the loop
+* then left the output 2 to 9 mV off at the next sampling instant.
+XMDRVR  VSS   EAOUT VGR   VGR   sg13_hv_pmos w=120u  l=0.4u ng=12  as=25.8p   ad=22.8p   ps=145.2u pd=124.6u
+XMSRCR  VGR   IB    VDDA  VDDA  sg13_hv_pmos w=240u  l=1u ng=48  as=47.1p   ad=45.6p   ps=268.8u pd=258.2u
 
 * ----------------------------------------------------------------------------
 * Replica and output follower
 * ----------------------------------------------------------------------------
-XCORE   VDDA VSS VG REP OUT
+XCORE   VDDA VSS VG VGR REP OUT
 + T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 B0 B1 B2 B3 H refbuf_core
 
 * ----------------------------------------------------------------------------

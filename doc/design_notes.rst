@@ -4,7 +4,7 @@ Design notes
 1 Failures met and their fixes
 ------------------------------
 
-Each failure met on the way is listed below with its cause and fix.
+Each failure met on the way is listed below with its cause and fix. Where a block needed several attempts, each attempt is a row of its own, with the figure it gave.
 
 .. list-table::
    :header-rows: 1
@@ -19,6 +19,55 @@ Each failure met on the way is listed below with its cause and fix.
    * - The kick measurement read 41 mV for a known 45 mV kick.
      - The value before the kick was read at the phase-2 clock crossing, after the kick had begun.
      - Each kick is referred to the previous sampling instant, where the output is settled.
-   * - Op-amp A misses 60 degrees of phase margin at the fast corner (58.4 degrees).
-     - The Miller compensation was set at typical.
-     - Open: the compensation is to be retuned at fast (signoff/pending).
+   * - Every corner of every landed bench ran at 3.3 V, so the recorded 58.4 degrees of op-amp A at fast was taken at the wrong supply.
+     - Each deck set its own ``.param vdd=3.3``, which comes after the corner's parameter and overrides it.
+     - The benches set no supply parameter. Op-amp A gave 58.4 degrees at fast with the right supply too.
+   * - Op-amp A missed 60 degrees at fast (58.4 degrees) and its loop gain fell to 86.6 dB there, which put VTOP 47 uV low.
+     - The mirror M3 and M4 sat only 16 mV beyond saturation at fast, and its gate capacitance put a pole near the crossing.
+     - Attempts at fast: a longer nulling resistor alone (61.9 and 65.3 degrees, gain unchanged), a larger Miller cap alone (66.9 degrees, gain unchanged), a shorter mirror (67.7 degrees, rejected for its offset), a higher cascode gate (cascode into triode, 87 to 91 dB). The fix widens the mirror to 60 um at 26 um and the cascodes to 40 um, shortens the cascode bias diode to 5 um, and sets 2.9 kOhm with 15 pF. The bias gate of the output stage gets 5 pF to VDDA against bias noise. Fast now gives 68.4 degrees and 103 dB.
+   * - The trim range at slow and the code-0 step at fast could not both be met with the output follower sized for gm alone (1584 um by 0.7 um, 528 steps at code 128): 14.9 mV against 16, and 0.250 mV against 0.25.
+     - The step follows I/(gm + gmb) over W. It grows 24 % from slow to fast and is largest at code 0, so the ratio of the span to the largest step is fixed by the inversion level and the step count, not by the width.
+     - Kit DC sweeps of finger arrays set L to 1.8 um and 672 fingers of 4 um at code 128 (2688 um at 4.2 mA). The ratio rose from 59 to 72, which leaves 16.7 mV at slow and 0.234 mV at fast. gm + gmb at fast falls to 35.8 mS.
+   * - The cal comparator had never been simulated. ngspice stopped on duplicate device names (XMN_enpb and seven more).
+     - The complement inverters and the NOR devices of the same nets were given one name.
+     - The NOR devices on PD are named _enpd and _ennd, and the complement inverters _tgtpb and _tgtnb. ``m=100`` on its tail source became one device of 100 fingers.
+   * - The d_cosim library scrambled the trim lines once the logic had 46 outputs.
+     - The shim reads each output bit with a shift of a 32-bit integer, so bits above 31 of one port are read wrongly.
+     - The cosimulation wrapper gives two output ports of 23 bits. The build script checks the order in which the shim takes them.
+   * - The trim bench took about 2.7 s per code with an operating point for each of 256 codes, and a DC sweep from code 0 fell back to a transient operating point.
+     - Every code change flips level-shifter latches, which the Newton solution from the previous point cannot follow, and the start at code 0 did not converge.
+     - Two DC sweeps from code 128, where the operating point converges, down to 0 and up to 255.
+   * - Vrefp error amplifier, first cut as a plain five-transistor OTA: loop gain 48.9 dB, offset -0.34 to +0.70 mV from corner to corner, trim-step settling 26.8 ns.
+     - The pair's output conductance set the gain, and the driver's gate sits 0.1 to 0.24 V off the mirror diode's level.
+     - NMOS cascodes on the pair, biased from a diode stacked on the tail diode (2 um by 2 um, so the cascodes keep 0.41 V of margin at slow). Loop gain 60 dB.
+   * - Vrefp loop with 3 pF, then 2.5 pF, at the EA output: 60.3 and 56.3 degrees at fast. With 1.2 kOhm in series the trim steps rang near 100 MHz and took 41 to 47 ns.
+     - The load mirror's pole at 40 to 50 MHz at fast, and above the zero a loop gain that flattens near 0.6.
+     - 490 Ohm in series with 2.5 pF: 70.3, 74.9 and 65.6 degrees, a trim unit settles in 17.4 ns at typ.
+   * - Vrefp sinks from 10 um by 2 um fingers gave a ratio sigma of 0.31 % over 100 samples, and a mirror ratio of 5.25 gave 4.39 to 4.45 mA.
+     - The kit applies 3 nm of length mismatch to every instance, worth 0.15 % at L = 2 um. The sinks' higher drain voltage added 4 %.
+     - Fingers of 20 um by 4 um, the output sink as 8 repeated replica units (0.13 %), mirror ratio 5.
+   * - Vrefn loop, first cut (4.5 pF, mirror 16 um by 4 um): 59.9 degrees at fast. A mirror of 8 um by 2 um gave 69 to 71 degrees but 24.6 ns of trim-step settling. A 2 pF cap with a series resistor crossed at 119 MHz at slow with 7 degrees.
+     - The long mirror's pole near 25 MHz. The series zero flattened the gain near 0 dB up to 100 MHz.
+     - Mirror 6 um by 1.5 um and 3.3 pF: 67.3, 68.2 and 65.8 degrees, a trim unit settles in 19.8 ns at typ. An input pair of 300 um by 1.5 um lost 6 degrees and was not kept.
+   * - The calibration searches of both buffers ran to the ends of the code range. The comparator tripped at INP - INN of about -22 mV.
+     - The SR latch loaded SA_ON with a 6 um PMOS gate and SA_OP with a 4 um one, and the StrongARM, driven from the preamp outputs at about 0.8 V, has too little gain to overcome that.
+     - Both latch inputs now carry 6 um. The trip point moved to within 0.2 mV. Cal at typ then gave 0.38 steps on Vrefp.
+   * - Cal at typ still leaves Vrefn 3.1 steps (0.48 mV) below its target. Both searches take the same path, so the comparator offset is not the cause.
+     - Near the threshold the comparator alternates its decisions (-0.2, -0.1, 0, +0.1 and +0.2 mV gave 1, 0, 1, 0, 1), a memory of 0.3 to 0.5 mV in the direction opposite to the previous decision. The search sees it the same way with and without the swap, so the average keeps it. 5 pF on VRN against the kickback changed nothing and was taken out.
+     - Open: the latch and its reset are being reworked (cal_error_n in signoff/pending).
+   * - The trim bench gave a Vrefn error of 0.49 mV (3.7 steps) 20 ns after four thermometer units switched, against a quarter step.
+     - The charge of the switched cells lands on the shared gate, and the loop takes about 30 ns to absorb it.
+     - The search settles for two cycles per bit (READY at 2.14 us at typ).
+   * - The first top run could not find its operating point.
+     - Every MDAC sampling cap floated with all switches open at time zero.
+     - Phase 1 is closed at time zero.
+   * - With the MDAC clocks running from time zero the top bench needed over 20 minutes at typ. 300 ns with the clocks running took 377 s against 111 s with them still.
+     - About 1400 PSP devices at about 25 ms a time point, and switching every cycle forces steps of about 20 ps.
+     - The top bench calibrates with the MDAC networks connected and still, then runs its 64 loaded cycles as four parts of 16, side by side, from the calibrated codes held by sources. The logic only holds its codes after READY.
+   * - Top at typ, attempt 1 (shared gate as planned): error 25.2 mV. Before each sampling instant Vrefp sat 2 to 9 mV high and Vrefn 3 to 7 mV low.
+     - Each MDAC kick pulls the shared gate by about 20 mV through the Cgs of the follower (2688 um by 1.8 um). The replica passes that to the error amplifier, and the loop is still recovering at the next sampling instant.
+     - Attempt 2: the replica gate gets a driver of its own from EAOUT (12 % of the follower gate driver at the same density). First load part at typ: 17.5 mV. Caps on the bias lines (10 pF on IB and on the sink gate lines) gave 18.3 mV and were taken out.
+   * - Top, attempt 3: 20 pF of cap_cmim on the follower gate, with the replica on its own driver. First load part at typ: 7.2 mV worst, Vrefp residue 0.85 mV, Vrefn -6.5 mV. 40 pF with 2.6 kOhm between EAOUT and the driver gave 5.9 mV and a worse Vrefp, and was not kept.
+     - The follower gate still moves by several mV, partly through the driver's own Cgs into EAOUT. The Vrefn follower cuts off on its positive kick, and the gate then recovers with an undershoot of about 2 mV.
+     - Open (main_typical and ref_error in signoff/pending): the gate of a follower sized for the trim law and matching needs a far stiffer drive than a 12 mS PMOS follower, for example a flipped voltage follower or a smaller follower with the trim in a separate device.
+

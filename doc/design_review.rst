@@ -4,7 +4,7 @@ Design review
 1 Cases and their coverage
 --------------------------
 
-The plan was reviewed before design work, and a second review of the plan added five cases. The table below gives each failing case, its severity, the fix and the test or run that covers it. Where that test is not built yet the table says so, and signoff/pending lists it.
+The plan was reviewed before design work. A second review of the plan added five cases (SR1 to SR5), and a review of the changed plan added DR11 to DR13. The table below gives each failing case, its severity, the fix and the test or run that covers it. Where that test is not built yet the table says so, and signoff/pending lists it.
 
 .. list-table::
    :header-rows: 1
@@ -24,12 +24,12 @@ The plan was reviewed before design work, and a second review of the plan added 
      - serious
      - The output moves with ln W, so the step is 1.2 to 1.4 times larger at code 0 and grows from slow to fast.
      - Range sized at slow, largest step 0.22 mV at code 0 of fast.
-     - trim bench: not built yet.
+     - The trim bench steps all 256 codes of both buffers through the level shifters and prints both spans, the largest step and the smallest step at every corner.
    * - DR3
      - serious
      - A switched trim cell puts 30 to 120 fC on a capacitive gate, and the slow loop leaves early bits wrong.
-     - A PMOS follower of 10 mS or more drives the shared gate; three cycles per bit.
-     - transient trim bench and cal bench: not built yet.
+     - A PMOS follower of 10 mS or more drives the shared gate. The Vrefn loop still needed about 30 ns to absorb four units switching at once, so the search settles two cycles per bit (four cycles per bit, 2.14 us to READY).
+     - The trim bench steps the code 128, 192, 127, 128, 64 through the level shifters and prints each buffer's error 30 ns after each change (settle_p_mv, settle_n_mv). The cal bench at every corner.
    * - DR4
      - serious
      - The random-code load shifts each output at the sampling instant through a capacitive gate.
@@ -44,7 +44,7 @@ The plan was reviewed before design work, and a second review of the plan added 
      - serious
      - The uncalibrated chain (op-amp A offset, R1 and R3 ratios) gives 0.7 to 0.8 mV sigma with small devices.
      - Input pair of 3000 um2 or more, R1 and R3 units of 2000 um2 or more, common centroid.
-     - 30-sample chain mismatch bench: not built yet.
+     - 30-sample chain mismatch bench: not built yet. opamp_a_loop prints op-amp A's systematic share of the difference (share_mv) at every corner.
    * - DR7
      - serious
      - Turning the mux to Vrefn pulls charge through the R3 tap and leaves VREFN high at the first strobe.
@@ -59,17 +59,17 @@ The plan was reviewed before design work, and a second review of the plan added 
      - moderate
      - A 0.3 mA preamp has 65 uV of noise, three sigma 0.2 mV.
      - A preamp of about 1 mA, powered down after READY.
-     - comparator_noise bench: not built yet.
+     - comparator_noise prints noise_mv at every corner, an estimate from .noise, with the rppd loads' own share.
    * - DR10
      - moderate
      - A comparator offset on a buffer that needs +15 mV clips the swapped search at 255.
      - Offset sigma 2 mV and comparator offset 0.5 mV by design.
-     - logic_sim runs the clipping case (built); the offset bench is not built yet.
+     - logic_sim runs the clipping case. The offset bench prints both buffers' untrimmed offset over 30 mismatch samples.
    * - SR1
      - serious
      - The width trim is worth I/(gm + gmb) ln W, which grows by 1.38 from -40 C to 85 C, so a correction of 2 mV calibrated cold leaves 0.76 mV hot.
      - Budget the drift; lower offset sigma and a follower bias that holds I/(gm + gmb) over temperature.
-     - Not built yet (trim_drift in signoff/pending).
+     - Not built yet (trim_drift in signoff/pending). The same case as DR11.
    * - SR2
      - serious
      - Next-stage comparators switch charge on VC1P, VCM and VC1N; taken from the same string, VRN moves by about 0.8 mV.
@@ -79,7 +79,7 @@ The plan was reviewed before design work, and a second review of the plan added 
      - serious
      - Mismatch of the binary cells opens a gap at code 128, up to 0.48 mV at +1 sigma.
      - Thermometer-code the top four bits with equal interleaved cells before drawing refbuf_core.
-     - Not built yet (trim_thermometer in signoff/pending).
+     - Built: refbuf_core has 15 equal units and the logic decodes the top four bits. logic_sim checks the decode of all 256 codes. The mismatch run of the steps around code 128 is not built yet (trim_thermometer in signoff/pending).
    * - SR4
      - serious
      - MDAC clocks running during calibration kick the outputs and the search settles on a wrong code.
@@ -90,3 +90,19 @@ The plan was reviewed before design work, and a second review of the plan added 
      - The top row can pass on the schematic buffer core while the extracted core misses.
      - The top bench includes the extracted refbuf_core of the same run and fails without it.
      - Not built yet (layout and extracted_top in signoff/pending).
+   * - DR11
+     - serious
+     - The width trim is worth I/(gm + gmb) x ln W and rises 1.2 to 1.4 times from -40 C to 85 C, while the threshold offsets it cancels stay put. A one-sigma part calibrated cold is 0.9 to 1.2 mV off hot.
+     - Untrimmed offset sized by area to a sigma near 1 mV. A drift bench on a forced offset of three sigma on the difference, in both orders.
+     - The offset bench gives the untrimmed sigma. trim_drift is not built yet (signoff/pending).
+   * - DR12
+     - serious
+     - With followers sized for gm alone a thermometer carry has a sigma of 0.57 step, and averaging a and b across a carry moves the result by half the carry error.
+     - Follower and trim cells sized by mismatch, about four times the gate area (2688 um by 1.8 um at code 128, a carry sigma near 0.13 step by hand), and the search judged against carry errors.
+     - logic_sim draws cell errors with a carry sigma of 0.3 step, clipped at three sigma, on 60 calibrations next to every carry, and prints carry_worst_steps. The 30-sample trim row is not built yet (trim_thermometer in signoff/pending).
+   * - DR13
+     - moderate
+     - Once every bench takes the extracted core, the untrimmed offset row, which is asked on the schematic, would no longer be measured there.
+     - The offset bench keeps the schematic core.
+     - offset names no layout. The core is not drawn yet (layout in signoff/pending).
+

@@ -56,10 +56,15 @@ def pwl(points):
 
 
 def pulses(windows, high, low=0.0):
-    """PWL points of a signal that is high in each (start, stop) window, with EDGE ramps."""
+    """PWL points of a signal that is high in each (start, stop) window, with EDGE ramps.
+    A window that starts at zero is high from the first instant."""
     points = [(0.0, low)]
     for start, stop in windows:
-        points += [(start, low), (start + EDGE, high), (stop, high), (stop + EDGE, low)]
+        if start <= 0.0:
+            points = [(0.0, high)]
+        else:
+            points += [(start, low), (start + EDGE, high)]
+        points += [(stop, high), (stop + EDGE, low)]
     return points
 
 
@@ -106,6 +111,20 @@ def code_of(side, levels):
 TRIMS = trim_lines("p") + trim_lines("n")
 
 
+def held(setting, codes):
+    """The analog top with its trim lines held at the codes from VDDD sources through 1 kOhm, as the
+    logic holds them after READY, and the comparator powered down."""
+    nodes = {"pre": 0, "sel": 0, "swap": 0, "stb": 0, "pd": 1}
+    for side in "pn":
+        nodes |= line_levels(side, *codes[side])
+    lines = ["* trim lines held at the calibrated codes, comparator powered down"]
+    for node, level in nodes.items():
+        lines += [f"V{node} {node}_src 0 {level * setting.vddd}", f"R{node} {node}_src {node} 1k"]
+    lines.append("Xdut vdda vddd 0 vref_in ibias vrefp vrefn vc1p vcm vc1n vl3_0 vl3_1 vl3_2 vl3_3 vl3_4 vl3_5")
+    lines.append(f"+ {' '.join(TRIMS)} pre sel swap stb pd cmp refdrive_analog")
+    return "\n".join(lines) + "\n"
+
+
 def dut():
     trims = " ".join(TRIMS)
     return f"""
@@ -121,18 +140,25 @@ Xcal vddd 0 clk rst_n cmp {trims} pre sel swap stb pd ready refdrive_cal
 # MDAC load
 # ----------------------------------------------------------------------------
 
-def mdac_load(setting, start, cycles, seed, idle=False):
-    """Nine sampling networks and the last stage, clocked from start; idle keeps every switch open."""
+def mdac_load(setting, start, cycles, seed, still=False):
+    """Nine sampling networks and the last stage. Phase 1, phase 2 and the comparator caps run
+    from time zero; the reference switches close only in the cycles from start on. A still load
+    keeps phase 1 closed and every other switch open for start seconds."""
     rng = np.random.default_rng(seed)
+    before = int(round(start / PERIOD))
+    total = before + cycles
     codes = rng.integers(-1, 2, size=(9, cycles))
-    inputs = rng.uniform(0.5, 1.5, size=(10, 2, cycles))
-    cycle_starts = start + PERIOD * np.arange(cycles)
-    phase1 = [(t + 0.2e-9, t + 4.6e-9) for t in cycle_starts]
+    inputs = rng.uniform(0.5, 1.5, size=(10, 2, total))
+    cycle_starts = PERIOD * np.arange(total)
+
+    # Phase 1 is closed at time zero, so that every sampling cap has a DC path.
+    phase1 = [(0.0, 4.6e-9)] + [(t + 0.2e-9, t + 4.6e-9) for t in cycle_starts[1:]]
     phase2 = [(t + 5.2e-9, t + 9.6e-9) for t in cycle_starts]
-    if idle:
-        phase1, phase2 = [], []
+    if still:
+        phase1, phase2, cycle_starts = [(0.0, start)], [], cycle_starts[:1]
+    loaded = phase2[before:]
     vdd = setting.vdd
-    lines = [f".include {ROOT / 'benches' / 'mdac_load.sp'}", "* MDAC clocks, gated off until after READY"]
+    lines = [f".include {ROOT / 'benches' / 'mdac_load.sp'}", "* MDAC clocks from time zero"]
     for name, windows in (("p1", phase1), ("p2", phase2)):
         lines.append(f"V{name} {name}_src 0 pwl({pwl(pulses(windows, vdd))})")
         lines.append(f"R{name} {name}_src {name} 20")
@@ -142,15 +168,15 @@ def mdac_load(setting, start, cycles, seed, idle=False):
     for stage in range(10):
         for side, name in enumerate(("p", "n")):
             # Each residue settles during phase 1, then is held while the stage samples it.
-            points = [(0.0, 1.0)] + [(t + 0.1e-9, level) for t, level in zip(cycle_starts, inputs[stage, side])]
-            points = [(0.0, 1.0)] + [q for (t, level) in points[1:] for q in ((t - 0.2e-9, None), (t, level))]
+            points = [(0.0, 1.0)] + [(t + 0.1e-9, level) for t, level in zip(cycle_starts[1:], inputs[stage, side, 1:])]
+            points = [(0.0, inputs[stage, side, 0])] + [q for (t, level) in points[1:] for q in ((t - 0.2e-9, None), (t, level))]
             points = _hold(points)
             lines.append(f"Vin{stage}{name} in{stage}{name}_src 0 pwl({pwl(points)})")
             lines.append(f"Rin{stage}{name} in{stage}{name}_src in{stage}{name} 50")
     for stage in range(9):
         controls = []
         for label, value in (("up", 1), ("dn", -1), ("md", 0)):
-            windows = [w for w, code in zip(phase2, codes[stage]) if code == value]
+            windows = [w for w, code in zip(loaded, codes[stage]) if code == value]
             lines.append(f"V{label}{stage} {label}{stage}_src 0 pwl({pwl(pulses(windows, vdd))})")
             lines.append(f"R{label}{stage} {label}{stage}_src {label}{stage} 20")
             lines.append(f"V{label}{stage}b {label}{stage}b_src 0 pwl({pwl(pulses(windows, 0.0, vdd))})")
@@ -160,7 +186,7 @@ def mdac_load(setting, start, cycles, seed, idle=False):
         lines.append(f"Xstage{stage} vdda 0 vrefp vrefn vcmx vc1p vcm vc1n in{stage}p in{stage}n p1 p1b p2 p2b "
                      f"{' '.join(controls)} mdac_stage side={SIDES[stage]:.3g} wn={wn:.3g} wp={wp:.3g}")
     lines.append("Xflash vdda 0 vl3_0 vl3_1 vl3_2 vl3_3 vl3_4 vl3_5 in9p p1 p1b p2 p2b flash3_load")
-    return "\n".join(lines) + "\n", phase2
+    return "\n".join(lines) + "\n", loaded
 
 
 def _hold(points):

@@ -8,7 +8,7 @@ import numpy as np
 
 from refdrive import bench, measure
 
-STOP = bench.RESET_RELEASE + 2.2e-6
+STOP = bench.RESET_RELEASE + 2.4e-6
 SAVED = ["v(vrefp)", "v(vrefn)", "v(xdut.vtop)", "v(xdut.vrn)", "v(stb)", "v(sel)", "v(ready)"] + [f"v({line})" for line in bench.TRIMS]
 
 
@@ -29,14 +29,7 @@ write cal.raw {vectors}
 
 def operating_points(setting, codes):
     """The analog top alone at the final codes, then one step up on each buffer."""
-    lines = [f"* cal operating points at {setting.corner}", setting.netlist(), bench.supplies(setting)]
-    nodes = {"pre": 0, "sel": 0, "swap": 0, "stb": 0, "pd": 1}
-    for side in "pn":
-        nodes |= bench.line_levels(side, *codes[side])
-    for node, level in nodes.items():
-        lines += [f"V{node} {node}_src 0 {level * setting.vddd}", f"R{node} {node}_src {node} 1k"]
-    lines.append("Xdut vdda vddd 0 vref_in ibias vrefp vrefn vc1p vcm vc1n vl3_0 vl3_1 vl3_2 vl3_3 vl3_4 vl3_5")
-    lines.append(f"+ {' '.join(bench.TRIMS)} pre sel swap stb pd cmp refdrive_analog")
+    lines = [f"* cal operating points at {setting.corner}", setting.netlist(), bench.supplies(setting), bench.held(setting, codes)]
     control = ["op", "print v(vrefp)-v(xdut.vtop) v(vrefn)-v(xdut.vrn)"]
 
     # one step up on each buffer in turn, the half bit kept
@@ -75,13 +68,13 @@ def main():
     codes = {side: bench.code_of(side, final) for side in "pn"}
 
     # Each output against its target at every strobe, for the review of the search.
-    strobes = measure.edges(time, waves["v(stb)"], setting.vdd / 2, falling=False)
+    strobes = measure.edges(time, waves["v(stb)"], half, falling=False)
     with open(setting.folder / "strobes.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["time_ns", "select", "vrefp_minus_vtop_mv", "vrefn_minus_vrn_mv"])
         for at in strobes:
             row = [measure.sample(time, waves[name], np.array([at]))[0] for name in ("v(sel)", "v(vrefp)", "v(xdut.vtop)", "v(vrefn)", "v(xdut.vrn)")]
-            writer.writerow([f"{at * 1e9:.2f}", int(row[0] > setting.vdd / 2), f"{(row[1] - row[2]) * 1e3:.4f}", f"{(row[3] - row[4]) * 1e3:.4f}"])
+            writer.writerow([f"{at * 1e9:.2f}", int(row[0] > half), f"{(row[1] - row[2]) * 1e3:.4f}", f"{(row[3] - row[4]) * 1e3:.4f}"])
 
     log = setting.run("cal_op", operating_points(setting, codes))
     differences = printed(log, "v(vrefp)-v(xdut.vtop)")[:1] + printed(log, "v(vrefn)-v(xdut.vrn)")[:1]

@@ -31,6 +31,7 @@ module refdrive_cal (
   localparam int ConnectCycles   = 16;
   localparam int SwapCycles      = 8;
   localparam int FinishCycles    = 4;
+  localparam int SettleCycles    = 2;
   localparam logic [7:0] MidCode = 8'd128;
 
   typedef enum logic [2:0] {
@@ -127,10 +128,13 @@ module refdrive_cal (
           end
         end
 
-        // apply, settle, strobe; the decision is taken on the edge that ends the strobe
+        // Apply, settle for two cycles, strobe. The decision is taken on the
+        // edge that ends the strobe. The second settle cycle is there for the
+        // Vrefn buffer, whose loop takes about 30 ns to absorb the charge of
+        // four thermometer units switching at once.
         SEARCH: begin
-          if (count == 5'd1) strobe <= 1'b1;
-          if (count == 5'd2) begin
+          if (count == 5'(SettleCycles)) strobe <= 1'b1;
+          if (count == 5'(SettleCycles + 1)) begin
             count <= '0;
             if (mask != 8'h01) begin
               mask  <= mask >> 1;

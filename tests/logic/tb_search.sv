@@ -50,14 +50,15 @@ module tb_search;
   always @(sel or pd) select_change = $realtime;
   always @(swap) swap_change = $realtime;
 
-  // The first strobe after a select change follows 16 cycles of wait and one
-  // apply and one settle cycle, and the first after a swap follows 8 and two.
+  // Every strobe follows its code by an apply and two settle cycles. The first
+  // strobe after a select change follows 16 cycles of wait and those three,
+  // and the first after a swap follows 8 and three.
   always @(posedge strobe) begin
     strobes++;
     check(!pre && !pd, "strobe with precharge or power-down");
-    check($realtime - code_change >= 2 * Period - 0.001, "code not settled two cycles before the strobe");
-    check($realtime - select_change >= 18 * Period - 0.001, "strobe within 16 cycles of the select change");
-    check($realtime - swap_change >= 10 * Period - 0.001, "strobe within 8 cycles of the swap");
+    check($realtime - code_change >= 3 * Period - 0.001, "code not settled three cycles before the strobe");
+    check($realtime - select_change >= 19 * Period - 0.001, "strobe within 16 cycles of the select change");
+    check($realtime - swap_change >= 11 * Period - 0.001, "strobe within 8 cycles of the swap");
   end
 
   task automatic check(input bit condition, input string what);
