@@ -70,4 +70,10 @@ Each failure met on the way is listed below with its cause and fix. Where a bloc
    * - Top, attempt 3: 20 pF of cap_cmim on the follower gate, with the replica on its own driver. First load part at typ: 7.2 mV worst, Vrefp residue 0.85 mV, Vrefn -6.5 mV. 40 pF with 2.6 kOhm between EAOUT and the driver gave 5.9 mV and a worse Vrefp, and was not kept.
      - The follower gate still moves by several mV, partly through the driver's own Cgs into EAOUT. The Vrefn follower cuts off on its positive kick, and the gate then recovers with an undershoot of about 2 mV.
      - Open (main_typical and ref_error in signoff/pending): the gate of a follower sized for the trim law and matching needs a far stiffer drive than a 12 mS PMOS follower, for example a flipped voltage follower or a smaller follower with the trim in a separate device.
+   * - The CI run gave an untrimmed Vrefp offset sigma of 3.21 mV over 30 samples, against 0.79 mV with the shared gate.
+     - The replica's own gate driver (120 um at L 0.4 um) and its current source are small, and their Vsg mismatch against the follower gate's driver adds to the offset.
+     - Open (offset_sigma_p in signoff/pending): the replica driver and its source need the area of a matched pair.
+   * - In the CI run top, cal at slow and trim at slow passed their time limits.
+     - Every run of the whole analog top carries about 1400 PSP devices at about 25 ms a time point, and the runs share 8 cores.
+     - Open (bench_wall_time in signoff/pending).
 
