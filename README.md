@@ -45,7 +45,7 @@ The table below gives each row's figure from the run `signoff run signoff/refdri
 | Worst error over 10,000 cycles of random codes, on the model | at most 0.49 |  | mV |  |  |  | not measured (stretch) |
 | Calibration comparator input noise, rms, estimated from .noise | at most 0.1 | 0.10672 | mV | fast | 0.083933 | 0.10672 | missed on the schematic (stretch) |
 
-Rows that show no figure could not finish a corner inside its time limit under the load of the whole CI run, or have no bench yet. From the same run, the corners that finished gave: trim range 18.09 and 19.55 mV (Vrefp) and 17.07 and 18.29 mV (Vrefn), largest step 0.217 and 0.234 mV (Vrefp) and 0.202 and 0.215 mV (Vrefn), at typ and fast; cal ready in 2.136 us, Vrefp 0.35 and 4.13 steps and Vrefn 3.60 and 1.12 steps off their targets, at typ and fast. The top bench ran past its 20 minutes at every corner. Run alone at typ (`signoff sim`), it gave 25.2 mV with the shared gate, and its first load part gave 7.2 mV with the present circuit. signoff/pending gives the reason for each open row.
+Rows that show no figure could not finish a corner inside its time limit under the load of the whole CI run, or have no bench yet. From the same run, the corners that finished gave: trim range 18.09 and 19.55 mV (Vrefp) and 17.07 and 18.29 mV (Vrefn), largest step 0.217 and 0.234 mV (Vrefp) and 0.202 and 0.215 mV (Vrefn), at typ and fast; cal ready in 2.136 us, Vrefp 0.35 and 4.13 steps and Vrefn 3.60 and 1.12 steps off their targets, at typ and fast. The top bench ran past its 20 minutes at every corner. Run alone at typ (`signoff sim`), it gave 25.2 mV with the shared gate. A scratch run of its first load part alone, with the present circuit, gave 7.2 mV. signoff/pending gives the reason for each open row.
 
 ## 2 Tools
 
