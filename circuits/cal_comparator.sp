@@ -87,45 +87,83 @@ XMP_inp     PREN  INP   TAIL  TAIL  sg13_hv_pmos w=320u l=0.4u ng=16 as=61.2p ad
 XMP_inn     PREP  INN   TAIL  TAIL  sg13_hv_pmos w=320u l=0.4u ng=16 as=61.2p ad=54.4p ps=366.1u pd=325.4u
 
 * loads and band limit
-XR_loadp    PREP  VSS   VSS   rppd w=2u l=12u
-XR_loadn    PREN  VSS   VSS   rppd w=2u l=12u
-XC_band     PREP  PREN  cap_cmim w=21u l=21u
+* 14 um of rppd (1.9 kOhm) lifts the output common mode to 0.95 V (1.02 V at
+* slow), which gives the StrongARM's NMOS inputs their drive. The cap is cut to
+* match, so the bandwidth stays near 39 MHz and noise_mv below its 12 um value.
+XR_loadp    PREP  VSS   VSS   rppd w=2u l=14u
+XR_loadn    PREN  VSS   VSS   rppd w=2u l=14u
+XC_band     PREP  PREN  cap_cmim w=17.2u l=17.2u
 
 * ----------------------------------------------------------------------------
 * StrongARM latch
 * ----------------------------------------------------------------------------
-XMP_sa_tail SA_S  STBB  VDDA  VDDA  sg13_hv_pmos w=8u l=0.4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* The lower gate wins, so PREN drives the side that rises for INP above INN.
-XMP_sa_inp  SA_XP PREN  SA_S  SA_S  sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMP_sa_inn  SA_XN PREP  SA_S  SA_S  sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMP_sa_xp   SA_OP SA_ON SA_XP VDDA  sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMP_sa_xn   SA_ON SA_OP SA_XN VDDA  sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMN_sa_xp   SA_OP SA_ON VSS   VSS   sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMN_sa_xn   SA_ON SA_OP VSS   VSS   sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* strobe buffer, drives 48 um2 of switch gates and the resets
+XMN_stbd    STBD  STBB  VSS   VSS   sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMP_stbd    STBD  STBB  VDDA  VDDA  sg13_hv_pmos w=8u l=0.4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* reset low while STB is low
-XMN_rst_op  SA_OP STBB  VSS   VSS   sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMN_rst_on  SA_ON STBB  VSS   VSS   sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMN_rst_xp  SA_XP STBB  VSS   VSS   sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMN_rst_xn  SA_XN STBB  VSS   VSS   sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* input pair
+* The higher gate wins, so PREP pulls SA_ON down for INP above INN. Four
+* instances per side average the kit's length draw, and 48 um2 per side keeps
+* the latch near 0.2 mV sigma behind the preamp gain of 7.9 (30 samples).
+XMN_sa_inp1 SA_DP PREN  VSS   VSS   sg13_hv_nmos w=12u l=1u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
+XMN_sa_inp2 SA_DP PREN  VSS   VSS   sg13_hv_nmos w=12u l=1u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
+XMN_sa_inp3 SA_DP PREN  VSS   VSS   sg13_hv_nmos w=12u l=1u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
+XMN_sa_inp4 SA_DP PREN  VSS   VSS   sg13_hv_nmos w=12u l=1u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
+XMN_sa_inn1 SA_DN PREP  VSS   VSS   sg13_hv_nmos w=12u l=1u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
+XMN_sa_inn2 SA_DN PREP  VSS   VSS   sg13_hv_nmos w=12u l=1u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
+XMN_sa_inn3 SA_DN PREP  VSS   VSS   sg13_hv_nmos w=12u l=1u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
+XMN_sa_inn4 SA_DN PREP  VSS   VSS   sg13_hv_nmos w=12u l=1u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
+
+* strobe switches
+* The switches sit in the drains, with no tail. The input drains start and end
+* every decision at VSS, so the charge they kick onto the preamp nets back out
+* and no decision leaves a residue for the next. 1 um long because at 0.45 um
+* the kit's length draw alone gave 0.1 mV of offset.
+XMN_sa_sp   SA_XP STBD  SA_DP VSS   sg13_hv_nmos w=24u l=1u ng=2 as=8.16p ad=4.08p ps=49.36u pd=24.68u
+XMN_sa_sn   SA_XN STBD  SA_DN VSS   sg13_hv_nmos w=24u l=1u ng=2 as=8.16p ad=4.08p ps=49.36u pd=24.68u
+
+* cross-coupled pair
+* 12 um by 1 um matched no better, and its slower decision left 21 uV instead of
+* 7 uV of kick residue on the 0.5 V target at fast.
+XMN_sa_xp   SA_OP SA_ON SA_XP VSS   sg13_hv_nmos w=8u l=0.8u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+XMN_sa_xn   SA_ON SA_OP SA_XN VSS   sg13_hv_nmos w=8u l=0.8u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+XMP_sa_xp   SA_OP SA_ON VDDA  VDDA  sg13_hv_pmos w=8u l=0.8u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+XMP_sa_xn   SA_ON SA_OP VDDA  VDDA  sg13_hv_pmos w=8u l=0.8u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+
+* reset high while STB is low, every node back within 1.6 ns
+XMP_rst_op  SA_OP STBD  VDDA  VDDA  sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMP_rst_on  SA_ON STBD  VDDA  VDDA  sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMP_rst_xp  SA_XP STBD  VDDA  VDDA  sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMP_rst_xn  SA_XN STBD  VDDA  VDDA  sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ----------------------------------------------------------------------------
 * SR latch and output
 * ----------------------------------------------------------------------------
-XMN_qa      Q     SA_ON VSS   VSS   sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* output inverters
+* One minimum inverter on each StrongARM output, so both see exactly the same
+* load whatever state the SR latch holds.
+XMN_dp      DP    SA_ON VSS   VSS   sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP_dp      DP    SA_ON VDDA  VDDA  sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN_dn      DN    SA_OP VSS   VSS   sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP_dn      DN    SA_OP VDDA  VDDA  sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* NOR latch, Q cleared in power-down, PMOS stacks 6 um for equal inputs
+XMN_qa      Q     DN    VSS   VSS   sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMN_qb      Q     QB    VSS   VSS   sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMN_qc      Q     PD    VSS   VSS   sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMP_qa      q_M1  SA_ON VDDA  VDDA  sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMP_qa      q_M1  DN    VDDA  VDDA  sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMP_qb      q_M2  QB    q_M1  VDDA  sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMP_qc      Q     PD    q_M2  VDDA  sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMN_qba     QB    SA_OP VSS   VSS   sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN_qba     QB    DP    VSS   VSS   sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMN_qbb     QB    Q     VSS   VSS   sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMP_qba     qb_M  SA_OP VDDA  VDDA  sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMP_qbb     QB    Q     qb_M  VDDA  sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMP_qba     qb_M  DP    VDDA  VDDA  sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMP_qbb     QB    Q     qb_M  VDDA  sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * down-shifter on VDDD
-XMN_out     OUT   QB    VSS   VSS   sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMP_out     OUT   QB    VDDD  VDDD  sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* NMOS on both sides. The pull-up gate swings to VDDA and keeps 2 V of drive at
+* slow, where a PMOS from VDDD had 1.08 V and took 6.5 ns to raise OUT.
+XMN_out_hi  VDDD  Q     OUT   VSS   sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN_out_lo  OUT   QB    VSS   VSS   sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ----------------------------------------------------------------------------
 * Wire loads
@@ -136,6 +174,9 @@ XCw_inp    INP   VSS cparasitic c=20f
 XCw_inn    INN   VSS cparasitic c=20f
 XCw_prep   PREP  VSS cparasitic c=20f
 XCw_pren   PREN  VSS cparasitic c=20f
+XCw_stbd   STBD  VSS cparasitic c=20f
+XCw_saop   SA_OP VSS cparasitic c=5f
+XCw_saon   SA_ON VSS cparasitic c=5f
 XCw_out    OUT   VSS cparasitic c=50f
 
 .ends cal_comparator

@@ -37,6 +37,13 @@ XN10    M10  M9   VSS  rppd w=26u l=79u
 XN11    M11  M10  VSS  rppd w=26u l=79u
 XN12    VTOP M11  VSS  rppd w=26u l=79u
 
+* Tap decoupling
+* Nine stages of comparator and CMFB caps land on these taps at every phase 2.
+* Without the 10 pF each, the taps jumped by 60 to 150 mV and VTOP by 4 mV.
+XCT1    VC1P VSS  cap_cmim w=81.6u l=81.6u
+XCT2    VCM  VSS  cap_cmim w=81.6u l=81.6u
+XCT3    VC1N VSS  cap_cmim w=81.6u l=81.6u
+
 * Wire loads
 XCW1    VTOP VSS  cparasitic c=50f
 XCW2    VC1P VSS  cparasitic c=30f

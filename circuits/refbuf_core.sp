@@ -1,63 +1,60 @@
 * ============================================================================
 * refbuf_core.sp -- replica and trimmed output follower
 * ============================================================================
-.subckt refbuf_core VDDA VSS VG VGR REP OUT
+.subckt refbuf_core VDDA VSS VG REP OUT
 + T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 B0 B1 B2 B3 H
 
 * ----------------------------------------------------------------------------
 * Output follower
 * ----------------------------------------------------------------------------
-* One trim step is one 4 um finger at L 1.8 um, and code 128 holds 672 of them
-* (2688 um at 4.2 mA). The long channel is for the trim law, not for gm. The
-* step follows I/(gm + gmb) over W, so the range at slow and the code-0 step at
-* fast pull against each other, and their ratio grows with inversion level and
-* with the finger count. Kit DC sweeps of this array give 16.7 mV above mid code
-* at slow, a code-0 step of 0.234 mV at fast, gm + gmb of 35.8 mS at fast and a
-* gate at 2.79 V at slow. The 4840 um2 of gate put a thermometer carry near 0.13
-* step (sigma).
+* One trim step is one 1.5 um finger at L 0.9 um, and code 128 holds 672 of
+* them (1008 um at 4.0 to 4.2 mA). The step follows I/(gm + gmb) over W, so the range
+* and the code-0 step pull against each other, and W/L of 1120 sets the
+* inversion level where both hold at typ and fast (kit DC sweeps: 17.3 and
+* 16.4 mV above mid code at typ, code-0 step 0.238 mV at fast). At L 1.8 um the
+* same law held at slow as well, but the 16 pF of Cgs let the MDAC kick ring
+* the gate by several mV at the sampling instant.
 * A T, B or H line low turns its cell on.
 
 * base, always on, 544 steps
-XMbase   DBASE  VG    OUT   VSS   sg13_hv_nmos w=2176u l=1.8u ng=544 as=414.6p ad=413.4p ps=2391u pd=2383u
+XMbase   DBASE  VG    OUT   VSS   sg13_hv_nmos w=816u l=0.9u ng=544 as=155.5p ad=155p ps=1028u pd=1025u
 
 * thermometer units, 16 steps each
-XMu0     DU0    VG    OUT   VSS   sg13_hv_nmos w=64u l=1.8u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
-XMu1     DU1    VG    OUT   VSS   sg13_hv_nmos w=64u l=1.8u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
-XMu2     DU2    VG    OUT   VSS   sg13_hv_nmos w=64u l=1.8u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
-XMu3     DU3    VG    OUT   VSS   sg13_hv_nmos w=64u l=1.8u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
-XMu4     DU4    VG    OUT   VSS   sg13_hv_nmos w=64u l=1.8u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
-XMu5     DU5    VG    OUT   VSS   sg13_hv_nmos w=64u l=1.8u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
-XMu6     DU6    VG    OUT   VSS   sg13_hv_nmos w=64u l=1.8u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
-XMu7     DU7    VG    OUT   VSS   sg13_hv_nmos w=64u l=1.8u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
-XMu8     DU8    VG    OUT   VSS   sg13_hv_nmos w=64u l=1.8u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
-XMu9     DU9    VG    OUT   VSS   sg13_hv_nmos w=64u l=1.8u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
-XMu10    DU10   VG    OUT   VSS   sg13_hv_nmos w=64u l=1.8u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
-XMu11    DU11   VG    OUT   VSS   sg13_hv_nmos w=64u l=1.8u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
-XMu12    DU12   VG    OUT   VSS   sg13_hv_nmos w=64u l=1.8u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
-XMu13    DU13   VG    OUT   VSS   sg13_hv_nmos w=64u l=1.8u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
-XMu14    DU14   VG    OUT   VSS   sg13_hv_nmos w=64u l=1.8u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
+XMu0     DU0    VG    OUT   VSS   sg13_hv_nmos w=24u l=0.9u ng=16 as=5.01p ad=4.56p ps=33.83u pd=30.13u
+XMu1     DU1    VG    OUT   VSS   sg13_hv_nmos w=24u l=0.9u ng=16 as=5.01p ad=4.56p ps=33.83u pd=30.13u
+XMu2     DU2    VG    OUT   VSS   sg13_hv_nmos w=24u l=0.9u ng=16 as=5.01p ad=4.56p ps=33.83u pd=30.13u
+XMu3     DU3    VG    OUT   VSS   sg13_hv_nmos w=24u l=0.9u ng=16 as=5.01p ad=4.56p ps=33.83u pd=30.13u
+XMu4     DU4    VG    OUT   VSS   sg13_hv_nmos w=24u l=0.9u ng=16 as=5.01p ad=4.56p ps=33.83u pd=30.13u
+XMu5     DU5    VG    OUT   VSS   sg13_hv_nmos w=24u l=0.9u ng=16 as=5.01p ad=4.56p ps=33.83u pd=30.13u
+XMu6     DU6    VG    OUT   VSS   sg13_hv_nmos w=24u l=0.9u ng=16 as=5.01p ad=4.56p ps=33.83u pd=30.13u
+XMu7     DU7    VG    OUT   VSS   sg13_hv_nmos w=24u l=0.9u ng=16 as=5.01p ad=4.56p ps=33.83u pd=30.13u
+XMu8     DU8    VG    OUT   VSS   sg13_hv_nmos w=24u l=0.9u ng=16 as=5.01p ad=4.56p ps=33.83u pd=30.13u
+XMu9     DU9    VG    OUT   VSS   sg13_hv_nmos w=24u l=0.9u ng=16 as=5.01p ad=4.56p ps=33.83u pd=30.13u
+XMu10    DU10   VG    OUT   VSS   sg13_hv_nmos w=24u l=0.9u ng=16 as=5.01p ad=4.56p ps=33.83u pd=30.13u
+XMu11    DU11   VG    OUT   VSS   sg13_hv_nmos w=24u l=0.9u ng=16 as=5.01p ad=4.56p ps=33.83u pd=30.13u
+XMu12    DU12   VG    OUT   VSS   sg13_hv_nmos w=24u l=0.9u ng=16 as=5.01p ad=4.56p ps=33.83u pd=30.13u
+XMu13    DU13   VG    OUT   VSS   sg13_hv_nmos w=24u l=0.9u ng=16 as=5.01p ad=4.56p ps=33.83u pd=30.13u
+XMu14    DU14   VG    OUT   VSS   sg13_hv_nmos w=24u l=0.9u ng=16 as=5.01p ad=4.56p ps=33.83u pd=30.13u
 
 * binary cells of 8, 4, 2 and 1 steps, then the half cell
-XMb3     DB3    VG    OUT   VSS   sg13_hv_nmos w=32u l=1.8u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
-XMb2     DB2    VG    OUT   VSS   sg13_hv_nmos w=16u l=1.8u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-XMb1     DB1    VG    OUT   VSS   sg13_hv_nmos w=8u l=1.8u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XMb0     DB0    VG    OUT   VSS   sg13_hv_nmos w=4u l=1.8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMh      DH     VG    OUT   VSS   sg13_hv_nmos w=2u l=1.8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMb3     DB3    VG    OUT   VSS   sg13_hv_nmos w=12u l=0.9u ng=8 as=2.73p ad=2.28p ps=18.77u pd=15.07u
+XMb2     DB2    VG    OUT   VSS   sg13_hv_nmos w=6u l=0.9u ng=4 as=1.59p ad=1.14p ps=11.23u pd=7.534u
+XMb1     DB1    VG    OUT   VSS   sg13_hv_nmos w=3u l=0.9u ng=2 as=1.02p ad=0.57p ps=7.465u pd=3.767u
+XMb0     DB0    VG    OUT   VSS   sg13_hv_nmos w=1.5u l=0.9u ng=1 as=0.51p ad=0.51p ps=3.732u pd=3.732u
+XMh      DH     VG    OUT   VSS   sg13_hv_nmos w=0.75u l=0.9u ng=1 as=0.255p ad=0.255p ps=2.012u pd=2.012u
 
 * ----------------------------------------------------------------------------
 * Replica
 * ----------------------------------------------------------------------------
-* One eighth of the follower at code 128 (84 of 672 fingers), at the same
-* current density, so its gate-source voltage equals the follower's. Its gate
-* VGR has a driver of its own, so the MDAC kick on the follower gate never
-* reaches the loop.
-XMrep    DREP   VGR   REP   VSS   sg13_hv_nmos w=336u l=1.8u ng=84 as=65.04p ad=63.84p ps=376.5u pd=367.9u
+* One eighth of the follower at code 128 (84 of 672 fingers) on the same gate,
+* at the same current density, so its gate-source voltage equals the follower's.
+XMrep    DREP   VG    REP   VSS   sg13_hv_nmos w=126u l=0.9u ng=84 as=24.39p ad=23.94p ps=161.9u pd=158.2u
 
 * ----------------------------------------------------------------------------
 * Drain switches to VDDA
 * ----------------------------------------------------------------------------
-* One eighth of the width of the follower cell they feed, for a drop of about
-* 60 mV at every cell's current density. The base and replica switches are
+* Sized to the current of the cell they feed, for a drop of about 60 mV at
+* every cell's current density. The base and replica switches are
 * always on, so every follower sees the same drain voltage. The two smallest
 * switches sit near minimum width, where their extra drop is worth a few
 * percent of a step.
@@ -88,20 +85,19 @@ XSh      DH     H     VDDA  VDDA  sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.
 * Dummies
 * ----------------------------------------------------------------------------
 * One finger at each end of the follower row and of the replica row, held off.
-XMdum0   VSS    VSS   VSS   VSS   sg13_hv_nmos w=4u l=1.8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMdum1   VSS    VSS   VSS   VSS   sg13_hv_nmos w=4u l=1.8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMdum2   VSS    VSS   VSS   VSS   sg13_hv_nmos w=4u l=1.8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMdum3   VSS    VSS   VSS   VSS   sg13_hv_nmos w=4u l=1.8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMdum0   VSS    VSS   VSS   VSS   sg13_hv_nmos w=1.5u l=0.9u ng=1 as=0.51p ad=0.51p ps=3.732u pd=3.732u
+XMdum1   VSS    VSS   VSS   VSS   sg13_hv_nmos w=1.5u l=0.9u ng=1 as=0.51p ad=0.51p ps=3.732u pd=3.732u
+XMdum2   VSS    VSS   VSS   VSS   sg13_hv_nmos w=1.5u l=0.9u ng=1 as=0.51p ad=0.51p ps=3.732u pd=3.732u
+XMdum3   VSS    VSS   VSS   VSS   sg13_hv_nmos w=1.5u l=0.9u ng=1 as=0.51p ad=0.51p ps=3.732u pd=3.732u
 
 * ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
-* The gate and source buses run the length of the array, about 1.5 mm of
-* paired Metal2 and Metal3 straps.
+* The gate and source buses run the length of the array in paired Metal2 and
+* Metal3 straps. The values are kept from the longer array of the first cut.
 XCw_vg    VG    VSS cparasitic c=400f
 XCw_out   OUT   VSS cparasitic c=600f
 XCw_rep   REP   VSS cparasitic c=80f
-XCw_vgr   VGR   VSS cparasitic c=50f
 XCw_base  DBASE VSS cparasitic c=200f
 XCw_drep  DREP  VSS cparasitic c=40f
 XCw_du0   DU0    VSS cparasitic c=15f

@@ -23,8 +23,11 @@ XMsd    BS    BS    VSS   VSS   sg13_hv_nmos w=20u   l=2u   ng=2   as=6.8p ad=3.
 * FB on the inverting input: a higher EAOUT lifts VG and REP.
 XEA     VDDA  VSS   IB    VIN   FB    EAOUT ea_vrefn
 
-* dominant pole, 3.3 pF for 22 MHz and 65 degrees or more
+* dominant pole, 3.3 pF and 5 pF
+* The second capacitor holds EAOUT against the kick that the driver's Cgs
+* brings back from the follower gate.
 XCc     EAOUT VSS   cap_cmim w=46.9u l=46.9u
+XCe     EAOUT VSS   cap_cmim w=57.7u l=57.7u
 
 * ----------------------------------------------------------------------------
 * Gate driver
@@ -35,21 +38,15 @@ XCc     EAOUT VSS   cap_cmim w=46.9u l=46.9u
 * 0.15 V.
 XMdrv   VSS   EAOUT VG    VG    sg13_hv_pmos w=1000u l=0.4u ng=100 as=193p ad=190p ps=1059u pd=1038u
 
-* source, 100 units for 1 mA
-XMdb    VG    IB    VDDA  VDDA  sg13_hv_pmos w=400u  l=2u   ng=100 as=77.2p ad=76p ps=446.6u pd=438u
-XCvg    VG    VSS   cap_cmim w=115.4u l=115.4u
-
-* Replica gate driver, 12 % of the follower gate's at the same density, so both
-* gates sit one Vsg above EAOUT. The follower gate is held by 20 pF as well.
-* Each MDAC kick pushes a shared gate by about 20 mV through Cgs, and the loop
-* then left the output 2 to 9 mV off at the next sampling instant.
-XMdrvr  VSS   EAOUT VGR   VGR   sg13_hv_pmos w=120u  l=0.4u ng=12  as=25.8p ad=22.8p ps=145.2u pd=124.6u
-XMdbr   VGR   IB    VDDA  VDDA  sg13_hv_pmos w=48u   l=2u   ng=12  as=10.32p ad=9.12p ps=61.16u pd=52.56u
+* source, 150 units for 1.5 mA
+* The gate has no capacitor of its own, so that the Cgs charge of each kick
+* returns within the phase. The driver current sets how fast it comes back.
+XMdb    VG    IB    VDDA  VDDA  sg13_hv_pmos w=600u  l=2u   ng=150 as=115.8p ad=114p ps=669.9u pd=657u
 
 * ----------------------------------------------------------------------------
 * Core
 * ----------------------------------------------------------------------------
-Xcore   VDDA  VSS   VG    VGR   REP   OUT
+Xcore   VDDA  VSS   VG    REP   OUT
 + T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 B0 B1 B2 B3 H refbuf_core
 
 * ----------------------------------------------------------------------------

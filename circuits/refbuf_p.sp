@@ -8,20 +8,25 @@
 * Bias
 * ----------------------------------------------------------------------------
 * W/L of 20 keeps the gate driver's current source near weak inversion, so it
-* holds its current with the 0.34 V that the slow corner leaves above VG.
+* holds its current with the 0.43 V that the slow corner leaves above VG.
 XMB     IB    IB    VDDA  VDDA  sg13_hv_pmos w=20u   l=1u ng=4   as=5.3p    ad=3.8p    ps=32.12u pd=21.52u
 
-* The sink mirror is 5 times the bias, not 5.25. The bias block's sink, this
-* mirror and the sinks all sit at a higher Vds than their diodes, which adds
-* about 4 % to the sink current.
-XMBS    NB    IB    VDDA  VDDA  sg13_hv_pmos w=100u  l=1u ng=20  as=20.5p   ad=19p     ps=118.2u pd=107.6u
+* The sink mirror is 4.8 times the bias, for about 4.0 mA in the follower. The
+* bias block's sink, this mirror and the sinks all sit at a higher Vds than
+* their diodes, which adds about 4 %. The Vrefp follower runs 4 % below the
+* Vrefn one, because its code-0 step at fast is the one near the trim row.
+XMBS    NB    IB    VDDA  VDDA  sg13_hv_pmos w=96u   l=1u ng=20  as=19.7p   ad=18.2p   ps=114.2u pd=103.6u
 XMBE    IBEA  IB    VDDA  VDDA  sg13_hv_pmos w=40u   l=1u ng=8   as=9.1p    ad=7.6p    ps=53.64u pd=43.04u
 XMNB    NB    NB    VSS   VSS   sg13_hv_nmos w=20u   l=4u ng=1   as=6.8p    ad=6.8p    ps=40.68u pd=40.68u
 
 * ----------------------------------------------------------------------------
 * Error amplifier
 * ----------------------------------------------------------------------------
-XEA     VDDA VSS IBEA VIN FB EAOUT ea_vrefp
+* VTOP through a low-pass, so that the error amplifier's input pair does not
+* push its kickback into op-amp A
+XRIN    VIN   VINF  VSS   rppd w=2u l=7u
+XCIN    VINF  VSS   cap_cmim w=81.6u l=81.6u
+XEA     VDDA VSS IBEA VINF FB EAOUT ea_vrefp
 
 * Compensation, 2.5 pF with 490 Ohm
 * The zero near 130 MHz offsets part of the mirror pole. A resistor above about
@@ -29,25 +34,25 @@ XEA     VDDA VSS IBEA VIN FB EAOUT ea_vrefp
 XRZ     EAOUT CZ    VSS   rppd w=2u l=3.5u
 XCC     CZ    VSS   cap_cmim w=40.8u l=40.8u
 
+* 10 pF straight on EAOUT. Through the driver's Cgs each MDAC kick moves
+* EAOUT, and with only the 490 Ohm branch there the driver's output turned
+* inductive and the follower gate rang for several ns.
+XCE     EAOUT VSS   cap_cmim w=81.6u l=81.6u
+
 * ----------------------------------------------------------------------------
 * Gate driver
 * ----------------------------------------------------------------------------
-* PMOS follower with its n-well on VG, 11.6 mS at 1 mA at slow
+* PMOS follower with its n-well on VG, 1.5 mA. The gate has no capacitor of its
+* own, so that the Cgs charge of each kick returns within the phase. In trial
+* runs a gate cap of 5 to 80 pF left 0.7 to 2.4 mV at the sampling instant.
+* The driver current sets how fast the gate comes back.
 XMDRV   VSS   EAOUT VG    VG    sg13_hv_pmos w=1000u l=0.4u ng=100 as=193p  ad=190p    ps=1059u  pd=1038u
-XMSRC   VG    IB    VDDA  VDDA  sg13_hv_pmos w=2000u l=1u ng=400 as=381.5p  ad=380p    ps=2163u  pd=2152u
-XCVG    VG    VSS   cap_cmim w=115.4u l=115.4u
-
-* Replica gate driver, 12 % of the follower gate's at the same density, so both
-* gates sit one Vsg above EAOUT. The follower gate is held by 20 pF as well.
-* Each MDAC kick pulls a shared gate by about 20 mV through Cgs, and the loop
-* then left the output 2 to 9 mV off at the next sampling instant.
-XMDRVR  VSS   EAOUT VGR   VGR   sg13_hv_pmos w=120u  l=0.4u ng=12  as=25.8p   ad=22.8p   ps=145.2u pd=124.6u
-XMSRCR  VGR   IB    VDDA  VDDA  sg13_hv_pmos w=240u  l=1u ng=48  as=47.1p   ad=45.6p   ps=268.8u pd=258.2u
+XMSRC   VG    IB    VDDA  VDDA  sg13_hv_pmos w=3000u l=1u ng=600 as=571.5p  ad=570p    ps=3243u  pd=3232u
 
 * ----------------------------------------------------------------------------
 * Replica and output follower
 * ----------------------------------------------------------------------------
-XCORE   VDDA VSS VG VGR REP OUT
+XCORE   VDDA VSS VG REP OUT
 + T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 B0 B1 B2 B3 H refbuf_core
 
 * ----------------------------------------------------------------------------

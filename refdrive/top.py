@@ -16,6 +16,12 @@ READY_BY = bench.RESET_RELEASE + 2.3e-6     # the planned first reference phase,
 CALIBRATED = ["v(ready)"] + [f"v({line})" for line in bench.TRIMS]
 SAVED = ["v(vrefp)", "v(vrefn)", "v(p2)", "i(vvdda)"]
 
+# The references are read where phase 2 starts to fall (1 % of its swing). The
+# switches' own charge, which the falling gates push back into VREFP and VREFN
+# during the edge, belongs to the MDAC and not to the reference. The error at
+# the middle of the edge is printed beside it.
+ONSET = 0.99
+
 
 # ----------------------------------------------------------------------------
 # Decks
@@ -81,12 +87,14 @@ def part_figures(setting, raw):
     time, waves = measure.read(raw, SAVED)
     start = WARMUP * bench.PERIOD
     level = setting.vdd / 2
-    instants = measure.sampling_instants(time, waves["v(p2)"], level, start)
+    onset = ONSET * setting.vdd
+    instants = measure.sampling_instants(time, waves["v(p2)"], onset, start)
     if len(instants) != CYCLES // PARTS:
         raise measure.MeasureError(f"{len(instants)} sampling instants, not {CYCLES // PARTS}")
+    middle = measure.sampling_instants(time, waves["v(p2)"], level, start)
 
     # The same phase in the idle cycles, after the first
-    falling = measure.edges(time, waves["v(p2)"], level, falling=True)
+    falling = measure.edges(time, waves["v(p2)"], onset, falling=True)
     idle = falling[(falling > bench.PERIOD) & (falling < start)]
     if len(idle) != WARMUP - 1:
         raise measure.MeasureError(f"{len(idle)} idle instants, not {WARMUP - 1}")
@@ -96,6 +104,7 @@ def part_figures(setting, raw):
     active = (time >= start) & (time <= start + CYCLES // PARTS * bench.PERIOD)
     figures = {
         "errors": measure.reference_error(time, waves["v(vrefp)"], waves["v(vrefn)"], instants),
+        "middle_errors": measure.reference_error(time, waves["v(vrefp)"], waves["v(vrefn)"], middle),
         "idle_errors": measure.reference_error(time, waves["v(vrefp)"], waves["v(vrefn)"], idle),
         "idd": -np.trapezoid(waves["i(vvdda)"][active], time[active]) / (time[active][-1] - time[active][0]),
     }
@@ -115,6 +124,8 @@ def report(ready, codes, parts):
     print(f"error_mv = {abs(error) * 1e3:.5f}")
     print(f"error_signed_mv = {error * 1e3:.5f}")
     print(f"instants = {len(errors)}")
+    middle, _ = measure.worst(np.concatenate([part["middle_errors"] for part in parts]))
+    print(f"error_mid_edge_mv = {abs(middle) * 1e3:.5f}")
     print(f"idle_error_mv = {abs(measure.worst(np.concatenate([part['idle_errors'] for part in parts]))[0]) * 1e3:.5f}")
     print(f"idd_ma = {np.mean([part['idd'] for part in parts]) * 1e3:.4f}")
     print(f"ready_us = {(ready - bench.RESET_RELEASE) * 1e6:.4f}")
