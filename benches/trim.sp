@@ -143,14 +143,15 @@ Xdut vdda vddd 0 vref_in ibias vrefp vrefn vc1p vcm vc1n vl3_0 vl3_1 vl3_2 vl3_3
 
 .control
 * ----------------------------------------------------------------------------
-* Transfer, one code every 60 ns
+* Transfer, one code every 40 ns
 * ----------------------------------------------------------------------------
 * A DC sweep cannot follow the level-shifter latches from code to code, so
 * the codes are stepped in a transient and each is read 2 ns before the next.
 * Slots 0 and 1 hold code 128, slots 2 to 128 climb to 255, slots 129 and 130
 * hold 127, slots 131 to 257 descend to 0, and slot 258 adds the half cell.
 let slots = 259
-let hold = 60e-9
+let hold = 40e-9
+let stride = hold/2e-9
 let codes = vector(slots)
 let slot = 0
 while slot lt slots
@@ -186,16 +187,16 @@ let half_on[2] = 258*hold + 10e-12
 let half_on[3] = 1
 alter @Vhalf[pwl] = half_on
 
-tran 2n 15.54u 0 2n
+tran 2n 10.36u 0 2n
 let out_p = (v(vrefp) - v(xdut.vtop))*1000
 let out_n = (v(vrefn) - v(xdut.vrn))*1000
 linearize out_p out_n
-let read_p = vector(259)
-let read_n = vector(259)
+let read_p = vector(slots)
+let read_n = vector(slots)
 let slot = 0
-while slot lt 259
-  let read_p[slot] = out_p[30*slot + 29]
-  let read_n[slot] = out_n[30*slot + 29]
+while slot lt slots
+  let read_p[slot] = out_p[stride*slot + stride - 1]
+  let read_n[slot] = out_n[stride*slot + stride - 1]
   let slot = slot + 1
 end
 

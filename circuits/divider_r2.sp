@@ -21,13 +21,15 @@ XR11    VL3_5 VL3_4 VSS  rppd w=8u l=15.2u
 XR12    VTOP  VL3_5 VSS  rppd w=8u l=15.2u
 
 * Tap decoupling
-* 10 pF per tap holds a 50 fF comparator kick to 5 mV at worst
-XC0     VL3_0 VSS  cap_cmim w=81.6u l=81.6u
-XC1     VL3_1 VSS  cap_cmim w=81.6u l=81.6u
-XC2     VL3_2 VSS  cap_cmim w=81.6u l=81.6u
-XC3     VL3_3 VSS  cap_cmim w=81.6u l=81.6u
-XC4     VL3_4 VSS  cap_cmim w=81.6u l=81.6u
-XC5     VL3_5 VSS  cap_cmim w=81.6u l=81.6u
+* The six flash caps sample one input and land on the taps together at every
+* phase 2. With 10 pF per tap the charge that flows on through the string moved
+* VTOP by up to 0.5 mV at the sampling instants, and 50 pF per tap halves that.
+XC0     VL3_0 VSS  cap_cmim w=182.6u l=182.6u
+XC1     VL3_1 VSS  cap_cmim w=182.6u l=182.6u
+XC2     VL3_2 VSS  cap_cmim w=182.6u l=182.6u
+XC3     VL3_3 VSS  cap_cmim w=182.6u l=182.6u
+XC4     VL3_4 VSS  cap_cmim w=182.6u l=182.6u
+XC5     VL3_5 VSS  cap_cmim w=182.6u l=182.6u
 
 * Wire loads
 XCW1    VTOP  VSS  cparasitic c=50f

@@ -39,10 +39,11 @@ XN12    VTOP M11  VSS  rppd w=26u l=79u
 
 * Tap decoupling
 * Nine stages of comparator and CMFB caps land on these taps at every phase 2.
-* Without the 10 pF each, the taps jumped by 60 to 150 mV and VTOP by 4 mV.
-XCT1    VC1P VSS  cap_cmim w=81.6u l=81.6u
-XCT2    VCM  VSS  cap_cmim w=81.6u l=81.6u
-XCT3    VC1N VSS  cap_cmim w=81.6u l=81.6u
+* Without decoupling the taps jumped by 60 to 150 mV and VTOP by 4 mV. 20 pF
+* each keeps the charge that reaches VTOP smaller than the flash load's on R2.
+XCT1    VC1P VSS  cap_cmim w=115.4u l=115.4u
+XCT2    VCM  VSS  cap_cmim w=115.4u l=115.4u
+XCT3    VC1N VSS  cap_cmim w=115.4u l=115.4u
 
 * Wire loads
 XCW1    VTOP VSS  cparasitic c=50f

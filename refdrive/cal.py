@@ -20,7 +20,7 @@ def transient(setting):
 {bench.dut()}
 .control
 save {vectors}
-tran 50p {STOP:.4e} 0 200p
+tran 50p {STOP:.4e} 0 500p
 write cal.raw {vectors}
 .endc
 .end

@@ -39,7 +39,7 @@ def calibration(setting):
 {load}
 .control
 save {vectors}
-tran 50p {READY_BY:.4e} 0 200p
+tran 50p {READY_BY:.4e} 0 500p
 write top_cal.raw {vectors}
 .endc
 .end

@@ -1,15 +1,15 @@
 # miyra-refdrive
 
-miyra-refdrive is the reference driver of a 12-bit, 100 MS/s pipelined ADC on IHP SG13G2 (sg13_hv MOS). It holds Vrefp - Vrefn within 0.49 mV of 1.000 V at every MDAC sampling instant after a start-up calibration. Op-amp A forces a tap of the rppd divider R1 to the 1.2 V bandgap input, so VTOP sits at 1.5 V. R2 gives the six levels of the 3-bit last stage, R3 the comparator and common-mode levels, and a separate unloaded string gives VRN (0.5 V). Each of the Vrefp and Vrefn buffers closes an error-amplifier loop around a replica NMOS follower at one eighth of the current. A PMOS follower drives the shared gate, and the output follower sits outside the loop with an 8-bit trim of its width plus a half cell. The replica gate has a driver of its own from the same amplifier output, so that the MDAC kick on the follower gate does not reach the loop. A start-up search trims each output against its target through a preamp and StrongARM comparator, twice with swapped inputs, and applies the average. The top four trim bits drive 15 equal thermometer units.
+miyra-refdrive is the reference driver of a 12-bit, 100 MS/s pipelined ADC on IHP SG13G2 (sg13_hv MOS). It holds Vrefp - Vrefn within 0.49 mV of 1.000 V at every MDAC sampling instant after a start-up calibration. Op-amp A forces a tap of the rppd divider R1 to the 1.2 V bandgap input, so VTOP sits at 1.5 V. R2 gives the six levels of the 3-bit last stage, R3 the comparator and common-mode levels, and a separate unloaded string gives VRN (0.5 V). Each of the Vrefp and Vrefn buffers closes an error-amplifier loop around a replica NMOS follower at one eighth of the current. A PMOS follower of 1.5 mA drives the gate that the replica shares with the output follower, which sits outside the loop with an 8-bit trim of its width plus a half cell. The gate carries no capacitor, so that the charge that each MDAC kick pushes through the follower's Cgs returns within the phase. A start-up search trims each output against its target through a preamp and StrongARM comparator, twice with swapped inputs, and applies the average. The top four trim bits drive 15 equal thermometer units.
 
 ```
  VREF_IN 1.2V ->[A]-> VTOP 1.5V --+--[R1: tap 4/5 -> A(-)]
                                   +--[R2: taps 5,6,7,9,10,11 of 12]--> VL3[5:0]
                                   +--[R3: 9=VC1P 8=VCM 7=VC1N of 12] [VRN string, unloaded]
-   VTOP -> [EA_P]--+->[PMOS driver 1/8]--replica 1/8 --> EA_P(-)
-                   +->[PMOS driver]--VGP, 20 pF--output follower, 15 + 4 + half trim --> VREFP, 20 pF
-   VRN  -> [EA_N]--+->[PMOS driver 1/8]--replica 1/8 --> EA_N(-)
-                   +->[PMOS driver]--VGN, 20 pF--output follower, 15 + 4 + half trim --> VREFN, 20 pF
+   VTOP -> [EA_P]->[PMOS driver]--VGP--+--replica 1/8 --> EA_P(-)
+                                       +--output follower, 15 + 4 + half trim --> VREFP, 20 pF
+   VRN  -> [EA_N]->[PMOS driver]--VGN--+--replica 1/8 --> EA_N(-)
+                                       +--output follower, 15 + 4 + half trim --> VREFN, 20 pF
    VREFP/VTOP or VREFN/VRN -> precharge, mux, swap -> preamp -> StrongARM -> cal logic -> level shifters -> trim
 ```
 
