@@ -8,12 +8,13 @@
 * Output follower
 * ----------------------------------------------------------------------------
 * One trim step is one 1.5 um finger at L 0.9 um, and code 128 holds 672 of
-* them (1008 um at 4.0 to 4.2 mA). The step follows I/(gm + gmb) over W, so the range
-* and the code-0 step pull against each other, and W/L of 1120 sets the
-* inversion level where both hold at typ and fast (kit DC sweeps: 17.3 and
-* 16.4 mV above mid code at typ, code-0 step 0.238 mV at fast). At L 1.8 um the
-* same law held at slow as well, but the 16 pF of Cgs let the MDAC kick ring
-* the gate by several mV at the sampling instant.
+* them (1008 um at 4.0 mA for Vrefp, 5.2 mA for Vrefn). The step follows
+* I/(gm + gmb) over W, so the range and the code-0 step pull against each
+* other, and W/L of 1120 sets the inversion level where both hold at typ and
+* fast (kit DC sweeps: 17.3 and 18.0 mV above mid code at typ, code-0 steps of
+* 0.238 and 0.231 mV at fast). At L 1.8 um the same law held at slow as well,
+* but the 16 pF of Cgs let the MDAC kick ring the gate by several mV at the
+* sampling instant.
 * A T, B or H line low turns its cell on.
 
 * base, always on, 544 steps

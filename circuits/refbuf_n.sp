@@ -11,10 +11,11 @@
 XMB     IB    IB    VDDA  VDDA  sg13_hv_pmos w=4u    l=2u   ng=1   as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * sink gate line
-* The diode is two fingers of the sink unit. At Vds = Vgs it carries about
-* 2.5 % more than a sink finger at 0.5 V, so it is fed 5.25 units (54 uA)
-* rather than 52.5 uA to land near 4.2 mA.
-XMsf    BS    IB    VDDA  VDDA  sg13_hv_pmos w=21u   l=2u   ng=5   as=4.62p ad=4.62p ps=27.4u pd=27.4u
+* The diode is two fingers of the sink unit, fed 6.5 units (65 uA) for about
+* 5.2 mA in the follower. The Vrefn follower runs 30 % above the Vrefp one,
+* because it settles its kick more slowly at the same density and holds the
+* smaller trim range.
+XMsf    BS    IB    VDDA  VDDA  sg13_hv_pmos w=26u   l=2u   ng=5   as=5.62p ad=5.62p ps=32.4u pd=32.4u
 XMsd    BS    BS    VSS   VSS   sg13_hv_nmos w=20u   l=2u   ng=2   as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
 * ----------------------------------------------------------------------------
@@ -38,10 +39,11 @@ XCe     EAOUT VSS   cap_cmim w=57.7u l=57.7u
 * 0.15 V.
 XMdrv   VSS   EAOUT VG    VG    sg13_hv_pmos w=1000u l=0.4u ng=100 as=193p ad=190p ps=1059u pd=1038u
 
-* source, 150 units for 1.5 mA
+* source, 100 units for 1 mA
 * The gate has no capacitor of its own, so that the Cgs charge of each kick
-* returns within the phase. The driver current sets how fast it comes back.
-XMdb    VG    IB    VDDA  VDDA  sg13_hv_pmos w=600u  l=2u   ng=150 as=115.8p ad=114p ps=669.9u pd=657u
+* returns within the phase. Runs of 1 to 2.5 mA here left the Vrefn error at
+* the sampling instant unchanged, so the current went to the follower.
+XMdb    VG    IB    VDDA  VDDA  sg13_hv_pmos w=400u  l=2u   ng=100 as=77.2p ad=76p ps=446.6u pd=438u
 
 * ----------------------------------------------------------------------------
 * Core

@@ -13,8 +13,8 @@ XMB     IB    IB    VDDA  VDDA  sg13_hv_pmos w=20u   l=1u ng=4   as=5.3p    ad=3
 
 * The sink mirror is 4.8 times the bias, for about 4.0 mA in the follower. The
 * bias block's sink, this mirror and the sinks all sit at a higher Vds than
-* their diodes, which adds about 4 %. The Vrefp follower runs 4 % below the
-* Vrefn one, because its code-0 step at fast is the one near the trim row.
+* their diodes, which adds about 4 %. The Vrefp follower runs below the Vrefn
+* one, because its code-0 step at fast is the one near the trim row.
 XMBS    NB    IB    VDDA  VDDA  sg13_hv_pmos w=96u   l=1u ng=20  as=19.7p   ad=18.2p   ps=114.2u pd=103.6u
 XMBE    IBEA  IB    VDDA  VDDA  sg13_hv_pmos w=40u   l=1u ng=8   as=9.1p    ad=7.6p    ps=53.64u pd=43.04u
 XMNB    NB    NB    VSS   VSS   sg13_hv_nmos w=20u   l=4u ng=1   as=6.8p    ad=6.8p    ps=40.68u pd=40.68u
@@ -42,12 +42,12 @@ XCE     EAOUT VSS   cap_cmim w=81.6u l=81.6u
 * ----------------------------------------------------------------------------
 * Gate driver
 * ----------------------------------------------------------------------------
-* PMOS follower with its n-well on VG, 1.5 mA. The gate has no capacitor of its
+* PMOS follower with its n-well on VG, 1.25 mA. The gate has no capacitor of its
 * own, so that the Cgs charge of each kick returns within the phase. In trial
 * runs a gate cap of 5 to 80 pF left 0.7 to 2.4 mV at the sampling instant.
 * The driver current sets how fast the gate comes back.
 XMDRV   VSS   EAOUT VG    VG    sg13_hv_pmos w=1000u l=0.4u ng=100 as=193p  ad=190p    ps=1059u  pd=1038u
-XMSRC   VG    IB    VDDA  VDDA  sg13_hv_pmos w=3000u l=1u ng=600 as=571.5p  ad=570p    ps=3243u  pd=3232u
+XMSRC   VG    IB    VDDA  VDDA  sg13_hv_pmos w=2500u l=1u ng=500 as=476.5p  ad=475p    ps=2703u  pd=2692u
 
 * ----------------------------------------------------------------------------
 * Replica and output follower

@@ -77,3 +77,33 @@ Each failure met on the way is listed below with its cause and fix. Where a bloc
      - Every run of the whole analog top carries about 1400 PSP devices at about 25 ms a time point, and the runs share 8 cores.
      - Open (bench_wall_time in signoff/pending).
 
+   * - A short bench of both buffers under the MDAC load at code 128 (scratch runs, typ) reproduced the top figure of attempt 3: Vrefn 4 to 6 mV low at the phase-2 clock crossing, Vrefp 0.5 to 0.7 mV.
+     - Two causes. The reference switches of the load push their own channel charge into VREFP and VREFN while their gates fall, so a reading at the middle of the edge carries about 2.5 mV of the switches' charge. And with 16 pF of follower Cgs on the gate, the follower gate and the error amplifier rang for several ns after each kick.
+     - top reads the references where phase 2 starts to fall (1 % of its swing) and prints the mid-edge error beside it. The follower became 1.5 um fingers at L 0.9 um (Cgs about 3 pF), the gate capacitors and the replica drivers went, so the replica shares the gate again, and plain capacitors on both error-amplifier outputs keep the gate driver from turning inductive. Short bench: 0.14 to 0.40 mV loaded against idle.
+   * - Attempts on the follower gate in the short bench, L 1.2 um: a gate capacitor of 5, 10, 20, 40 and 80 pF gave 2.4, 2.4, 1.8, 1.1 and 0.67 mV, with or without the replica's own driver. A stiff EAOUT and no gate capacitor gave 1.6 mV.
+     - Between a stiff gate and a gate that is a pure capacitor at the kick's frequencies, the driver's restoring current shifts the mean of the gate by a fraction of each kick. At L 1.2 um the follower's Cgs and its lower fT leave the gate and the output ringing past the sampling instant.
+     - L 0.9 um with no gate capacitor (above).
+   * - The trim range at slow falls to 14.7 mV (Vrefp) and 15.5 mV (Vrefn, at 5.2 mA) with the follower at L 0.9 um (kit DC sweeps), against 16. At L 1.2 um and 4.0 and 4.2 mA it held 17.0 and 16.3 mV.
+     - The ratio of the span to the code-0 step falls at short L, where velocity saturation makes the step grow faster than the span with the inversion level. At 0.9 um it is 66 against 68 at 1.2 um and 72 at 1.8 um, and the spread from slow to fast asks for about 85.
+     - Open (trim_range_p and trim_range_n at slow, in signoff/pending). A longer follower rings the gate at each kick (row above), so the way on is a trim whose weight does not follow I/(gm + gmb), for example the temperature-flat coarse trim of the drift case.
+   * - The R3 taps jumped by 60 to 150 mV at each phase 2 and VTOP by 4 mV.
+     - The comparator and CMFB caps of nine stages land on undecoupled taps.
+     - 10 pF on each R3 tap.
+   * - VTOP still wandered by up to 0.5 mV from cycle to cycle, which moves Vrefp fully and Vrefn by a third.
+     - The six flash caps, which sample one input, and the R3 caps send their charge on through the strings, and op-amp A has about 1 MHz of loop bandwidth, so VTOP sees its output impedance.
+     - 50 pF on each R2 tap and 20 pF on each R3 tap halve the wander. top at typ: 0.587 mV before, 0.447 mV after (signoff sim, main_typical met).
+   * - Large code moves (128 to 192, 127 to 64) left 0.1 mV (0.78 step) at the strobe 30 ns later in the trim bench, against a quarter step.
+     - The switched cells put their drain charge on the shared gate, the replica carries it to the error amplifier, and the loop, now at 7 to 10 MHz, takes about 20 ns to give it back. A replica on its own driver (a scratch run) settles in time, but its driver pair brought 3.2 mV of offset sigma before, and the output follower shares the replica's gate by design.
+     - Open as a figure of the trim bench (settle_p_steps). The search is not hurt at typ: cal gives 0.31 and 0.30 steps.
+   * - With the gate drivers at 1.5 mA the Vrefn output was still 0.15 to 0.35 mV low at the sampling instant. Driver currents of 1 to 2.5 mA and a larger EAOUT capacitor changed nothing.
+     - The output itself settles its kick with about 1 ns, slower than C/(gm + gmb) of the follower.
+     - The Vrefn follower runs at 5.2 mA and its driver at 1 mA, the Vrefp driver at 1.25 mA: short bench 0.26 to 0.34 mV against 0.41 to 0.45 mV, supply 14.6 mA.
+   * - The untrimmed Vrefp offset sigma of 3.21 mV (CI run of b5b1d14).
+     - The replica's own small gate driver.
+     - The replica shares the follower gate again: 1.18 mV (Vrefp) and 1.62 mV (Vrefn) over 30 samples at typ (signoff sim of a3af52e).
+   * - The comparator's memory of its previous decision (0.3 to 0.5 mV) left Vrefn 3.6 steps off after calibration.
+     - The latch, its reset and its loads were unbalanced.
+     - NMOS StrongARM with switches in its drains, equal inverter loads and an NMOS down-shifter. Alone it gave a mean trip within 6.5 uV and 64 of 64 memory-test decisions right at every corner. cal at typ: 0.31 and 0.30 steps (signoff sim).
+   * - top ran for 19.3 minutes at typ beside cal and trim (signoff sim of a3af52e), most of it in the calibration run, and the trim staircase at slow passed 30 minutes in CI.
+     - About 1400 PSP devices at about 25 ms a time point, with a step limit of 200 ps and a 15.5 us staircase.
+     - The calibration transients of top and cal take steps of up to 500 ps (same codes and errors at typ), the calibration run of top leaves out the MDAC networks, whose reference switches are open until READY, and the staircase holds each code 40 ns (same range and steps at typ).

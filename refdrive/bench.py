@@ -140,10 +140,9 @@ Xcal vddd 0 clk rst_n cmp {trims} pre sel swap stb pd ready refdrive_cal
 # MDAC load
 # ----------------------------------------------------------------------------
 
-def mdac_load(setting, start, cycles, seed, still=False):
+def mdac_load(setting, start, cycles, seed):
     """Nine sampling networks and the last stage. Phase 1, phase 2 and the comparator caps run
-    from time zero; the reference switches close only in the cycles from start on. A still load
-    keeps phase 1 closed and every other switch open for start seconds."""
+    from time zero; the reference switches close only in the cycles from start on."""
     rng = np.random.default_rng(seed)
     before = int(round(start / PERIOD))
     total = before + cycles
@@ -154,8 +153,6 @@ def mdac_load(setting, start, cycles, seed, still=False):
     # Phase 1 is closed at time zero, so that every sampling cap has a DC path.
     phase1 = [(0.0, 4.6e-9)] + [(t + 0.2e-9, t + 4.6e-9) for t in cycle_starts[1:]]
     phase2 = [(t + 5.2e-9, t + 9.6e-9) for t in cycle_starts]
-    if still:
-        phase1, phase2, cycle_starts = [(0.0, start)], [], cycle_starts[:1]
     loaded = phase2[before:]
     vdd = setting.vdd
     lines = [f".include {ROOT / 'benches' / 'mdac_load.sp'}", "* MDAC clocks from time zero"]

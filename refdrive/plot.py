@@ -33,3 +33,23 @@ def sampling(time, waves, instants, path, corner):
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
+
+
+def main():
+    """Plot of the first load part of a finished top run, from the raw files in its folder."""
+    import argparse
+    from pathlib import Path
+    from refdrive import bench, top
+
+    parser = argparse.ArgumentParser()
+    parser.add_argument("folder", help="run folder of top, holding top_0.raw")
+    parser.add_argument("png")
+    parser.add_argument("--corner", default="typ")
+    args = parser.parse_args()
+    setting = bench.Setting("top", args.corner)
+    _, curves = top.part_figures(setting, Path(args.folder) / "top_0.raw")
+    sampling(*curves, args.png, args.corner)
+
+
+if __name__ == "__main__":
+    main()

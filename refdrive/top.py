@@ -28,15 +28,14 @@ ONSET = 0.99
 # ----------------------------------------------------------------------------
 
 def calibration(setting):
-    """The whole circuit from reset to the planned first reference phase, with the MDAC networks
-    connected and still: phase 1 closed, every reference switch open."""
-    load, _ = bench.mdac_load(setting, READY_BY, 0, SEED, still=True)
+    """The whole circuit from reset to the planned first reference phase. The MDAC networks are
+    left out: their reference switches stay open until READY, so they touch VREFP and VREFN only
+    through the junctions of the open switches, and they took a quarter of the run time."""
     vectors = " ".join(CALIBRATED)
     return f"""* top bench calibration at {setting.corner}
 {setting.netlist()}
 {bench.supplies(setting)}
 {bench.dut()}
-{load}
 .control
 save {vectors}
 tran 50p {READY_BY:.4e} 0 500p
