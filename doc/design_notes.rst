@@ -107,3 +107,6 @@ Each failure met on the way is listed below with its cause and fix. Where a bloc
    * - top ran for 19.3 minutes at typ beside cal and trim (signoff sim of a3af52e), most of it in the calibration run, and the trim staircase at slow passed 30 minutes in CI.
      - About 1400 PSP devices at about 25 ms a time point, with a step limit of 200 ps and a 15.5 us staircase.
      - The calibration transients of top and cal take steps of up to 500 ps (same codes and errors at typ), the calibration run of top leaves out the MDAC networks, whose reference switches are open until READY, and the staircase holds each code 40 ns (same range and steps at typ).
+   * - In the CI run of 182ea70, top, cal and trim ran past their time limits at slow, while typ and fast finished in 9 to 12 minutes.
+     - At -40 C the sparse matrix factorization of the analog top took about 100 times as long as at 27 C (169 s against 1.6 s over the first 20 ns of cal, with the same number of iterations). The cause inside the solver was not traced.
+     - ``rshunt=1e12`` in the simulator options (1 TOhm from every node to ground): the same 20 ns took 15 s. KLU gave 16 s as well.

@@ -31,7 +31,7 @@ def header(name, seed=None):
     }
     lines = [f".lib {MODELS}/corner{part}.lib {section}" for part, section in sections.items()]
     lines += [f".include {MODELS}/sg13g2_bondpad.lib"]
-    lines += [f".option seed={seed or 1} reltol=1e-4 method=gear", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    lines += [f".option seed={seed or 1} reltol=1e-4 method=gear rshunt=1e12", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
     lines += [f".param {key}={value}" for key, value in corner.get("params", {}).items()]
     return "\n".join(lines) + "\n"
 
