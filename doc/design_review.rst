@@ -29,17 +29,17 @@ The plan was reviewed before design work. A second review of the plan added five
      - serious
      - A switched trim cell puts 30 to 120 fC on a capacitive gate, and the slow loop leaves early bits wrong.
      - A PMOS follower of 1 to 1.25 mA drives the shared gate, and the search settles two cycles per bit (four cycles per bit, 2.14 us to READY). Four units switching at once still leave 0.86 step (Vrefp) and 0.68 step (Vrefn) 30 ns later at typ, because the replica carries the gate's blip to the error amplifier. Listed in signoff/pending (trim_settle).
-     - The trim bench steps the code 128, 192, 127, 128, 64 through the level shifters and prints each buffer's error 30 ns after each change (settle_p_steps, settle_n_steps). The cal bench at every corner: 0.21 and 0.36 steps at typ, 0.08 and 0.23 steps at fast (CI run of 182ea70).
+     - The trim bench steps the code 128, 192, 127, 128, 64 through the level shifters and prints each buffer's error 30 ns after each change (settle_p_steps, settle_n_steps). The cal bench at every corner: 0.21 and 0.36 steps at typ, 0.08 and 0.23 steps at fast (CI run of bea04c5).
    * - DR4
      - serious
      - The random-code load shifts each output at the sampling instant through a capacitive gate.
      - The same low-impedance gate driver, with no capacitor on the gate.
-     - top prints shift_p_mv and shift_n_mv, the mean of the sampled outputs under load against the idle cycles ahead of each load part: -0.16 and -0.19 mV at typ, -0.20 and -0.27 mV at fast (CI run of 182ea70), against 0.02 mV. Listed in signoff/pending (idle_shift).
+     - top prints shift_p_mv and shift_n_mv, the mean of the sampled outputs under load against the idle cycles ahead of each load part: -0.16 and -0.19 mV at typ, -0.20 and -0.27 mV at fast (CI run of bea04c5), against 0.02 mV. Listed in signoff/pending (idle_shift).
    * - DR5
      - serious
      - The real kick is 39 to 61 mV, which leaves 0.19 mV in the difference at 33 mS.
      - gm + gmb of 38 mS or more at fast.
-     - top prints kick_p_mv, kick_n_mv and the residues: kicks of -41.0 and 45.5 mV with residues of -0.31 and -0.27 mV at typ, -42.2 and 47.8 mV with -0.39 and -0.41 mV at fast (CI run of 182ea70).
+     - top prints kick_p_mv, kick_n_mv and the residues: kicks of -41.0 and 45.5 mV with residues of -0.31 and -0.27 mV at typ, -42.2 and 47.8 mV with -0.39 and -0.41 mV at fast (CI run of bea04c5).
    * - DR6
      - serious
      - The uncalibrated chain (op-amp A offset, R1 and R3 ratios) gives 0.7 to 0.8 mV sigma with small devices.

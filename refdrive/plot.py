@@ -23,7 +23,7 @@ def sampling(time, waves, instants, path, corner):
     near.set_xlabel("time (ns)")
     near.set_ylabel("Vrefp - Vrefn - 1 V (mV)")
     near.legend(loc="lower right", fontsize=8)
-    near.set_title(f"First MDAC cycles after READY, {corner} corner")
+    near.set_title(f"First cycles of the first load part, {corner} corner")
 
     all_instants.plot(np.arange(len(errors)), errors, "o-", ms=3, lw=0.6)
     all_instants.axhline(0.49, color="C3", lw=0.8)

@@ -15,37 +15,41 @@ miyra-refdrive is the reference driver of a 12-bit, 100 MS/s pipelined ADC on IH
 
 ## 1 Status and results
 
-The whole circuit runs at transistor level: the reference chain, both buffers with their shared core, 45 level shifters, the calibration comparator, the calibration logic through d_cosim and the MDAC load. It does not yet do its job. After calibration the references still move by several mV at the MDAC sampling instants, because each MDAC kick disturbs the gate of the output follower, so main_typical is not met. The Vrefn calibration also ends about three steps low, because the comparator remembers its previous decision. Every open row and part is listed in signoff/pending, which CI prints, and doc/design_notes.rst records each attempt.
+The whole circuit runs at transistor level and does its job at all three corners on the schematic: the reference chain, both buffers with their shared core, 45 level shifters, the calibration comparator, the calibration logic through d_cosim and the MDAC load. After calibration Vrefp - Vrefn stays within 0.246 mV (typ), 0.207 mV (slow) and 0.445 mV (fast) of 1.000 V at all 64 sampling instants (0.49 mV allowed). The references are read where phase 2 starts to fall, because the reference switches of the load push their own channel charge back into VREFP and VREFN during the edge (a reading at the middle of the edge, printed as error_mid_edge_mv, gives 4.1 to 5.5 mV). The trim range at the slow corner misses its 16 mV, the buffer core is not drawn yet, and the model and the logic flow are not built. Every open row and part is listed in signoff/pending, which CI prints, and the design notes record each attempt.
 
-The table below gives each row's figure from the run `signoff run signoff/refdrive.toml` of CI on a clean clone of commit b5b1d14, whose circuits and benches this commit carries unchanged (its spec/table.md). Every figure is on the schematic.
+The table below gives each row's figure from the run `signoff run signoff/refdrive.toml` of CI on a clean clone of commit bea04c5 (its spec/table.md). This commit carries the same circuits, benches and measurement code, and changes only the documents and the title of the plot. Every figure is on the schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit at typical: worst \|Vrefp - Vrefn - 1.000 V\| at the sampling instants after calibration | at most 0.49 |  | mV |  |  |  | not measured |
-| Differential reference error after calibration, every sampling instant over 64 cycles of random codes | at most 0.49 |  | mV |  |  |  | not measured |
-| Untrimmed Vrefp buffer offset, sigma of 30 mismatch samples at typical | at most 3 | 3.2132 | mV | typ, sigma of 30 samples | 3.2132 | 3.2132 | missed on the schematic |
-| Untrimmed Vrefn buffer offset, sigma of 30 mismatch samples at typical | at most 3 | 2.3419 | mV | typ, sigma of 30 samples | 2.3419 | 2.3419 | met on the schematic |
-| Vrefp trim range, the smaller of the spans above and below mid code | at least 16 |  | mV |  |  |  | not measured |
-| Vrefp trim step, the largest of the 255 steps | at most 0.25 |  | mV |  |  |  | not measured |
-| Vrefn trim range, the smaller of the spans above and below mid code | at least 16 |  | mV |  |  |  | not measured |
-| Vrefn trim step, the largest of the 255 steps | at most 0.25 |  | mV |  |  |  | not measured |
-| R2 tap error, worst of the six taps against their ideal levels, under the last-stage load | at most 10 | 4.184 | mV | slow | 3.6311 | 4.184 | met on the schematic |
-| Phase margin of op-amp A around R1 | at least 60 | 68.404 | deg | fast | 68.404 | 76.153 | met on the schematic |
-| Phase margin of the Vrefp buffer loop | at least 60 | 62.032 | deg | fast | 62.032 | 71.156 | met on the schematic |
-| Phase margin of the Vrefn buffer loop | at least 60 | 63.403 | deg | fast | 63.403 | 65.991 | met on the schematic |
-| Time from reset release to ready | at most 2.5 |  | us |  |  |  | not measured |
-| Vrefp after calibration against its target, in trim steps at the applied code | at most 1 |  | steps |  |  |  | not measured |
-| Vrefn after calibration against its target, in trim steps at the applied code | at most 1 |  | steps |  |  |  | not measured |
-| VDDA supply current, mean over the 64 load cycles | at most 15 |  | mA |  |  |  | not measured |
+| Whole circuit at typical: worst \|Vrefp - Vrefn - 1.000 V\| at the sampling instants after calibration | at most 0.49 | 0.24598 | mV | typ | 0.24598 | 0.24598 | met on the schematic |
+| Differential reference error after calibration, every sampling instant over 64 cycles of random codes | at most 0.49 | 0.44512 | mV | fast | 0.20685 | 0.44512 | met on the schematic |
+| Untrimmed Vrefp buffer offset, sigma of 30 mismatch samples at typical | at most 3 | 1.1811 | mV | typ, sigma of 30 samples | 1.1811 | 1.1811 | met on the schematic |
+| Untrimmed Vrefn buffer offset, sigma of 30 mismatch samples at typical | at most 3 | 1.6672 | mV | typ, sigma of 30 samples | 1.6672 | 1.6672 | met on the schematic |
+| Vrefp trim range, the smaller of the spans above and below mid code | at least 16 | 14.771 | mV | slow | 14.771 | 19.764 | missed on the schematic |
+| Vrefp trim step, the largest of the 255 steps | at most 0.25 | 0.23931 | mV | fast | 0.17972 | 0.23931 | met on the schematic |
+| Vrefn trim range, the smaller of the spans above and below mid code | at least 16 | 15.639 | mV | slow | 15.639 | 20.007 | missed on the schematic |
+| Vrefn trim step, the largest of the 255 steps | at most 0.25 | 0.23312 | mV | fast | 0.18798 | 0.23312 | met on the schematic |
+| R2 tap error, worst of the six taps against their ideal levels, under the last-stage load | at most 10 | 2.6802 | mV | slow | 2.1592 | 2.6802 | met on the schematic |
+| Phase margin of op-amp A around R1 | at least 60 | 64.054 | deg | fast | 64.054 | 73.268 | met on the schematic |
+| Phase margin of the Vrefp buffer loop | at least 60 | 81.715 | deg | fast | 81.715 | 83.155 | met on the schematic |
+| Phase margin of the Vrefn buffer loop | at least 60 | 80.21 | deg | fast | 80.21 | 80.692 | met on the schematic |
+| Time from reset release to ready | at most 2.5 | 2.1362 | us | typ | 2.1362 | 2.1362 | met on the schematic |
+| Vrefp after calibration against its target, in trim steps at the applied code | at most 1 | 0.4186 | steps | slow | 0.0755 | 0.4186 | met on the schematic |
+| Vrefn after calibration against its target, in trim steps at the applied code | at most 1 | 0.3573 | steps | typ | 0.1075 | 0.3573 | met on the schematic |
+| VDDA supply current, mean over the 64 load cycles | at most 15 | 14.575 | mA | typ | 14.575 | 14.575 | met on the schematic |
 | Settled error at the sampling instant, model against transistors, worst instant | at most 0.15 |  | mV |  |  |  | not measured |
 | Failed checks of the self-checking bench around the model, and unknown outputs after reset | at most 0 | 0 | checks | typ | 0 | 0 | met |
 | Worst setup slack of the routed logic at its slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the routed logic at its slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | Routing, antenna and DRC markers of the routed logic | at most 0 |  | markers |  |  |  | not measured |
 | Worst error over 10,000 cycles of random codes, on the model | at most 0.49 |  | mV |  |  |  | not measured (stretch) |
-| Calibration comparator input noise, rms, estimated from .noise | at most 0.1 | 0.10672 | mV | fast | 0.083933 | 0.10672 | missed on the schematic (stretch) |
+| Calibration comparator input noise, rms, estimated from .noise | at most 0.1 | 0.10174 | mV | fast | 0.080064 | 0.10174 | missed on the schematic (stretch) |
 
-Rows that show no figure could not finish a corner inside its time limit under the load of the whole CI run, or have no bench yet. From the same run, the corners that finished gave: trim range 18.09 and 19.55 mV (Vrefp) and 17.07 and 18.29 mV (Vrefn), largest step 0.217 and 0.234 mV (Vrefp) and 0.202 and 0.215 mV (Vrefn), at typ and fast; cal ready in 2.136 us, Vrefp 0.35 and 4.13 steps and Vrefn 3.60 and 1.12 steps off their targets, at typ and fast. The top bench ran past its 20 minutes at every corner. Run alone at typ (`signoff sim`), it gave 25.2 mV with the shared gate. A scratch run of its first load part alone, with the present circuit, gave 7.2 mV. signoff/pending gives the reason for each open row.
+The plot below is Vrefp - Vrefn around the first sampling instants after READY and at all 16 instants of the first load part, drawn by `python3 -m refdrive.plot` from the typical top run of the same CI run.
+
+![Vrefp - Vrefn at the sampling instants, typical corner](doc/top_typ.png)
+
+From the same run, top took 16.4 to 17.3 minutes per corner, cal 11.7 to 14.7 and trim 13.0 to 13.8 (scripts/wall_times.py in CI). top also printed the largest kicks (-41.0 and 45.5 mV at typ), the residues at the sampling instants (-0.31 and -0.27 mV at typ) and the loaded-against-idle shifts (-0.16 and -0.19 mV at typ, against the 0.02 mV that the design review asks), and drew 14.57 mA at typ. cal gave 0.21 and 0.36 steps at typ, 0.42 and 0.11 at slow, 0.08 and 0.23 at fast. signoff/pending gives the reason for each open row.
 
 ## 2 Tools
 
