@@ -45,7 +45,7 @@ The table below gives each row's figure from the run `signoff run signoff/refdri
 | Worst error over 10,000 cycles of random codes, on the model | at most 0.49 |  | mV |  |  |  | not measured (stretch) |
 | Calibration comparator input noise, rms, estimated from .noise | at most 0.1 | 0.10174 | mV | fast | 0.080064 | 0.10174 | missed on the schematic (stretch) |
 
-The plot below is Vrefp - Vrefn around the first sampling instants after READY and at all 16 instants of the first load part, drawn by `python3 -m refdrive.plot` from the typical top run of the same CI run.
+The plot below is Vrefp - Vrefn around the first sampling instants of the first load part and at all 16 of its instants, drawn by `python3 -m refdrive.plot` from the typical top run of the same CI run.
 
 ![Vrefp - Vrefn at the sampling instants, typical corner](doc/top_typ.png)
 
