@@ -8,12 +8,18 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "refdrive.limits.toml"
+CONFIG = ROOT / "signoff" / "refdrive.toml"
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = PDK / "libs.tech" / "ngspice" / "models"
 
 
 def corners():
     return {entry["name"]: entry for entry in tomllib.loads(LIMITS.read_text())["corner"]}
+
+
+def options():
+    """The simulator options that signoff applies, so that own runs use the same."""
+    return tomllib.loads(CONFIG.read_text())["spice"]["options"]
 
 
 def header(name, seed=None):
@@ -31,7 +37,7 @@ def header(name, seed=None):
     }
     lines = [f".lib {MODELS}/corner{part}.lib {section}" for part, section in sections.items()]
     lines += [f".include {MODELS}/sg13g2_bondpad.lib"]
-    lines += [f".option seed={seed or 1} reltol=1e-4 method=gear rshunt=1e12", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    lines += [f".option seed={seed or 1} {options()}", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
     lines += [f".param {key}={value}" for key, value in corner.get("params", {}).items()]
     return "\n".join(lines) + "\n"
 
