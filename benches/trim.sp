@@ -187,7 +187,8 @@ let half_on[2] = 258*hold + 10e-12
 let half_on[3] = 1
 alter @Vhalf[pwl] = half_on
 
-tran 2n 10.36u 0 2n
+let stop = slots*hold
+tran 2n $&stop 0 2n
 let out_p = (v(vrefp) - v(xdut.vtop))*1000
 let out_n = (v(vrefn) - v(xdut.vrn))*1000
 linearize out_p out_n
