@@ -44,7 +44,8 @@ XCE     EAOUT VSS   cap_cmim w=81.6u l=81.6u
 * ----------------------------------------------------------------------------
 * PMOS follower with its n-well on VG, 1.25 mA. The gate has no capacitor of its
 * own, so that the Cgs charge of each kick returns within the phase. In trial
-* runs a gate cap of 5 to 80 pF left 0.7 to 2.4 mV at the sampling instant.
+* runs with a 1.2 um follower, a gate cap of 5 to 80 pF left 0.7 to 2.4 mV at
+* the sampling instant.
 * The driver current sets how fast the gate comes back.
 XMDRV   VSS   EAOUT VG    VG    sg13_hv_pmos w=1000u l=0.4u ng=100 as=193p  ad=190p    ps=1059u  pd=1038u
 XMSRC   VG    IB    VDDA  VDDA  sg13_hv_pmos w=2500u l=1u ng=500 as=476.5p  ad=475p    ps=2703u  pd=2692u
