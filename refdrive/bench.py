@@ -15,6 +15,7 @@ EDGE = 100e-12
 RESET_RELEASE = 200e-9
 STDCELLS = corners.PDK / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 COSIM = ROOT / "build" / "cosim" / "refdrive_cal.so"
+PARENTS = [ROOT / "circuits" / f"{name}.sp" for name in ("refbuf_p", "refbuf_n", "refdrive_analog")]
 SIDES = [16.3e-6, 11.5e-6] + [8.1e-6] * 7          # 0.4, 0.2, then 0.1 pF per side
 SWITCHES = [(20e-6, 40e-6), (10e-6, 20e-6)] + [(6e-6, 12e-6)] * 7
 
@@ -32,11 +33,17 @@ class Setting:
         self.folder.mkdir(parents=True, exist_ok=True)
         self.started = clock.monotonic()
 
-    def netlist(self):
+    def netlist(self, seed=None, own=()):
+        """Models and cells. With a seed, the models carry mismatch drawn from that seed: signoff
+        gives mismatch only to rows with samples, and one sample of a whole calibration is all
+        that a chosen-seed run needs. Inside signoff, the blocks named in own come from their
+        schematics instead of signoff's netlist, which must then leave them out."""
         if self.inside:
-            return f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
+            header = corners.header(self.corner, seed) if seed else f".include {os.environ['SIGNOFF_HEADER']}\n"
+            files = [ROOT / "circuits" / f"{name}.sp" for name in own] + PARENTS
+            return header + f".include {os.environ['SIGNOFF_NETLIST']}\n" + "".join(f".include {path}\n" for path in files)
         cells = sorted((ROOT / "circuits").glob("*.sp"))
-        return corners.header(self.corner) + f".include {STDCELLS}\n" + "".join(f".include {path}\n" for path in cells)
+        return corners.header(self.corner, seed) + f".include {STDCELLS}\n" + "".join(f".include {path}\n" for path in cells)
 
     def run(self, name, text):
         deck = self.folder / f"{name}.sp"
