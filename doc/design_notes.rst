@@ -110,3 +110,6 @@ Each failure met on the way is listed below with its cause and fix. Where a bloc
    * - In the CI run of 182ea70, top, cal and trim ran past their time limits at slow, while typ and fast finished in 9 to 12 minutes.
      - At -40 C the sparse matrix factorization of the analog top took about 100 times as long as at 27 C (169 s against 1.6 s over the first 20 ns of cal, with the same number of iterations). The cause inside the solver was not traced.
      - ``rshunt=1e12`` in the simulator options (1 TOhm from every node to ground): the same 20 ns took 15 s. KLU gave 16 s as well.
+   * - The chain bench gave a sigma of 0.165 mV on VTOP - VRN over 30 mismatch samples at typ, against 0.15 mV. Other draws gave 0.173 mV (30 samples) and 0.162 mV (100 samples).
+     - Op-amp A's input offset has a sigma of 0.15 to 0.16 mV and reaches the difference as 5/4 x 2/3 of itself, 0.126 mV over the 100 samples. The R1 ratio adds 0.069 mV and the VRN string of R3 0.075 mV, so the op-amp share must come down to about 0.11 mV.
+     - Open (chain_sigma in signoff/pending), the circuits unchanged. An input offset sigma near 0.13 mV, from a larger input pair and mirror or from an offset search for op-amp A, would meet the row.

@@ -44,7 +44,7 @@ The plan was reviewed before design work. A second review of the plan added five
      - serious
      - The uncalibrated chain (op-amp A offset, R1 and R3 ratios) gives 0.7 to 0.8 mV sigma with small devices.
      - Input pair of 3000 um2 or more, R1 and R3 units of 2000 um2 or more, common centroid.
-     - 30-sample chain mismatch bench: not built yet. opamp_a_loop prints op-amp A's systematic share of the difference (share_mv) at every corner.
+     - The chain bench holds op-amp A with R1, R2 and R3 at its operating point and prints VTOP - VRN (diff_mv) on 30 mismatch samples at typ, judged by the row chain_sigma (sigma 0.15 mV or less). It gives 0.165 mV and misses (chain_sigma in signoff/pending). opamp_a_loop prints op-amp A's systematic share of the difference (share_mv) at every corner.
    * - DR7
      - serious
      - Turning the mux to Vrefn pulls charge through the R3 tap and leaves VREFN high at the first strobe.
@@ -79,7 +79,7 @@ The plan was reviewed before design work. A second review of the plan added five
      - serious
      - Mismatch of the binary cells opens a gap at code 128, up to 0.48 mV at +1 sigma.
      - Thermometer-code the top four bits with equal interleaved cells before drawing refbuf_core.
-     - Built: refbuf_core has 15 equal units and the logic decodes the top four bits. logic_sim checks the decode of all 256 codes. The mismatch run of the steps around code 128 is not built yet (trim_thermometer in signoff/pending).
+     - Built: refbuf_core has 15 equal units and the logic decodes the top four bits. logic_sim checks the decode of all 256 codes. The trim_carry bench takes every carry of both buffers on 30 mismatch samples (rows trim_carry_p and trim_carry_n).
    * - SR4
      - serious
      - MDAC clocks running during calibration kick the outputs and the search settles on a wrong code.
@@ -99,7 +99,7 @@ The plan was reviewed before design work. A second review of the plan added five
      - serious
      - With followers sized for gm alone a thermometer carry has a sigma of 0.57 step, and averaging a and b across a carry moves the result by half the carry error.
      - Follower and trim cells sized by mismatch, about four times the gate area (2688 um by 1.8 um at code 128, a carry sigma near 0.13 step by hand), and the search judged against carry errors.
-     - logic_sim draws cell errors with a carry sigma of 0.3 step, clipped at three sigma, on 60 calibrations next to every carry, and prints carry_worst_steps. The 30-sample trim row is not built yet (trim_thermometer in signoff/pending).
+     - logic_sim draws cell errors with a carry sigma of 0.3 step, clipped at three sigma, on 60 calibrations next to every carry, and prints carry_worst_steps. The trim_carry bench takes both buffers at every code from DC sweeps on 30 mismatch samples at typ and prints the largest error of the 15 carries against the mean step of the 16 codes around each (carry_p_steps, carry_n_steps). The rows trim_carry_p and trim_carry_n hold the mean plus three sigma to one step: 0.90 and 0.90 step, met. The single carries have a sigma of 0.25 and 0.26 step with the present 1.5 um by 0.9 um fingers.
    * - DR13
      - moderate
      - Once every bench takes the extracted core, the untrimmed offset row, which is asked on the schematic, would no longer be measured there.
