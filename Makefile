@@ -5,7 +5,7 @@ CORNER  ?= typ
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim sizing sim cal test check layout model datasheet clean
+.PHONY: all cosim sizing gds sim cal test check layout model datasheet clean
 
 all: cosim
 
@@ -20,6 +20,9 @@ build/cosim/refdrive_cal.so: rtl/refdrive_cal.sv scripts/build_cosim.sh
 
 sizing:
 	$(PYTHON) scripts/sizing.py --corner $(CORNER)
+
+gds:
+	$(PYTHON) scripts/layout_refbuf_core.py --out build/layout/refbuf_core.gds
 
 # ----------------------------------------------------------------------------
 # Simulation
@@ -39,17 +42,20 @@ cal: cosim
 test:
 	$(PYTHON) -m pytest -q
 
-check: cosim test
+check: cosim gds test
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	$(PYTHON) scripts/wall_times.py
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
+layout: gds
+	signoff run signoff/refbuf_core.toml
+
 # ----------------------------------------------------------------------------
 # Not built yet (listed in signoff/pending)
 # ----------------------------------------------------------------------------
 
-layout model datasheet:
+model datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 

@@ -85,35 +85,21 @@ XSh      DH     H     VDDA  VDDA  sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.
 * ----------------------------------------------------------------------------
 * Dummies
 * ----------------------------------------------------------------------------
-* One finger at each end of the follower row and of the replica row, held off.
-XMdum0   VSS    VSS   VSS   VSS   sg13_hv_nmos w=1.5u l=0.9u ng=1 as=0.51p ad=0.51p ps=3.732u pd=3.732u
-XMdum1   VSS    VSS   VSS   VSS   sg13_hv_nmos w=1.5u l=0.9u ng=1 as=0.51p ad=0.51p ps=3.732u pd=3.732u
-XMdum2   VSS    VSS   VSS   VSS   sg13_hv_nmos w=1.5u l=0.9u ng=1 as=0.51p ad=0.51p ps=3.732u pd=3.732u
-XMdum3   VSS    VSS   VSS   VSS   sg13_hv_nmos w=1.5u l=0.9u ng=1 as=0.51p ad=0.51p ps=3.732u pd=3.732u
-
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-* The gate and source buses run the length of the array in paired Metal2 and
-* Metal3 straps. The values are kept from the longer array of the first cut.
-XCw_vg    VG    VSS cparasitic c=400f
-XCw_out   OUT   VSS cparasitic c=600f
-XCw_rep   REP   VSS cparasitic c=80f
-XCw_base  DBASE VSS cparasitic c=200f
-XCw_drep  DREP  VSS cparasitic c=40f
-XCw_du0   DU0    VSS cparasitic c=15f
-XCw_du1   DU1    VSS cparasitic c=15f
-XCw_du2   DU2    VSS cparasitic c=15f
-XCw_du3   DU3    VSS cparasitic c=15f
-XCw_du4   DU4    VSS cparasitic c=15f
-XCw_du5   DU5    VSS cparasitic c=15f
-XCw_du6   DU6    VSS cparasitic c=15f
-XCw_du7   DU7    VSS cparasitic c=15f
-XCw_du8   DU8    VSS cparasitic c=15f
-XCw_du9   DU9    VSS cparasitic c=15f
-XCw_du10  DU10   VSS cparasitic c=15f
-XCw_du11  DU11   VSS cparasitic c=15f
-XCw_du12  DU12   VSS cparasitic c=15f
-XCw_du13  DU13   VSS cparasitic c=15f
-XCw_du14  DU14   VSS cparasitic c=15f
+* Two fingers at each end of every one of the eight rows, held off.
+XMdum0   VSS    VSS   VSS   VSS   sg13_hv_nmos w=3u l=0.9u ng=2 as=1.02p ad=0.57p ps=7.465u pd=3.767u
+XMdum1   VSS    VSS   VSS   VSS   sg13_hv_nmos w=3u l=0.9u ng=2 as=1.02p ad=0.57p ps=7.465u pd=3.767u
+XMdum2   VSS    VSS   VSS   VSS   sg13_hv_nmos w=3u l=0.9u ng=2 as=1.02p ad=0.57p ps=7.465u pd=3.767u
+XMdum3   VSS    VSS   VSS   VSS   sg13_hv_nmos w=3u l=0.9u ng=2 as=1.02p ad=0.57p ps=7.465u pd=3.767u
+XMdum4   VSS    VSS   VSS   VSS   sg13_hv_nmos w=3u l=0.9u ng=2 as=1.02p ad=0.57p ps=7.465u pd=3.767u
+XMdum5   VSS    VSS   VSS   VSS   sg13_hv_nmos w=3u l=0.9u ng=2 as=1.02p ad=0.57p ps=7.465u pd=3.767u
+XMdum6   VSS    VSS   VSS   VSS   sg13_hv_nmos w=3u l=0.9u ng=2 as=1.02p ad=0.57p ps=7.465u pd=3.767u
+XMdum7   VSS    VSS   VSS   VSS   sg13_hv_nmos w=3u l=0.9u ng=2 as=1.02p ad=0.57p ps=7.465u pd=3.767u
+XMdum8   VSS    VSS   VSS   VSS   sg13_hv_nmos w=3u l=0.9u ng=2 as=1.02p ad=0.57p ps=7.465u pd=3.767u
+XMdum9   VSS    VSS   VSS   VSS   sg13_hv_nmos w=3u l=0.9u ng=2 as=1.02p ad=0.57p ps=7.465u pd=3.767u
+XMdum10  VSS    VSS   VSS   VSS   sg13_hv_nmos w=3u l=0.9u ng=2 as=1.02p ad=0.57p ps=7.465u pd=3.767u
+XMdum11  VSS    VSS   VSS   VSS   sg13_hv_nmos w=3u l=0.9u ng=2 as=1.02p ad=0.57p ps=7.465u pd=3.767u
+XMdum12  VSS    VSS   VSS   VSS   sg13_hv_nmos w=3u l=0.9u ng=2 as=1.02p ad=0.57p ps=7.465u pd=3.767u
+XMdum13  VSS    VSS   VSS   VSS   sg13_hv_nmos w=3u l=0.9u ng=2 as=1.02p ad=0.57p ps=7.465u pd=3.767u
+XMdum14  VSS    VSS   VSS   VSS   sg13_hv_nmos w=3u l=0.9u ng=2 as=1.02p ad=0.57p ps=7.465u pd=3.767u
+XMdum15  VSS    VSS   VSS   VSS   sg13_hv_nmos w=3u l=0.9u ng=2 as=1.02p ad=0.57p ps=7.465u pd=3.767u
 .ends refbuf_core
