@@ -45,7 +45,7 @@ HALF_W        = 750
 PMOS_L        = 400
 
 TRACK_SPACE   = 300
-TRACK_WIDTH   = {"OUT": 800, "REP": 500, "DBASE": 600}
+TRACK_WIDTH   = {"OUT": 800, "DBASE": 600}
 NARROW_TRACK  = 400
 
 UNITS_OF_PAIR = [[0, 4, 8, 12], [1, 5, 9, 13], [2, 6, 10, 14], [3, 7, 11]]
@@ -180,7 +180,9 @@ def cell_width(net):
 
 
 def row_tracks(row):
-    nets = ["OUT", "REP", "DBASE", "DREP"]
+    # DBASE and DREP sit at the switches' quiet drain level and shield REP from
+    # the kicks on OUT, which must not reach the loop through the wiring.
+    nets = ["OUT", "DBASE", "REP", "DREP"]
     units = sorted({net for net in row if net.startswith("DU")}, key=lambda n: int(n[2:]))
     binaries = sorted({net for net in row if net in ("DB3", "DB2", "DB1", "DB0", "DH")})
     return nets + units + binaries
