@@ -110,3 +110,85 @@ Each failure met on the way is listed below with its cause and fix. Where a bloc
    * - In the CI run of 182ea70, top, cal and trim ran past their time limits at slow, while typ and fast finished in 9 to 12 minutes.
      - At -40 C the sparse matrix factorization of the analog top took about 100 times as long as at 27 C (169 s against 1.6 s over the first 20 ns of cal, with the same number of iterations). The cause inside the solver was not traced.
      - ``rshunt=1e12`` in the simulator options (1 TOhm from every node to ground): the same 20 ns took 15 s. KLU gave 16 s as well.
+   * - LVS of the first full drawing of the buffer core: the 84 replica fingers came out with drain and source both on REP, and the DREP net had no follower on it.
+     - The placement pattern named each cell by its drain net, except the replica cells, which it named by their source net, so their drain strips also landed on the REP track.
+     - Replica cells are named by their drain net (DREP) and take REP as source. LVS then matched.
+   * - DRC of the same drawing: four M1.b markers, notches of 0.14 um at the corners of the substrate ring.
+     - The tap Metal1 stopped 70 nm short of its Activ at the ends of the top and bottom sides, where the left and right sides met them.
+     - Every tap's Metal1 covers its whole Activ. DRC clean.
+   * - The extracted core coupled REP to OUT with 276 fF, mostly between their neighbouring Metal2 tracks. OUT takes every MDAC kick, and REP feeds the error amplifier.
+     - Each row had its OUT and REP tracks side by side.
+     - The REP track runs between the DBASE and DREP tracks, whose switches hold them near VDDA. The coupling fell to 55 fF.
+
+2 Layout of the buffer core
+---------------------------
+
+The buffer core (refbuf_core) is drawn by a gdstk script as eight rows of NMOS islands below one row of PMOS drain switches, 186.3 um by 106.4 um in all. Each island holds two fingers of 1.5 um at L 0.9 um (one finger for B0 and the 0.75 um half cell) on a diffusion of its own, 0.24 um from the next, so that every finger sees the same diffusion edges. Below each row run its Metal2 tracks: OUT next to the devices, then DBASE, REP, DREP and the drain nets of the row's own trim cells. The gates are contacted above the diffusion to a Metal1 strap with a Metal2 strap over it, and a substrate tap strip follows. Vertical Metal3 straps join the rows. Six OUT straps of 2 um end in a 4 um Metal3 bar along the bottom edge, three REP straps in a 2 um Metal4 bar, four VG straps of 1 um cross every row, and each drain net has one strap (DBASE three) up to its switch. The switches share one n-well with an n-tap strip under the VDDA bus, a substrate ring surrounds the NMOS rows, and ThickGateOx covers the whole cell. The plot below is drawn from the GDS by scripts/plot_layout.py.
+
+.. image:: refbuf_core_layout.png
+   :width: 100%
+
+2.1 Matching pattern
+~~~~~~~~~~~~~~~~~~~~
+
+Row 7 - p is row p turned by 180 degrees, so the base, the replica and every thermometer unit have their centroid at the centre of the array. Within a row the replica cells are spread evenly, the unit cells of the row's units alternate (U0, U4, U8, U12, U0 and so on), and the base fills the rest. The binary cells sit next to the centre of the middle pair. The content of each row pair is given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 26 26
+
+   * - Rows
+     - Base cells
+     - Replica cells
+     - Thermometer units, 4 cells each per row
+     - Binary and half cells
+   * - 0 and 7
+     - 34 each
+     - 5 each
+     - 0, 4, 8, 12
+     - none
+   * - 1 and 6
+     - 34 each
+     - 5 each
+     - 1, 5, 9, 13
+     - none
+   * - 2 and 5
+     - 34 each
+     - 5 each
+     - 2, 6, 10, 14
+     - none
+   * - 3 and 4
+     - 34 each
+     - 6 each
+     - 3, 7, 11
+     - B3 (two cells), B2 and B1 in row 3, B3 (two cells), B2, B0 and H in row 4
+
+Each row ends in a two-finger dummy island on both sides, whose gate, drain and source are tied to VSS (32 fingers, XMdum0 to XMdum15 in the schematic).
+
+2.2 Sign-off figures
+~~~~~~~~~~~~~~~~~~~~
+
+The figures below come from ``signoff run signoff/refbuf_core.toml``, which ended in SIGNOFF PASS. The wiring capacitances are the sums of the extracted capacitors on each net (capacitance only, no wire resistance).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Value
+   * - KLayout DRC of the kit (density and antenna rules not run)
+     - 0 errors
+   * - Magic extraction and netgen LVS
+     - match
+   * - Area
+     - 19,822 um2
+   * - Devices in the extracted netlist
+     - 1031 (916 NMOS with 32 dummy fingers, 115 PMOS)
+   * - Wiring capacitance on VG, OUT and REP
+     - 796 fF (461 fF to VSS), 715 fF, 613 fF
+   * - V(OUT) - V(REP) at code 128, 4 mA and 0.5 mA, extracted core
+     - 0.023 mV (typ), 0.018 mV (slow), 0.028 mV (fast)
+
+A replica short by one two-finger cell moves V(OUT) - V(REP) by about 2.6 mV (ln(84/82) times the 0.11 V of I/(gm + gmb) behind the 0.17 mV trim step), so the 1 mV bound of the row catches it. The planted layout fault takes one replica cell out of each middle row. LVS reports a replica of 120 um against 126 um, and the row, run at typ on a copy with the fault, reads 5.16 mV.
+
+Magic extracts one device for every finger, because each gate stripe between two contacted diffusions is a gate region of its own, and no drawing of separate fingers changes that. The merge is a choice of the extraction. A trial extraction of the same GDS with ``ext2spice merge aggressive`` gave 45 devices with multipliers, and signoff's extraction does not merge. Two extracted cores therefore add about 2060 PSP devices to a top bench that already carries about 1400.

@@ -189,7 +189,7 @@ def row_tracks(row):
 
 
 def draw_row(drawing, row, y0, centre, ring):
-    """Draws one row; returns its track rectangles, VG strap and top edge."""
+    """Draws one row; returns its tracks, its VG strap and the top of its devices."""
     nets = row_tracks(row)
     tracks = {}
     top = y0 + TRACK_SPACE
@@ -202,7 +202,7 @@ def draw_row(drawing, row, y0, centre, ring):
     strap = (ya + NMOS_W + 250, ya + NMOS_W + 610)
 
     cells = ["dummy"] + row + ["dummy"]
-    length = sum(cell_width("DREP" if n == "dummy" else n) for n in cells)
+    length = sum(cell_width(n) for n in cells)
     length += ISLAND_GAP * (len(cells) - 1)
     x = snap(centre - length / 2)
     first = last = None
@@ -229,7 +229,7 @@ def draw_row(drawing, row, y0, centre, ring):
 
     drawing.rect(METAL1, first, strap[0], last, strap[1])
     vg = (ya + NMOS_W + 100, ya + NMOS_W + 800)
-    return tracks, vg, ya + NMOS_W, (first, last)
+    return tracks, vg, ya + NMOS_W
 
 
 def draw_tap(drawing, x0, x1, y0, y1, pitch=1000):
@@ -322,7 +322,7 @@ def draw_core():
     rows = array_pattern()
     widths = []
     for row in rows:
-        cells = ["DREP"] + row + ["DREP"]
+        cells = ["dummy"] + row + ["dummy"]
         widths.append(sum(cell_width(n) for n in cells) + ISLAND_GAP * (len(cells) - 1))
     half = snap(max(widths) / 2)
     centre = 0
@@ -337,10 +337,10 @@ def draw_core():
     y = ring_bottom[1] + 400
     placed_rows = []
     for row in rows:
-        tracks, vg, active_top, extent = draw_row(drawing, row, y, centre, ring)
+        tracks, vg, active_top = draw_row(drawing, row, y, centre, ring)
         tap = (active_top + 1050, active_top + 1550)
         draw_tap(drawing, ring[0], ring[1], *tap)
-        placed_rows.append((row, tracks, vg, extent))
+        placed_rows.append((tracks, vg))
         for net, (low, high) in tracks.items():
             drawing.rect(METAL2, x0, low, x1, high)
         drawing.rect(METAL2, x0, vg[0], x1, vg[1])
@@ -361,7 +361,7 @@ def draw_core():
     bars, bar, well = draw_switches(drawing, yp, centre, ring_top[1])
 
     # drain straps land on the switch bars
-    fixed, straps = [], []
+    straps = []
     for net, (left, right) in bars.items():
         if net == "DBASE":
             span = right - left
@@ -383,22 +383,22 @@ def draw_core():
         wanted.append(("VG", snap(x0 + (k + 0.5) * (x1 - x0) / 4 - 3000), 1000))
     straps += place_straps(fixed, wanted, x0 + 500, x1 - 500)
 
-    row_bottom = {net: min(i for i, (_, tracks, _, _) in enumerate(placed_rows) if net in tracks)
+    row_bottom = {net: min(i for i, (tracks, _) in enumerate(placed_rows) if net in tracks)
                   for net, _, _ in straps if net != "VG"}
     for net, left, right in straps:
         if net == "VG":
-            low = placed_rows[0][2][0]
-            high = placed_rows[-1][2][1]
+            low = placed_rows[0][1][0]
+            high = placed_rows[-1][1][1]
         elif net == "OUT":
-            low, high = out_bar[0], placed_rows[-1][1][net][1]
+            low, high = out_bar[0], placed_rows[-1][0][net][1]
         elif net == "REP":
-            low, high = rep_bar[0], placed_rows[-1][1][net][1]
+            low, high = rep_bar[0], placed_rows[-1][0][net][1]
         else:
-            low = placed_rows[row_bottom[net]][1][net][0]
+            low = placed_rows[row_bottom[net]][0][net][0]
             high = bar[1]
             drawing.via(VIA2, left, bar[0], right, bar[1])
         drawing.rect(METAL3, left, low, right, high)
-        for row, tracks, vg, _ in placed_rows:
+        for tracks, vg in placed_rows:
             if net == "VG":
                 drawing.via(VIA2, left, vg[0], right, vg[1])
             elif net in tracks:
@@ -412,7 +412,7 @@ def draw_core():
     drawing.label(METAL3, "OUT", centre, (out_bar[0] + out_bar[1]) // 2)
     drawing.label(METAL4, "REP", centre, (rep_bar[0] + rep_bar[1]) // 2)
     vg_strap = next((left, right) for net, left, right in straps if net == "VG")
-    drawing.label(METAL3, "VG", (vg_strap[0] + vg_strap[1]) // 2, placed_rows[0][2][0] + 200)
+    drawing.label(METAL3, "VG", (vg_strap[0] + vg_strap[1]) // 2, placed_rows[0][1][0] + 200)
 
     # thick gate oxide over every device
     drawing.rect(THICKOX, min(ring[0], well[0]) - 1600, ring_bottom[0] - 1000,
@@ -421,7 +421,7 @@ def draw_core():
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="build/layout/refbuf_core.gds")
     args = parser.parse_args()
     library = gdstk.Library(unit=1e-6, precision=1e-9)

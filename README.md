@@ -15,7 +15,7 @@ miyra-refdrive is the reference driver of a 12-bit, 100 MS/s pipelined ADC on IH
 
 ## 1 Status and results
 
-The whole circuit runs at transistor level and does its job at all three corners on the schematic: the reference chain, both buffers with their shared core, 45 level shifters, the calibration comparator, the calibration logic through d_cosim and the MDAC load. After calibration Vrefp - Vrefn stays within 0.246 mV (typ), 0.207 mV (slow) and 0.445 mV (fast) of 1.000 V at all 64 sampling instants (0.49 mV allowed). The references are read where phase 2 starts to fall, because the reference switches of the load push their own channel charge back into VREFP and VREFN during the edge (a reading at the middle of the edge, printed as error_mid_edge_mv, gives 4.1 to 5.5 mV). The trim range at the slow corner misses its 16 mV, the buffer core is not drawn yet, and the model and the logic flow are not built. Every open row and part is listed in signoff/pending, which CI prints, and the design notes record each attempt.
+The whole circuit runs at transistor level and does its job at all three corners on the schematic: the reference chain, both buffers with their shared core, 45 level shifters, the calibration comparator, the calibration logic through d_cosim and the MDAC load. After calibration Vrefp - Vrefn stays within 0.246 mV (typ), 0.207 mV (slow) and 0.445 mV (fast) of 1.000 V at all 64 sampling instants (0.49 mV allowed). The references are read where phase 2 starts to fall, because the reference switches of the load push their own channel charge back into VREFP and VREFN during the edge (a reading at the middle of the edge, printed as error_mid_edge_mv, gives 4.1 to 5.5 mV). The trim range at the slow corner misses its 16 mV, the drawn buffer core is signed off on its own (signoff/refbuf_core.toml) but the whole-circuit benches still simulate its schematic, and the model and the logic flow are not built. Every open row and part is listed in signoff/pending, which CI prints, and the design notes record each attempt.
 
 The table below gives each row's figure from the run `signoff run signoff/refdrive.toml` of CI on a clean clone of commit bea04c5 (its spec/table.md). This commit carries the same circuits, benches and measurement code, and changes only the documents and the title of the plot. Every figure is on the schematic.
 
@@ -53,7 +53,7 @@ From the same run, top took 16.4 to 17.3 minutes per corner, cal 11.7 to 14.7 an
 
 ## 2 Tools
 
-The project needs ngspice with the IHP SG13G2 kit under $PDK_ROOT, Verilator and Icarus Verilog, Python 3 with spicelib, numpy, matplotlib and pytest, and `signoff`, the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice with the IHP SG13G2 kit under $PDK_ROOT, Verilator and Icarus Verilog, Python 3 with spicelib, numpy, matplotlib, gdstk and pytest, and `signoff`, the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## 3 Commands
 
@@ -62,6 +62,6 @@ The two commands below set up a fresh machine and do the job.
 | Command | What it does |
 |---|---|
 | `make sim` | the whole circuit at CORNER=typ: calibration from reset, then 64 cycles under the MDAC load, with a PNG of Vrefp - Vrefn around the sampling instants |
-| `make check` | builds the d_cosim library, runs pytest, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make check` | builds the d_cosim library and the buffer core's GDS, runs pytest, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 
-Further targets: `make sizing CORNER=slow` writes gm/ID tables of sg13_hv and sized device cards under build/sizing/, and `make cal CORNER=fast` runs the start-up calibration and prints the codes before and after. `make layout`, `make model` and `make datasheet` are not built yet. `.ci/run` installs what the checks use and calls `make check`.
+Further targets: `make sizing CORNER=slow` writes gm/ID tables of sg13_hv and sized device cards under build/sizing/, and `make cal CORNER=fast` runs the start-up calibration and prints the codes before and after. `make gds` draws the buffer core into build/layout/refbuf_core.gds, and `make layout` draws it and runs `signoff run signoff/refbuf_core.toml` (KLayout DRC, Magic extraction, netgen LVS and the replica tracking row on the extracted core). `make model` and `make datasheet` are not built yet. `.ci/run` installs what the checks use and calls `make check`.
