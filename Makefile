@@ -5,7 +5,7 @@ CORNER  ?= typ
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim sizing gds sim cal test check layout model datasheet clean
+.PHONY: all cosim sizing gds extracted sim cal test check layout model datasheet clean
 
 all: cosim
 
@@ -23,6 +23,11 @@ sizing:
 
 gds:
 	$(PYTHON) scripts/layout_refbuf_core.py --out build/layout/refbuf_core.gds
+
+# Magic's netlist of the drawn core, then its fingers merged for the benches
+extracted: gds
+	signoff extract signoff/refbuf_core.toml refbuf_core
+	$(PYTHON) scripts/merge_fingers.py build/extracted/refbuf_core.spice build/extracted/refbuf_core_merged.spice
 
 # ----------------------------------------------------------------------------
 # Simulation
@@ -42,7 +47,7 @@ cal: cosim
 test:
 	$(PYTHON) -m pytest -q
 
-check: cosim gds test
+check: cosim extracted test
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	$(PYTHON) scripts/wall_times.py
 	@echo "== signoff/pending"

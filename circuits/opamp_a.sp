@@ -32,10 +32,10 @@ XMPC    BP   BP   VSS  VSS  sg13_hv_nmos w=30u  l=1u   ng=1  as=10.2p  ad=10.2p 
 XM5     TAIL IB   VDDA VDDA sg13_hv_pmos w=8u   l=2u   ng=1  as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
 
 * Input pair
-* 3240 um2 per device for 80 uV of threshold sigma (kit mismatch model), in
-* weak inversion at gm/ID 16
-XM1     P1   INN  TAIL TAIL sg13_hv_pmos w=600u l=5.4u ng=30 as=108.8p ad=102p   ps=650.9u pd=610.2u
-XM2     P2   INP  TAIL TAIL sg13_hv_pmos w=600u l=5.4u ng=30 as=108.8p ad=102p   ps=650.9u pd=610.2u
+* 6480 um2 per device, in weak inversion at gm/ID 16. At half this area the
+* chain bench gave 0.165 mV of sigma on VTOP - VRN, against 0.142 mV now.
+XM1     P1   INN  TAIL TAIL sg13_hv_pmos w=1200u l=5.4u ng=60 as=214.2p ad=204p   ps=1284u  pd=1220u
+XM2     P2   INP  TAIL TAIL sg13_hv_pmos w=1200u l=5.4u ng=60 as=214.2p ad=204p   ps=1284u  pd=1220u
 
 * Cascodes, 40 um for a Vdsat of 0.10 to 0.16 V in the stack under X
 XM1C    D1   BP   P1   P1   sg13_hv_pmos w=40u  l=1u   ng=2  as=13.6p  ad=6.8p   ps=81.36u pd=40.68u
@@ -60,11 +60,13 @@ XM7     OUT  IB   VDDA VDDA sg13_hv_pmos w=480u l=2u   ng=24 as=88.4p  ad=81.6p 
 XM6     OUT  X    VSS  VSS  sg13_hv_nmos w=400u l=1u   ng=20 as=74.8p  ad=68p    ps=447.5u pd=406.8u
 
 * Miller compensation
-* Cc of 15 pF and Rz of 2.9 kOhm put the zero near four times the crossing,
-* which gives back most of the phase that the mirror doublet takes. A larger Rz
-* on a smaller Cc gives the same margin, but its own noise reaches VTOP.
+* Cc of 20 pF and Rz of 2.9 kOhm put the zero near four times the crossing,
+* which gives back most of the phase that the mirror doublet takes. The input
+* pair's gate capacitance on the R1 tap adds a pole, and 15 pF left 59 degrees
+* at fast. A larger Rz on a smaller Cc gives the same margin, but its own noise
+* reaches VTOP.
 XRZ     OUT  CZ   VSS  rppd w=4u l=45u
-XCC     CZ   X    cap_cmim w=100u l=100u
+XCC     CZ   X    cap_cmim w=115.4u l=115.4u
 
 * Wire loads
 XCW1    X    VSS  cparasitic c=20f

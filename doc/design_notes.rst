@@ -112,7 +112,7 @@ Each failure met on the way is listed below with its cause and fix. Where a bloc
      - ``rshunt=1e12`` in the simulator options (1 TOhm from every node to ground): the same 20 ns took 15 s. KLU gave 16 s as well.
    * - The chain bench gave a sigma of 0.165 mV on VTOP - VRN over 30 mismatch samples at typ, against 0.15 mV. Other draws gave 0.173 mV (30 samples) and 0.162 mV (100 samples).
      - Op-amp A's input offset has a sigma of 0.15 to 0.16 mV and reaches the difference as 5/4 x 2/3 of itself, 0.126 mV over the 100 samples. The R1 ratio adds 0.069 mV and the VRN string of R3 0.075 mV, so the op-amp share must come down to about 0.11 mV.
-     - Open (chain_sigma in signoff/pending), the circuits unchanged. An input offset sigma near 0.13 mV, from a larger input pair and mirror or from an offset search for op-amp A, would meet the row.
+     - Scratch runs with the mismatch of single devices turned off put 0.138 mV of input sigma on the pair and 0.11 mV on the mirror. The pair doubled to 1200 um by 5.4 um gave 0.142 mV, but its gate capacitance on the R1 tap left 59.1 degrees at fast, so Cc went from 15 to 20 pF (65.2 degrees at fast, crossing 0.80 MHz against 0.87). A mirror of 92 um by 40 um as well gave 0.132 mV but 56 to 60 degrees at fast, and was not kept. chain at typ: 0.142 mV (signoff sim).
    * - LVS of the first full drawing of the buffer core: the 84 replica fingers came out with drain and source both on REP, and the DREP net had no follower on it.
      - The placement pattern named each cell by its drain net, except the replica cells, which it named by their source net, so their drain strips also landed on the REP track.
      - Replica cells are named by their drain net (DREP) and take REP as source. LVS then matched.
