@@ -17,30 +17,35 @@
 * sampling instant.
 * A T, B or H line low turns its cell on.
 
+* Each finger is one instance with m, as the extraction gives it. As one
+* device of 544 fingers, the base drew 2.6 % more current per finger than the
+* 84-finger replica at the Vrefn bias in the kit's model, worth 2.6 mV of
+* systematic offset that the drawn core does not have.
+
 * base, always on, 544 steps
-XMbase   DBASE  VG    OUT   VSS   sg13_hv_nmos w=816u l=0.9u ng=544 as=155.5p ad=155p ps=1028u pd=1025u
+XMbase   DBASE  VG    OUT   VSS   sg13_hv_nmos w=1.5u l=0.9u as=0.51p ad=0.285p ps=3.68u pd=1.88u m=544
 
 * thermometer units, 16 steps each
-XMu0     DU0    VG    OUT   VSS   sg13_hv_nmos w=24u l=0.9u ng=16 as=5.01p ad=4.56p ps=33.83u pd=30.13u
-XMu1     DU1    VG    OUT   VSS   sg13_hv_nmos w=24u l=0.9u ng=16 as=5.01p ad=4.56p ps=33.83u pd=30.13u
-XMu2     DU2    VG    OUT   VSS   sg13_hv_nmos w=24u l=0.9u ng=16 as=5.01p ad=4.56p ps=33.83u pd=30.13u
-XMu3     DU3    VG    OUT   VSS   sg13_hv_nmos w=24u l=0.9u ng=16 as=5.01p ad=4.56p ps=33.83u pd=30.13u
-XMu4     DU4    VG    OUT   VSS   sg13_hv_nmos w=24u l=0.9u ng=16 as=5.01p ad=4.56p ps=33.83u pd=30.13u
-XMu5     DU5    VG    OUT   VSS   sg13_hv_nmos w=24u l=0.9u ng=16 as=5.01p ad=4.56p ps=33.83u pd=30.13u
-XMu6     DU6    VG    OUT   VSS   sg13_hv_nmos w=24u l=0.9u ng=16 as=5.01p ad=4.56p ps=33.83u pd=30.13u
-XMu7     DU7    VG    OUT   VSS   sg13_hv_nmos w=24u l=0.9u ng=16 as=5.01p ad=4.56p ps=33.83u pd=30.13u
-XMu8     DU8    VG    OUT   VSS   sg13_hv_nmos w=24u l=0.9u ng=16 as=5.01p ad=4.56p ps=33.83u pd=30.13u
-XMu9     DU9    VG    OUT   VSS   sg13_hv_nmos w=24u l=0.9u ng=16 as=5.01p ad=4.56p ps=33.83u pd=30.13u
-XMu10    DU10   VG    OUT   VSS   sg13_hv_nmos w=24u l=0.9u ng=16 as=5.01p ad=4.56p ps=33.83u pd=30.13u
-XMu11    DU11   VG    OUT   VSS   sg13_hv_nmos w=24u l=0.9u ng=16 as=5.01p ad=4.56p ps=33.83u pd=30.13u
-XMu12    DU12   VG    OUT   VSS   sg13_hv_nmos w=24u l=0.9u ng=16 as=5.01p ad=4.56p ps=33.83u pd=30.13u
-XMu13    DU13   VG    OUT   VSS   sg13_hv_nmos w=24u l=0.9u ng=16 as=5.01p ad=4.56p ps=33.83u pd=30.13u
-XMu14    DU14   VG    OUT   VSS   sg13_hv_nmos w=24u l=0.9u ng=16 as=5.01p ad=4.56p ps=33.83u pd=30.13u
+XMu0     DU0    VG    OUT   VSS   sg13_hv_nmos w=1.5u l=0.9u as=0.51p ad=0.285p ps=3.68u pd=1.88u m=16
+XMu1     DU1    VG    OUT   VSS   sg13_hv_nmos w=1.5u l=0.9u as=0.51p ad=0.285p ps=3.68u pd=1.88u m=16
+XMu2     DU2    VG    OUT   VSS   sg13_hv_nmos w=1.5u l=0.9u as=0.51p ad=0.285p ps=3.68u pd=1.88u m=16
+XMu3     DU3    VG    OUT   VSS   sg13_hv_nmos w=1.5u l=0.9u as=0.51p ad=0.285p ps=3.68u pd=1.88u m=16
+XMu4     DU4    VG    OUT   VSS   sg13_hv_nmos w=1.5u l=0.9u as=0.51p ad=0.285p ps=3.68u pd=1.88u m=16
+XMu5     DU5    VG    OUT   VSS   sg13_hv_nmos w=1.5u l=0.9u as=0.51p ad=0.285p ps=3.68u pd=1.88u m=16
+XMu6     DU6    VG    OUT   VSS   sg13_hv_nmos w=1.5u l=0.9u as=0.51p ad=0.285p ps=3.68u pd=1.88u m=16
+XMu7     DU7    VG    OUT   VSS   sg13_hv_nmos w=1.5u l=0.9u as=0.51p ad=0.285p ps=3.68u pd=1.88u m=16
+XMu8     DU8    VG    OUT   VSS   sg13_hv_nmos w=1.5u l=0.9u as=0.51p ad=0.285p ps=3.68u pd=1.88u m=16
+XMu9     DU9    VG    OUT   VSS   sg13_hv_nmos w=1.5u l=0.9u as=0.51p ad=0.285p ps=3.68u pd=1.88u m=16
+XMu10    DU10   VG    OUT   VSS   sg13_hv_nmos w=1.5u l=0.9u as=0.51p ad=0.285p ps=3.68u pd=1.88u m=16
+XMu11    DU11   VG    OUT   VSS   sg13_hv_nmos w=1.5u l=0.9u as=0.51p ad=0.285p ps=3.68u pd=1.88u m=16
+XMu12    DU12   VG    OUT   VSS   sg13_hv_nmos w=1.5u l=0.9u as=0.51p ad=0.285p ps=3.68u pd=1.88u m=16
+XMu13    DU13   VG    OUT   VSS   sg13_hv_nmos w=1.5u l=0.9u as=0.51p ad=0.285p ps=3.68u pd=1.88u m=16
+XMu14    DU14   VG    OUT   VSS   sg13_hv_nmos w=1.5u l=0.9u as=0.51p ad=0.285p ps=3.68u pd=1.88u m=16
 
 * binary cells of 8, 4, 2 and 1 steps, then the half cell
-XMb3     DB3    VG    OUT   VSS   sg13_hv_nmos w=12u l=0.9u ng=8 as=2.73p ad=2.28p ps=18.77u pd=15.07u
-XMb2     DB2    VG    OUT   VSS   sg13_hv_nmos w=6u l=0.9u ng=4 as=1.59p ad=1.14p ps=11.23u pd=7.534u
-XMb1     DB1    VG    OUT   VSS   sg13_hv_nmos w=3u l=0.9u ng=2 as=1.02p ad=0.57p ps=7.465u pd=3.767u
+XMb3     DB3    VG    OUT   VSS   sg13_hv_nmos w=1.5u l=0.9u as=0.51p ad=0.285p ps=3.68u pd=1.88u m=8
+XMb2     DB2    VG    OUT   VSS   sg13_hv_nmos w=1.5u l=0.9u as=0.51p ad=0.285p ps=3.68u pd=1.88u m=4
+XMb1     DB1    VG    OUT   VSS   sg13_hv_nmos w=1.5u l=0.9u as=0.51p ad=0.285p ps=3.68u pd=1.88u m=2
 XMb0     DB0    VG    OUT   VSS   sg13_hv_nmos w=1.5u l=0.9u ng=1 as=0.51p ad=0.51p ps=3.732u pd=3.732u
 XMh      DH     VG    OUT   VSS   sg13_hv_nmos w=0.75u l=0.9u ng=1 as=0.255p ad=0.255p ps=2.012u pd=2.012u
 
@@ -49,7 +54,7 @@ XMh      DH     VG    OUT   VSS   sg13_hv_nmos w=0.75u l=0.9u ng=1 as=0.255p ad=
 * ----------------------------------------------------------------------------
 * One eighth of the follower at code 128 (84 of 672 fingers) on the same gate,
 * at the same current density, so its gate-source voltage equals the follower's.
-XMrep    DREP   VG    REP   VSS   sg13_hv_nmos w=126u l=0.9u ng=84 as=24.39p ad=23.94p ps=161.9u pd=158.2u
+XMrep    DREP   VG    REP   VSS   sg13_hv_nmos w=1.5u l=0.9u as=0.51p ad=0.285p ps=3.68u pd=1.88u m=84
 
 * ----------------------------------------------------------------------------
 * Drain switches to VDDA

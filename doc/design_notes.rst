@@ -122,6 +122,9 @@ Each failure met on the way is listed below with its cause and fix. Where a bloc
    * - The extracted core coupled REP to OUT with 276 fF, mostly between their neighbouring Metal2 tracks. OUT takes every MDAC kick, and REP feeds the error amplifier.
      - Each row had its OUT and REP tracks side by side.
      - The REP track runs between the DBASE and DREP tracks, whose switches hold them near VDDA. The coupling fell to 55 fF.
+   * - The schematic Vrefn buffer had +2.6 mV of systematic offset at typ (5.1 mV at slow with the high supply, 1.2 mV at fast with the low supply, crossing runs), while Vrefp had 0.1 mV and the extracted core gave 0.07 mV for Vrefn (vrefn_loop, signoff sim).
+     - In the kit's model a device of 544 fingers drew 2.6 % more current per finger than one of 84 fingers at the Vrefn bias (2.7 V across the follower), and nothing at the Vrefp bias (1.7 V). Magic extracts one device per finger, which has no such term.
+     - The schematic core gives each follower cell and the replica as single-finger instances with m, as the extraction does. LVS still matches. Offset at typ over 30 samples: sigma 1.23 and 1.49 mV, Vrefn from -2.5 to +3.6 mV (signoff sim).
 
 2 Layout of the buffer core
 ---------------------------
