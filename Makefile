@@ -5,7 +5,7 @@ CORNER  ?= typ
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim sizing gds extracted sim cal test check layout model datasheet clean
+.PHONY: all cosim sizing gds extracted sim cal test check layout crossings model datasheet clean
 
 all: cosim
 
@@ -33,11 +33,11 @@ extracted: gds
 # Simulation
 # ----------------------------------------------------------------------------
 
-sim: cosim
+sim: cosim extracted
 	$(PYTHON) -m refdrive.top --corner $(CORNER) --plot build/run/top/$(CORNER)/sampling.png
 	@echo "plot: build/run/top/$(CORNER)/sampling.png"
 
-cal: cosim
+cal: cosim extracted
 	$(PYTHON) -m refdrive.cal --corner $(CORNER)
 
 # ----------------------------------------------------------------------------
@@ -55,6 +55,10 @@ check: cosim extracted test
 
 layout: gds
 	signoff run signoff/refbuf_core.toml
+
+# Short benches at the crossings of the ranges, once, outside CI
+crossings: cosim extracted
+	bash scripts/crossings.sh
 
 # ----------------------------------------------------------------------------
 # Not built yet (listed in signoff/pending)

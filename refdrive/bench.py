@@ -15,6 +15,7 @@ EDGE = 100e-12
 RESET_RELEASE = 200e-9
 STDCELLS = corners.PDK / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 COSIM = ROOT / "build" / "cosim" / "refdrive_cal.so"
+EXTRACTED = ROOT / "build" / "extracted" / "refbuf_core_merged.spice"
 PARENTS = [ROOT / "circuits" / f"{name}.sp" for name in ("refbuf_p", "refbuf_n", "refdrive_analog")]
 SIDES = [16.3e-6, 11.5e-6] + [8.1e-6] * 7          # 0.4, 0.2, then 0.1 pF per side
 SWITCHES = [(20e-6, 40e-6), (10e-6, 20e-6)] + [(6e-6, 12e-6)] * 7
@@ -42,7 +43,14 @@ class Setting:
             header = corners.header(self.corner, seed) if seed else f".include {os.environ['SIGNOFF_HEADER']}\n"
             files = [ROOT / "circuits" / f"{name}.sp" for name in own] + PARENTS
             return header + f".include {os.environ['SIGNOFF_NETLIST']}\n" + "".join(f".include {path}\n" for path in files)
-        cells = sorted((ROOT / "circuits").glob("*.sp"))
+        # By hand, the drawn core as make extracted leaves it, except for the blocks named in own
+        cells = [path for path in sorted((ROOT / "circuits").glob("*.sp")) if path.stem != "refbuf_core"]
+        if "refbuf_core" in own:
+            cells.append(ROOT / "circuits" / "refbuf_core.sp")
+        elif EXTRACTED.is_file():
+            cells.append(EXTRACTED)
+        else:
+            raise FileNotFoundError(f"{EXTRACTED} is missing: run make extracted")
         return corners.header(self.corner, seed) + f".include {STDCELLS}\n" + "".join(f".include {path}\n" for path in cells)
 
     def run(self, name, text):

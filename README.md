@@ -13,7 +13,23 @@ miyra-refdrive is the reference driver of a 12-bit, 100 MS/s pipelined ADC on IH
    VREFP/VTOP or VREFN/VRN -> precharge, mux, swap -> preamp -> StrongARM -> cal logic -> level shifters -> trim
 ```
 
-## 1 Status and results
+## 1 Ports
+
+The IP has the ports below. Digital ports are at the VDDD level.
+
+| Port | Direction | Level | Use |
+|---|---|---|---|
+| VDDA, VSS | supply | 3.3 V (3.135 to 3.465 V) | analog supply and ground |
+| VDDD | supply | 1.2 V (1.08 to 1.32 V) | logic and level-shifter inputs |
+| VREF_IN | in | 1.2 V | bandgap reference, 1 kOhm source |
+| IBIAS | in | 10 uA into the pin | bias of every amplifier and sink |
+| CLK, RST_N | in | 100 MHz, active-low reset | calibration clock and start |
+| READY | out | high after calibration | the ADC may close its MDAC reference switches only while READY is high; its MDAC clocks may run before, with every reference switch open |
+| VREFP, VREFN | out | 1.5 V, 0.5 V | MDAC references, 20 pF cap_cmim each |
+| VC1P, VCM, VC1N | out | 1.125, 1.0, 0.875 V | 1.5-bit comparator and CMFB levels (R3) |
+| VL3[5:0] | out | 0.625, 0.75, 0.875, 1.125, 1.25, 1.375 V | 3-bit stage levels (R2) |
+
+## 2 Status and results
 
 The whole circuit runs at transistor level and does its job at all three corners on the schematic: the reference chain, both buffers with their shared core, 45 level shifters, the calibration comparator, the calibration logic through d_cosim and the MDAC load. After calibration Vrefp - Vrefn stays within 0.246 mV (typ), 0.207 mV (slow) and 0.445 mV (fast) of 1.000 V at all 64 sampling instants (0.49 mV allowed). The references are read where phase 2 starts to fall, because the reference switches of the load push their own channel charge back into VREFP and VREFN during the edge (a reading at the middle of the edge, printed as error_mid_edge_mv, gives 4.1 to 5.5 mV). The trim range at the slow corner misses its 16 mV, the drawn buffer core is signed off on its own (signoff/refbuf_core.toml) but the whole-circuit benches still simulate its schematic, and the model and the logic flow are not built. Every open row and part is listed in signoff/pending, which CI prints, and the design notes record each attempt.
 
@@ -51,11 +67,11 @@ The plot below is Vrefp - Vrefn around the first sampling instants of the first 
 
 From the same run, top took 16.4 to 17.3 minutes per corner, cal 11.7 to 14.7 and trim 13.0 to 13.8 (scripts/wall_times.py in CI). top also printed the largest kicks (-41.0 and 45.5 mV at typ), the residues at the sampling instants (-0.31 and -0.27 mV at typ) and the loaded-against-idle shifts (-0.16 and -0.19 mV at typ, against the 0.02 mV that the design review asks), and drew 14.57 mA at typ. cal gave 0.21 and 0.36 steps at typ, 0.42 and 0.11 at slow, 0.08 and 0.23 at fast. signoff/pending gives the reason for each open row.
 
-## 2 Tools
+## 3 Tools
 
 The project needs ngspice with the IHP SG13G2 kit under $PDK_ROOT, Verilator and Icarus Verilog, Python 3 with spicelib, numpy, matplotlib, gdstk and pytest, and `signoff`, the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
-## 3 Commands
+## 4 Commands
 
 The two commands below set up a fresh machine and do the job.
 
