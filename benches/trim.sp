@@ -1,4 +1,4 @@
-Trim transfer of both buffers through the level shifters
+Trim transfer of both buffers and bit settling through the level shifters
 * ============================================================================
 * trim.sp -- trim range, steps and bit settling of both buffers
 * ============================================================================
@@ -24,6 +24,7 @@ Trim transfer of both buffers through the level shifters
 .include ../circuits/refbuf_p.sp
 .include ../circuits/refbuf_n.sp
 .include ../circuits/refdrive_analog.sp
+.include ../benches/trim_lines.sp
 
 * ----------------------------------------------------------------------------
 * Supplies, bandgap and bias
@@ -141,102 +142,80 @@ Xdut vdda vddd 0 vref_in ibias vrefp vrefn vc1p vcm vc1n vl3_0 vl3_1 vl3_2 vl3_3
 + unitn10 unitn11 unitn12 unitn13 unitn14 lown0 lown1 lown2 lown3 halfn
 + ctl ctl ctl ctl pd cmp refdrive_analog
 
+* ----------------------------------------------------------------------------
+* Chain and buffers on their own, for the transfer at DC
+* ----------------------------------------------------------------------------
+* A DC sweep cannot follow the level-shifter latches from code to code, so the
+* transfer is taken on a second copy of the chain and both buffers, whose trim
+* lines come at VDDA levels straight from the code. It has its own bias and
+* reference, and shares only the supply.
+Vrefdc   vrefdc_src 0 1.2
+Rrefdc   vrefdc_src vrefdc 1k
+Ibiasdc  vdda ibiasdc 10u
+Rbiasdc  vdda ibiasdc 10meg
+Vcodedc  codedc 0 128
+Vhalfdc  halfdc 0 0
+
+Xbiasdc  vdda 0 ibiasdc ibopadc ibrefpdc ibrefndc ibcmpdc bias
+Xopadc   vdda 0 ibopadc vrefdc fbdc vtopdc opamp_a
+Xr1dc    vtopdc fbdc 0 divider_r1
+Xr2dc    vtopdc 0 l30dc l31dc l32dc l33dc l34dc l35dc divider_r2
+Xr3dc    vtopdc 0 vc1pdc vcmdc vc1ndc vrndc divider_r3
+XPcmpdc  ibcmpdc ibcmpdc vdda vdda sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+XLpdc    codedc halfdc tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 bp0 bp1 bp2 bp3 hp trim_lines
+XLndc    codedc halfdc tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14 bn0 bn1 bn2 bn3 hn trim_lines
+Xrefpdc  vdda 0 ibrefpdc vtopdc reppdc reppdc vrefpdc
++ tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 bp0 bp1 bp2 bp3 hp refbuf_p
+Xrefndc  vdda 0 ibrefndc vrndc repndc repndc vrefndc
++ tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14 bn0 bn1 bn2 bn3 hn refbuf_n
+
 .control
 * ----------------------------------------------------------------------------
-* Transfer, one code every 40 ns
+* Transfer at DC
 * ----------------------------------------------------------------------------
-* A DC sweep cannot follow the level-shifter latches from code to code, so
-* the codes are stepped in a transient and each is read 2 ns before the next.
-* Slots 0 and 1 hold code 128, slots 2 to 128 climb to 255, slots 129 and 130
-* hold 127, slots 131 to 257 descend to 0, and slot 258 adds the half cell.
-let slots = 259
-let hold = 40e-9
-let stride = hold/2e-9
-let codes = vector(slots)
-let slot = 0
-while slot lt slots
-  let codes[slot] = 128
-  if slot ge 2
-    let codes[slot] = 127 + slot
-  end
-  if slot ge 129
-    let codes[slot] = 127
-  end
-  if slot ge 131
-    let codes[slot] = 257 - slot
-  end
-  if slot ge 258
-    let codes[slot] = 0
-  end
-  let slot = slot + 1
-end
-let steps = vector(4*slots - 2)
-let steps[1] = 128
-let slot = 1
-while slot lt slots
-  let steps[4*slot - 2] = slot*hold
-  let steps[4*slot - 1] = codes[slot - 1]
-  let steps[4*slot] = slot*hold + 10e-12
-  let steps[4*slot + 1] = codes[slot]
-  let slot = slot + 1
-end
-alter @Vcode[pwl] = steps
-let half_on = vector(4)
-let half_on[0] = 258*hold
-let half_on[2] = 258*hold + 10e-12
-let half_on[3] = 1
-alter @Vhalf[pwl] = half_on
+* Two sweeps from code 128, where the operating point converges, each code
+* starting from the solution of the one before, then the half cell at code 0.
+dc Vcodedc 128 255 1
+let up_p = 1000*(v(vrefpdc) - v(vtopdc))
+let up_n = 1000*(v(vrefndc) - v(vrndc))
+dc Vcodedc 128 0 -1
+let down_p = 1000*(v(vrefpdc) - v(vtopdc))
+let down_n = 1000*(v(vrefndc) - v(vrndc))
+alter Vcodedc dc=0
+dc Vhalfdc 0 1 1
+let half_p = 1000*(v(vrefpdc)[1] - v(vrefpdc)[0])
+let half_n = 1000*(v(vrefndc)[1] - v(vrefndc)[0])
 
-let stop = slots*hold
-tran 2n $&stop 0 2n
-let out_p = (v(vrefp) - v(xdut.vtop))*1000
-let out_n = (v(vrefn) - v(xdut.vrn))*1000
-linearize out_p out_n
-let read_p = vector(slots)
-let read_n = vector(slots)
-let slot = 0
-while slot lt slots
-  let read_p[slot] = out_p[stride*slot + stride - 1]
-  let read_n[slot] = out_n[stride*slot + stride - 1]
-  let slot = slot + 1
+let out_p = vector(256)
+let out_n = vector(256)
+let index = 0
+while index lt 129
+  let out_p[128 - index] = dc2.down_p[index]
+  let out_n[128 - index] = dc2.down_n[index]
+  if index lt 128
+    let out_p[128 + index] = dc1.up_p[index]
+    let out_n[128 + index] = dc1.up_n[index]
+  end
+  let index = index + 1
 end
 
-* steps up from 128, then down from 128 through 127
-let up_steps_p = read_p[2,128] - read_p[1,127]
-let up_steps_n = read_n[2,128] - read_n[1,127]
-let down_steps_p = read_p[130,257] - read_p[129,256]
-let down_steps_n = read_n[130,257] - read_n[129,256]
-let down_steps_p[0] = read_p[130] - read_p[1]
-let down_steps_n[0] = read_n[130] - read_n[1]
-let step_p_mv = vecmax(abs(up_steps_p))
-let step_n_mv = vecmax(abs(up_steps_n))
-if vecmax(abs(down_steps_p)) gt step_p_mv
-  let step_p_mv = vecmax(abs(down_steps_p))
-end
-if vecmax(abs(down_steps_n)) gt step_n_mv
-  let step_n_mv = vecmax(abs(down_steps_n))
-end
+* largest step, and the smallest, which is negative where a step goes back
+let steps_p = out_p[1,255] - out_p[0,254]
+let steps_n = out_n[1,255] - out_n[0,254]
+let step_p_mv = vecmax(abs(steps_p))
+let step_n_mv = vecmax(abs(steps_n))
+let reverse_p = vecmin(steps_p)
+let reverse_n = vecmin(steps_n)
 
-* a step against the trim direction, the smallest in each direction
-let reverse_p = vecmin(up_steps_p)
-let reverse_n = vecmin(up_steps_n)
-if vecmin(-down_steps_p) lt reverse_p
-  let reverse_p = vecmin(-down_steps_p)
-end
-if vecmin(-down_steps_n) lt reverse_n
-  let reverse_n = vecmin(-down_steps_n)
-end
-
-let mid_p = read_p[1]
-let mid_n = read_n[1]
-let up_p = read_p[128] - read_p[1]
-let up_n = read_n[128] - read_n[1]
-let down_p = read_p[1] - read_p[257]
-let down_n = read_n[1] - read_n[257]
-let carry_p = read_p[1] - read_p[130]
-let carry_n = read_n[1] - read_n[130]
-let half_p = read_p[258] - read_p[257]
-let half_n = read_n[258] - read_n[257]
+let mid_p = out_p[128]
+let mid_n = out_n[128]
+let up_p = out_p[255] - out_p[128]
+let up_n = out_n[255] - out_n[128]
+let down_p = out_p[128] - out_p[0]
+let down_n = out_n[128] - out_n[0]
+let carry_p = out_p[128] - out_p[127]
+let carry_n = out_n[128] - out_n[127]
 let range_p_mv = up_p
 if down_p lt up_p
   let range_p_mv = down_p

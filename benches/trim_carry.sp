@@ -19,6 +19,7 @@ Trim carries of both buffers under mismatch
 .include ../circuits/refbuf_core.sp
 .include ../circuits/refbuf_p.sp
 .include ../circuits/refbuf_n.sp
+.include ../benches/trim_lines.sp
 
 * ----------------------------------------------------------------------------
 * Supply, bias current and bandgap
@@ -48,94 +49,13 @@ Xrefbuf_n vdda 0 ib_refn vrn repn repn vrefn
 * ----------------------------------------------------------------------------
 * Trim lines from one code source
 * ----------------------------------------------------------------------------
-* The lines stand for the level shifters' OUTB at VDDA levels, low for a cell
-* that is on. They keep the code law of the trim bench: unit k is on from code
-* 16(k + 1), the B lines carry the low four bits, and the half cell stays off.
-* The level-shifter latches are left out because a DC sweep cannot follow them
+* VDDA-level lines straight from the code, with the half cell off. The
+* level-shifter latches are left out because a DC sweep cannot follow them
 * from code to code.
 Vcode   code 0 128
-
-Btp0   tp0_src   0 V = {vdd}*(V(code) < 15.5)
-Btp1   tp1_src   0 V = {vdd}*(V(code) < 31.5)
-Btp2   tp2_src   0 V = {vdd}*(V(code) < 47.5)
-Btp3   tp3_src   0 V = {vdd}*(V(code) < 63.5)
-Btp4   tp4_src   0 V = {vdd}*(V(code) < 79.5)
-Btp5   tp5_src   0 V = {vdd}*(V(code) < 95.5)
-Btp6   tp6_src   0 V = {vdd}*(V(code) < 111.5)
-Btp7   tp7_src   0 V = {vdd}*(V(code) < 127.5)
-Btp8   tp8_src   0 V = {vdd}*(V(code) < 143.5)
-Btp9   tp9_src   0 V = {vdd}*(V(code) < 159.5)
-Btp10  tp10_src  0 V = {vdd}*(V(code) < 175.5)
-Btp11  tp11_src  0 V = {vdd}*(V(code) < 191.5)
-Btp12  tp12_src  0 V = {vdd}*(V(code) < 207.5)
-Btp13  tp13_src  0 V = {vdd}*(V(code) < 223.5)
-Btp14  tp14_src  0 V = {vdd}*(V(code) < 239.5)
-Bbp0   bp0_src   0 V = {vdd}*(1 - floor((V(code) + 0.5)/1) + 2*floor((V(code) + 0.5)/2))
-Bbp1   bp1_src   0 V = {vdd}*(1 - floor((V(code) + 0.5)/2) + 2*floor((V(code) + 0.5)/4))
-Bbp2   bp2_src   0 V = {vdd}*(1 - floor((V(code) + 0.5)/4) + 2*floor((V(code) + 0.5)/8))
-Bbp3   bp3_src   0 V = {vdd}*(1 - floor((V(code) + 0.5)/8) + 2*floor((V(code) + 0.5)/16))
-Bhp    hp_src    0 V = {vdd}
-Rtp0   tp0_src   tp0   200
-Rtp1   tp1_src   tp1   200
-Rtp2   tp2_src   tp2   200
-Rtp3   tp3_src   tp3   200
-Rtp4   tp4_src   tp4   200
-Rtp5   tp5_src   tp5   200
-Rtp6   tp6_src   tp6   200
-Rtp7   tp7_src   tp7   200
-Rtp8   tp8_src   tp8   200
-Rtp9   tp9_src   tp9   200
-Rtp10  tp10_src  tp10  200
-Rtp11  tp11_src  tp11  200
-Rtp12  tp12_src  tp12  200
-Rtp13  tp13_src  tp13  200
-Rtp14  tp14_src  tp14  200
-Rbp0   bp0_src   bp0   200
-Rbp1   bp1_src   bp1   200
-Rbp2   bp2_src   bp2   200
-Rbp3   bp3_src   bp3   200
-Rhp    hp_src    hp    200
-
-Btn0   tn0_src   0 V = {vdd}*(V(code) < 15.5)
-Btn1   tn1_src   0 V = {vdd}*(V(code) < 31.5)
-Btn2   tn2_src   0 V = {vdd}*(V(code) < 47.5)
-Btn3   tn3_src   0 V = {vdd}*(V(code) < 63.5)
-Btn4   tn4_src   0 V = {vdd}*(V(code) < 79.5)
-Btn5   tn5_src   0 V = {vdd}*(V(code) < 95.5)
-Btn6   tn6_src   0 V = {vdd}*(V(code) < 111.5)
-Btn7   tn7_src   0 V = {vdd}*(V(code) < 127.5)
-Btn8   tn8_src   0 V = {vdd}*(V(code) < 143.5)
-Btn9   tn9_src   0 V = {vdd}*(V(code) < 159.5)
-Btn10  tn10_src  0 V = {vdd}*(V(code) < 175.5)
-Btn11  tn11_src  0 V = {vdd}*(V(code) < 191.5)
-Btn12  tn12_src  0 V = {vdd}*(V(code) < 207.5)
-Btn13  tn13_src  0 V = {vdd}*(V(code) < 223.5)
-Btn14  tn14_src  0 V = {vdd}*(V(code) < 239.5)
-Bbn0   bn0_src   0 V = {vdd}*(1 - floor((V(code) + 0.5)/1) + 2*floor((V(code) + 0.5)/2))
-Bbn1   bn1_src   0 V = {vdd}*(1 - floor((V(code) + 0.5)/2) + 2*floor((V(code) + 0.5)/4))
-Bbn2   bn2_src   0 V = {vdd}*(1 - floor((V(code) + 0.5)/4) + 2*floor((V(code) + 0.5)/8))
-Bbn3   bn3_src   0 V = {vdd}*(1 - floor((V(code) + 0.5)/8) + 2*floor((V(code) + 0.5)/16))
-Bhn    hn_src    0 V = {vdd}
-Rtn0   tn0_src   tn0   200
-Rtn1   tn1_src   tn1   200
-Rtn2   tn2_src   tn2   200
-Rtn3   tn3_src   tn3   200
-Rtn4   tn4_src   tn4   200
-Rtn5   tn5_src   tn5   200
-Rtn6   tn6_src   tn6   200
-Rtn7   tn7_src   tn7   200
-Rtn8   tn8_src   tn8   200
-Rtn9   tn9_src   tn9   200
-Rtn10  tn10_src  tn10  200
-Rtn11  tn11_src  tn11  200
-Rtn12  tn12_src  tn12  200
-Rtn13  tn13_src  tn13  200
-Rtn14  tn14_src  tn14  200
-Rbn0   bn0_src   bn0   200
-Rbn1   bn1_src   bn1   200
-Rbn2   bn2_src   bn2   200
-Rbn3   bn3_src   bn3   200
-Rhn    hn_src    hn    200
+Vhalf   half 0 0
+XLp     code half tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 bp0 bp1 bp2 bp3 hp trim_lines
+XLn     code half tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14 bn0 bn1 bn2 bn3 hn trim_lines
 
 .control
 * ----------------------------------------------------------------------------

@@ -125,6 +125,12 @@ Each failure met on the way is listed below with its cause and fix. Where a bloc
    * - The schematic Vrefn buffer had +2.6 mV of systematic offset at typ (5.1 mV at slow with the high supply, 1.2 mV at fast with the low supply, crossing runs), while Vrefp had 0.1 mV and the extracted core gave 0.07 mV for Vrefn (vrefn_loop, signoff sim).
      - In the kit's model a device of 544 fingers drew 2.6 % more current per finger than one of 84 fingers at the Vrefn bias (2.7 V across the follower), and nothing at the Vrefp bias (1.7 V). Magic extracts one device per finger, which has no such term.
      - The schematic core gives each follower cell and the replica as single-finger instances with m, as the extraction does. LVS still matches. Offset at typ over 30 samples: sigma 1.23 and 1.49 mV, Vrefn from -2.5 to +3.6 mV (signoff sim).
+   * - With the extracted core in place, the trim staircase read a largest Vrefn step of 0.295 mV at fast next to a smallest of 0.015 mV, while a DC sweep of the same core gave 0.260 and 0.150 mV.
+     - Each code was read 40 ns after it was applied. The extracted drain nets (about 140 fF on each unit's drain, against the 15 fF estimate) and the gate's slower recovery left each carry unsettled at the reading (settle_n_steps 1.68 at fast, against 0.75 with the estimated loads).
+     - The trim bench takes the transfer from two DC sweeps of a second copy of the chain and both buffers, whose trim lines come at VDDA levels from the code (benches/trim_lines.sp, shared with trim_carry), and keeps the transient through the level shifters for the bit settling. The bench now takes 2 minutes instead of 13.
+   * - Trim rows with the drawn core, DC sweeps: Vrefp range 14.79 mV at slow (16 asked) with a largest step of 0.240 mV at fast, Vrefn 16.09 mV at slow with 0.260 mV at fast (0.25 asked).
+     - The rows ask for a span at slow of at least 64 times the largest step at fast. Both buffers give about 62: the step follows I/(gm + gmb) over W and is largest at code 0, and the span falls 25 % from fast to slow. The schematic core of the last landing met trim_step_n only through the finger-count term of the kit's model (row above).
+     - Open (trim_range_p, trim_step_n in signoff/pending). Lowering the Vrefn follower current would trade trim_step_n for trim_range_n and slow the kick's settling, so it stays at 5.2 mA. The attempts on the follower's length are the rows on the trim range above.
 
 2 Layout of the buffer core
 ---------------------------
