@@ -9,7 +9,7 @@
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
-benches="opamp_a_loop r2_taps vrefp_loop vrefn_loop comparator_noise offset"
+benches="opamp_a_loop r2_taps vrefp_loop vrefn_loop trim comparator_noise offset chain"
 out=build/crossings
 mkdir -p "$out"
 : > "$out/summary.txt"
