@@ -135,11 +135,17 @@ def main():
     with ThreadPoolExecutor(max_workers=2) as pool:
         results = dict(zip(OFFSETS, pool.map(lambda polarity: run(setting, polarity), OFFSETS)))
 
-    print(f"forced offsets: {OFFSETS['forced'][0] * 1e3:+.2f} mV on Vrefp, {OFFSETS['forced'][1] * 1e3:+.2f} mV on Vrefn, and mirrored")
-    for polarity, figures in results.items():
+    # codes as code plus half cell, residues at the calibration temperature
+    for polarity, (offset_p, offset_n) in OFFSETS.items():
+        print(f"offset_p_{polarity}_mv = {offset_p * 1e3:.3f}")
+        print(f"offset_n_{polarity}_mv = {offset_n * 1e3:.3f}")
         for order in ("cold_to_hot", "hot_to_cold"):
-            codes = " ".join(f"code_{side} = {figures[f'code_{side}_{order}'] / 2:g}" for side in "pn")
-            print(f"{polarity} {order}: {codes}  residue = {figures[f'residue_{order}']:.4f} mV")
+            figures = results[polarity]
+            for side in "pn":
+                print(f"code_{side}_{polarity}_{order} = {figures[f'code_{side}_{order}'] / 2:g}")
+            print(f"residue_{polarity}_{order}_mv = {figures[f'residue_{order}']:.5f}")
+
+    # drift at the far end
     for order in ("cold_to_hot", "hot_to_cold"):
         worst, _ = measure.worst([results[polarity][f"drift_{order}"] for polarity in OFFSETS])
         for polarity in OFFSETS:
