@@ -32,10 +32,11 @@ XM2C    OUT   IB    N2    VSS   sg13_hv_nmos w=100u l=1u ng=10 as=22p    ad=19p 
 * ----------------------------------------------------------------------------
 * Mirror load
 * ----------------------------------------------------------------------------
-* Strong inversion keeps the load's share of the offset low. At L 3 um the
-* mirror pole fell near 40 MHz at fast and cost 6 degrees of loop phase.
-XM3     X     X     VDDA  VDDA  sg13_hv_pmos w=46u  l=2u ng=5  as=10.12p ad=10.12p ps=57.4u  pd=57.4u
-XM4     OUT   X     VDDA  VDDA  sg13_hv_pmos w=46u  l=2u ng=5  as=10.12p ad=10.12p ps=57.4u  pd=57.4u
+* Strong inversion keeps the load's share of the offset low. L 3 um at the
+* same W/L as the first cut's 46 um by 2 um gives 2.25 times the area. Its
+* pole falls near 40 MHz at fast, which the loop's margin now covers.
+XM3     X     X     VDDA  VDDA  sg13_hv_pmos w=69u  l=3u ng=5  as=15.18p ad=15.18p ps=85u    pd=85u
+XM4     OUT   X     VDDA  VDDA  sg13_hv_pmos w=69u  l=3u ng=5  as=15.18p ad=15.18p ps=85u    pd=85u
 
 * ----------------------------------------------------------------------------
 * Wire loads

@@ -9,8 +9,8 @@ from refdrive import bench, measure
 # Untrimmed offset sigma from the offset rows of the last CI run (30 samples at
 # typ). 2.1 sigma on each buffer, of opposite sign, gives three sigma on the
 # difference, since the two offsets are independent.
-SIGMA_P = 1.09e-3
-SIGMA_N = 1.46e-3
+SIGMA_P = 1.08e-3
+SIGMA_N = 1.38e-3
 FORCED = 2.1
 OFFSETS = {"forced": (FORCED * SIGMA_P, -FORCED * SIGMA_N), "mirrored": (-FORCED * SIGMA_P, FORCED * SIGMA_N)}
 
