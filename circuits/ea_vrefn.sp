@@ -11,6 +11,7 @@
 * ----------------------------------------------------------------------------
 * The fold sinks mirror a reference that sits under its own cascode, so its
 * drain follows the fold nodes and the branch currents need no gds correction.
+* Mnr and Mnp take the fold sinks' 8 um length, so that the ratios hold.
 XMbn1   BN1   IB    VDDA  VDDA  sg13_hv_pmos w=4u    l=2u   ng=1   as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMcr    BN1   BN2   FR    VSS   sg13_hv_nmos w=20u   l=1u   ng=2   as=6.8p ad=3.8p ps=41.36u pd=20.76u
 XMnr    FR    BN1   VSS   VSS   sg13_hv_nmos w=40u   l=8u   ng=4   as=10.6p ad=7.6p ps=62.12u pd=41.52u
@@ -34,9 +35,10 @@ XMbp2   BP2   BP2   VDDA  VDDA  sg13_hv_pmos w=3u    l=4u   ng=1   as=1.02p ad=1
 * tail, 120 uA
 XMt     TAIL  IB    VDDA  VDDA  sg13_hv_pmos w=48u   l=2u   ng=12  as=10.32p ad=9.12p ps=61.16u pd=52.56u
 
-* 800 um2 each at the W/L of the first cut (200 um by 1 um, 0.64 mV of offset
-* sigma in 60 kit mismatch samples). The kit's 3 nm length mismatch moves Vth
-* by about 0.4 mV at L 1 um, so the length doubles along with the width.
+* 800 um2 each at the W/L of the first cut, for a share of 0.30 mV (sigma, 60
+* kit mismatch samples) against 0.64 mV at 200 um by 1 um. The kit's 3 nm
+* length mismatch moves Vth by about 0.4 mV at L 1 um, so the length doubles
+* along with the width.
 XM1     F1    INP   TAIL  TAIL  sg13_hv_pmos w=400u  l=2u   ng=40  as=79p ad=76p ps=435.8u pd=415.2u
 XM2     F2    INN   TAIL  TAIL  sg13_hv_pmos w=400u  l=2u   ng=40  as=79p ad=76p ps=435.8u pd=415.2u
 
@@ -46,7 +48,8 @@ XM2     F2    INN   TAIL  TAIL  sg13_hv_pmos w=400u  l=2u   ng=40  as=79p ad=76p
 * fold sinks, 90 uA
 * Vdsat 0.19 V at slow leaves room under the output near 0.69 V. Their gm
 * equals the pair's, so their share of the offset is set by area alone.
-* 2880 um2 each, at the W/L of the first cut, halves it to about 0.2 mV.
+* 2880 um2 each at the W/L of the first cut. The sinks and the mirror together
+* give 0.32 mV (sigma, 60 kit mismatch samples) against 0.45 mV at 180 um by 4 um.
 XMn1    F1    BN1   VSS   VSS   sg13_hv_nmos w=360u  l=8u   ng=18  as=74.4p ad=68.4p ps=407.4u pd=366.8u
 XMn2    F2    BN1   VSS   VSS   sg13_hv_nmos w=360u  l=8u   ng=18  as=74.4p ad=68.4p ps=407.4u pd=366.8u
 

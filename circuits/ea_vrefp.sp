@@ -18,9 +18,10 @@ XMDC    IB    IB    NT    VSS   sg13_hv_nmos w=2u   l=2u ng=1  as=0.68p  ad=0.68
 * ----------------------------------------------------------------------------
 * Input pair
 * ----------------------------------------------------------------------------
-* 1600 um2 each for 0.25 mV of pair offset (sigma, AVt 7 mV um). The wider
-* pair also has more gm, which lowers the mirror's share. The untrimmed offset
-* is what the trim has to take out, and its correction drifts with temperature.
+* 1600 um2 each, because the trim's correction of the untrimmed offset drifts
+* with temperature. The pair's share is 0.26 mV (sigma, 60 kit mismatch
+* samples) against 0.53 mV at 100 um by 4 um, and its higher gm also lowers
+* the mirror's share.
 XM1     N1    INP   TAIL  VSS   sg13_hv_nmos w=400u l=4u ng=40 as=79p    ad=76p    ps=435.8u pd=415.2u
 XM2     N2    INN   TAIL  VSS   sg13_hv_nmos w=400u l=4u ng=40 as=79p    ad=76p    ps=435.8u pd=415.2u
 
@@ -32,11 +33,10 @@ XM2C    OUT   IB    N2    VSS   sg13_hv_nmos w=100u l=1u ng=10 as=22p    ad=19p 
 * ----------------------------------------------------------------------------
 * Mirror load
 * ----------------------------------------------------------------------------
-* Strong inversion keeps the load's share of the offset low. L 3 um at the
-* same W/L as the first cut's 46 um by 2 um gives 2.25 times the area. Its
-* pole falls near 40 MHz at fast, which the loop's margin now covers.
-XM3     X     X     VDDA  VDDA  sg13_hv_pmos w=69u  l=3u ng=5  as=15.18p ad=15.18p ps=85u    pd=85u
-XM4     OUT   X     VDDA  VDDA  sg13_hv_pmos w=69u  l=3u ng=5  as=15.18p ad=15.18p ps=85u    pd=85u
+* Strong inversion keeps the load's share of the offset low. At L 3 um the
+* mirror pole fell near 40 MHz at fast and cost 6 degrees of loop phase.
+XM3     X     X     VDDA  VDDA  sg13_hv_pmos w=46u  l=2u ng=5  as=10.12p ad=10.12p ps=57.4u  pd=57.4u
+XM4     OUT   X     VDDA  VDDA  sg13_hv_pmos w=46u  l=2u ng=5  as=10.12p ad=10.12p ps=57.4u  pd=57.4u
 
 * ----------------------------------------------------------------------------
 * Wire loads

@@ -110,3 +110,52 @@ Each failure met on the way is listed below with its cause and fix. Where a bloc
    * - In the CI run of 182ea70, top, cal and trim ran past their time limits at slow, while typ and fast finished in 9 to 12 minutes.
      - At -40 C the sparse matrix factorization of the analog top took about 100 times as long as at 27 C (169 s against 1.6 s over the first 20 ns of cal, with the same number of iterations). The cause inside the solver was not traced.
      - ``rshunt=1e12`` in the simulator options (1 TOhm from every node to ground): the same 20 ns took 15 s. KLU gave 16 s as well.
+   * - trim_drift, first cut, on forced offsets of +2.48 mV (Vrefp) and -3.51 mV (Vrefn), 2.1 times the offset sigmas of 1.18 and 1.67 mV, and on the mirrored pair: 4.45 mV at typ, 3.23 mV at slow and 6.45 mV at fast, against 0.49 mV.
+     - The width trim's weight grows 1.40 times from -40 C to 85 C at typ (19.1 to 26.9 mV below mid code), so a correction calibrated cold is 40 % too large hot and one calibrated hot is 29 % too small cold. In the mirrored polarity the Vrefn systematic offset (next row) adds to the forced one, and that polarity sets the figure.
+     - Attempts 1 to 3 below lower the untrimmed offset sigma by error-amplifier area.
+   * - Vrefn sits high untrimmed with no mismatch: +1.4, +3.0 and +5.5 mV at -40 C (slow, typ, fast), falling to +1.0, +2.2 and +4.3 mV at 85 C. The error amplifier's share is below 0.1 mV, the rest lies between the replica and the follower.
+     - At 2.7 V of drain-source voltage the kit's sg13_hv_nmos carries more current per finger in an instance of more fingers: 7.06, 7.09 and 7.30 uA for 1, 84 and 544 fingers at equal bias and -40 C (kit DC sweep). At 1.75 V, where the Vrefp follower runs, they agree within 0.01 %. The replica has 84 fingers and the follower base 544.
+     - Open (vrefn_core_offset in signoff/pending), in refbuf_core. Replica and follower cells built from instances of one finger count would see the same model. An output sink of eight repeated replica units, tried first, changed nothing, because the sinks already hold 8:1 within 0.02 %.
+   * - trim_drift, attempt 1: error-amplifier input pairs of 400 um by 4 um (Vrefp, from 100 um by 4 um) and 400 um by 2 um (Vrefn, from 200 um by 1 um). Offset sigma 1.09 and 1.46 mV (offset bench, 30 samples at typ), trim_drift 4.25 mV at typ.
+     - Kit mismatch samples of the chain with both buffers (60 per group at typ, mismatch on one group of devices at a time) put most of the sigma in the replica against the follower of refbuf_core: 1.08 mV (Vrefp) and 0.95 mV (Vrefn). Before this attempt the pairs gave 0.53 and 0.64 mV, the loads 0.53 and 0.45 mV and the sinks 0.15 and 0.32 mV. The gate drivers, cascodes and bias gave 0.01 mV or less.
+     - Kept. The pairs now give 0.26 and 0.30 mV. Phase margin at fast 70.1 degrees (Vrefp) and 71.8 degrees (Vrefn), from 81.7 and 80.2.
+   * - trim_drift, attempt 2: Vrefp load mirror of 69 um by 3 um (from 46 um by 2 um), Vrefn fold sinks of 360 um by 8 um (from 180 um by 4 um) with their bias devices at the same length. Offset sigma 1.08 and 1.38 mV, trim_drift 4.13 mV at typ, Vrefp phase margin 65.7 degrees at fast.
+     - The loads' share fell to 0.20 mV (Vrefp) and 0.32 mV (Vrefn), but the core still dominates. Twice the area in the Vrefn sinks moved their share only from 0.32 to 0.30 mV, because the kit draws its 3 nm of length mismatch once per instance, and was not kept.
+     - The Vrefp mirror cost 4.5 degrees of phase margin for 0.01 mV of sigma (attempt 3).
+   * - trim_drift, attempt 3: attempt 2 without the Vrefp mirror change. Offset sigma 1.09 and 1.38 mV, forced offsets of 2.29 and 2.90 mV, trim_drift 4.13 mV at typ, 3.01 mV at slow and 6.16 mV at fast. Phase margin at fast 70.1 and 71.4 degrees.
+     - With no mismatch left in the error amplifiers and sinks, the core's 1.08 and 0.95 mV would still leave a drift near 2 mV, and the Vrefn systematic offset moves by 0.8 mV (typ) and 1.2 mV (fast) over the range on its own.
+     - Kept. VDDA current of the buffers up by 6 uA (vrefp_loop and vrefn_loop at fast). The row stays open (trim_drift in signoff/pending), with the analysis in section 2.
+
+2 Trim drift over temperature
+-----------------------------
+
+A part calibrates at start-up and then holds its codes over the whole temperature range. The trim_drift bench calibrates both buffers at -40 C by operating points, freezes the codes, and reads the differential error at 85 C, and then runs the reverse order. A forced offset in series with each buffer input stands for a part at three sigma on the difference (2.1 sigma on each buffer, of opposite sign), and the mirrored polarity runs as well. The table below gives its figures for the present circuits, from ``signoff sim`` at each corner's process and supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - Cold to hot, forced (mV)
+     - Cold to hot, mirrored (mV)
+     - Hot to cold, forced (mV)
+     - Hot to cold, mirrored (mV)
+   * - typ
+     - -0.18
+     - 4.13
+     - 0.14
+     - -2.89
+   * - slow
+     - -1.17
+     - 3.01
+     - 0.87
+     - -2.14
+   * - fast
+     - 1.57
+     - 6.16
+     - -0.98
+     - -4.16
+
+Two effects set these figures. The width trim's weight follows I/(gm + gmb), which at a fixed current grows 1.40 times from -40 C to 85 C, so a correction C calibrated cold leaves 0.40 C at 85 C and one calibrated hot leaves 0.29 C at -40 C. The corrections of the two buffers add on the difference, so the row holds only if 0.40 times three sigma of the difference stays below 0.49 mV. That is an untrimmed sigma of about 0.29 mV per buffer with no systematic offset, against the 1.08 and 0.95 mV that the replica and follower of refbuf_core give alone. Their area would have to grow more than tenfold, and a longer follower rings at each kick (section 1). The second effect is the Vrefn systematic offset of section 1, which adds 2.2 to 3.0 mV to the correction at typ and moves by 0.8 mV over the range on its own.
+
+A smaller untrimmed offset cannot meet the row, and the three attempts above took it from 4.45 to 4.13 mV at typ. The way on is the temperature-flat coarse trim named in section 5 of the miyra-refdrive architecture. An rppd tap at each error-amplifier input, chosen by the same search, takes the bulk of the correction as a resistor ratio, which does not drift, and the width matrix takes only the remainder. With a coarse step of 0.5 mV the width matrix corrects at most 0.25 mV per buffer, which drifts by 0.1 mV. The Vrefn systematic offset must go as well, in refbuf_core, because a trim of either kind cannot follow an offset that moves by itself.

@@ -6,19 +6,21 @@ from concurrent.futures import ThreadPoolExecutor
 
 from refdrive import bench, measure
 
-# Untrimmed offset sigma from the offset rows of the last CI run (30 samples at
-# typ). 2.1 sigma on each buffer, of opposite sign, gives three sigma on the
-# difference, since the two offsets are independent.
-SIGMA_P = 1.08e-3
-SIGMA_N = 1.38e-3
-FORCED = 2.1
-OFFSETS = {"forced": (FORCED * SIGMA_P, -FORCED * SIGMA_N), "mirrored": (-FORCED * SIGMA_P, FORCED * SIGMA_N)}
+# Untrimmed offset sigma of the present circuits, from the offset rows (30
+# samples at typ, signoff sim of the offset bench). 2.1 sigma on each buffer, of
+# opposite sign, gives three sigma on the difference, since the two offsets are
+# independent. Both constants must follow every change of the buffers.
+SIGMA_P  = 1.09e-3
+SIGMA_N  = 1.38e-3
+FORCED   = 2.1
+OFFSETS  = {"forced": (FORCED * SIGMA_P, -FORCED * SIGMA_N), "mirrored": (-FORCED * SIGMA_P, FORCED * SIGMA_N)}
 
-COLD = -40
-HOT = 85
-STEPS = 512                 # half steps: code and half cell
-TARGETS = {"p": "vtop", "n": "vrn"}
-BUFFERS = ["refbuf_p", "refbuf_n"]
+COLD     = -40
+HOT      = 85
+ORDERS   = ("cold_to_hot", "hot_to_cold")
+STEPS    = 512                 # half steps: code and half cell
+TARGETS  = {"p": "vtop", "n": "vrn"}
+BUFFERS  = ["refbuf_p", "refbuf_n"]
 
 
 # ----------------------------------------------------------------------------
@@ -75,7 +77,7 @@ def report(name):
 def deck(setting, polarity):
     offset_p, offset_n = OFFSETS[polarity]
     control = []
-    for start, end, order in ((COLD, HOT, "cold_to_hot"), (HOT, COLD, "hot_to_cold")):
+    for (start, end), order in zip(((COLD, HOT), (HOT, COLD)), ORDERS):
         control += search("p", start) + search("n", start)
         control += [f'echo "code_p_{order} = $bestp"', f'echo "code_n_{order} = $bestn"']
         control += report(f"residue_{order}") + [f"option temp={end}"] + report(f"drift_{order}")
@@ -110,21 +112,30 @@ Xrefbuf_n vdda 0 ib_refn vinn repn repn vrefn {trims['n']} refbuf_n
 # Figures
 # ----------------------------------------------------------------------------
 
-def run(setting, polarity):
-    log = setting.run(f"drift_{polarity}", deck(setting, polarity))
+def figures(log):
+    """Codes, residues and drifts that one deck echoed, in both orders."""
     values = {}
     for line in log.splitlines():
         name, _, value = line.partition(" = ")
         if name.strip() and value:
             values[name.strip()] = value.strip()
-    names = [f"{kind}_{order}" for kind in ("code_p", "code_n", "residue", "drift") for order in ("cold_to_hot", "hot_to_cold")]
+    names = [f"{kind}_{order}" for kind in ("code_p", "code_n", "residue", "drift") for order in ORDERS]
     missing = [name for name in names if name not in values]
     if missing:
-        raise measure.MeasureError(f"{polarity}: not printed: {', '.join(missing)}")
+        raise measure.MeasureError(f"not printed: {', '.join(missing)}")
     try:
         return {name: float(values[name]) for name in names}
     except ValueError as error:
-        raise measure.MeasureError(f"{polarity}: unreadable figure: {error}") from error
+        raise measure.MeasureError(f"unreadable figure: {error}") from error
+
+
+def worst_drift(results):
+    """Largest drift magnitude over every polarity and order."""
+    return max(abs(values[f"drift_{order}"]) for values in results.values() for order in ORDERS)
+
+
+def run(setting, polarity):
+    return figures(setting.run(f"drift_{polarity}", deck(setting, polarity)))
 
 
 def main():
@@ -139,19 +150,19 @@ def main():
     for polarity, (offset_p, offset_n) in OFFSETS.items():
         print(f"offset_p_{polarity}_mv = {offset_p * 1e3:.3f}")
         print(f"offset_n_{polarity}_mv = {offset_n * 1e3:.3f}")
-        for order in ("cold_to_hot", "hot_to_cold"):
-            figures = results[polarity]
+        for order in ORDERS:
+            values = results[polarity]
             for side in "pn":
-                print(f"code_{side}_{polarity}_{order} = {figures[f'code_{side}_{order}'] / 2:g}")
-            print(f"residue_{polarity}_{order}_mv = {figures[f'residue_{order}']:.5f}")
+                print(f"code_{side}_{polarity}_{order} = {values[f'code_{side}_{order}'] / 2:g}")
+            print(f"residue_{polarity}_{order}_mv = {values[f'residue_{order}']:.5f}")
 
     # drift at the far end
-    for order in ("cold_to_hot", "hot_to_cold"):
+    for order in ORDERS:
         worst, _ = measure.worst([results[polarity][f"drift_{order}"] for polarity in OFFSETS])
         for polarity in OFFSETS:
             print(f"drift_{order}_{polarity}_mv = {results[polarity][f'drift_{order}']:.5f}")
         print(f"drift_{order}_mv = {worst:.5f}")
-    print(f"drift_error_mv = {max(abs(figures[f'drift_{order}']) for figures in results.values() for order in ('cold_to_hot', 'hot_to_cold')):.5f}")
+    print(f"drift_error_mv = {worst_drift(results):.5f}")
     setting.wall()
 
 
