@@ -35,12 +35,14 @@ XMbp2   BP2   BP2   VDDA  VDDA  sg13_hv_pmos w=3u    l=4u   ng=1   as=1.02p ad=1
 * tail, 120 uA
 XMt     TAIL  IB    VDDA  VDDA  sg13_hv_pmos w=48u   l=2u   ng=12  as=10.32p ad=9.12p ps=61.16u pd=52.56u
 
-* 800 um2 each at the W/L of the first cut, for a share of 0.30 mV (sigma, 60
-* kit mismatch samples) against 0.64 mV at 200 um by 1 um. The kit's 3 nm
-* length mismatch moves Vth by about 0.4 mV at L 1 um, so the length doubles
-* along with the width.
-XM1     F1    INP   TAIL  TAIL  sg13_hv_pmos w=400u  l=2u   ng=40  as=79p ad=76p ps=435.8u pd=415.2u
-XM2     F2    INN   TAIL  TAIL  sg13_hv_pmos w=400u  l=2u   ng=40  as=79p ad=76p ps=435.8u pd=415.2u
+* 200 um2 each, gm 0.80 mS at 60 uA at slow (kit DC sweep). The pair's share
+* of the offset is 0.64 mV (sigma, 60 kit mismatch samples), not the 0.45 mV
+* of its area, because the kit's 3 nm length mismatch moves Vth by 0.4 mV at
+* L 1 um. A pair of 400 um by 2 um halved that share, but left 1.1 steps
+* instead of 0.7 at the strobe after four trim units switch, and a pair of
+* 300 um by 1.5 um cost 6 degrees of loop phase margin.
+XM1     F1    INP   TAIL  TAIL  sg13_hv_pmos w=200u  l=1u   ng=20  as=41p ad=38p ps=228.2u pd=207.6u
+XM2     F2    INN   TAIL  TAIL  sg13_hv_pmos w=200u  l=1u   ng=20  as=41p ad=38p ps=228.2u pd=207.6u
 
 * ----------------------------------------------------------------------------
 * Folded cascode

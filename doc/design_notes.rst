@@ -124,12 +124,15 @@ Each failure met on the way is listed below with its cause and fix. Where a bloc
      - The Vrefp mirror cost 4.5 degrees of phase margin for 0.01 mV of sigma (attempt 3).
    * - trim_drift, attempt 3: attempt 2 without the Vrefp mirror change. Offset sigma 1.09 and 1.38 mV, forced offsets of 2.29 and 2.90 mV, trim_drift 4.13 mV at typ, 3.01 mV at slow and 6.16 mV at fast. Phase margin at fast 70.1 and 71.4 degrees.
      - With no mismatch left in the error amplifiers and sinks, the core's 1.08 and 0.95 mV would still leave a drift near 2 mV, and the Vrefn systematic offset moves by 0.8 mV (typ) and 1.2 mV (fast) over the range on its own.
-     - Kept. VDDA current of the buffers up by 6 uA (vrefp_loop and vrefn_loop at fast). The row stays open (trim_drift in signoff/pending), with the analysis in section 2.
+     - Best figure of the three attempts. The Vrefn pair was then taken back (next row).
+   * - The trim bench at typ gave 1.11 steps (Vrefn) at the strobe 30 ns after four trim units switched, against 0.68 before attempt 1. Vrefp improved from 0.86 to 0.56 steps.
+     - The Vrefn pair of attempt 1 (400 um by 2 um) slowed the Vrefn loop's settling (the fold sinks of attempt 2 alone changed it by 0.01 step). Trim settling bears on every calibration (design review, DR3), while the pair took only 0.1 mV off a trim_drift figure that misses by eight times.
+     - The Vrefn pair went back to 200 um by 1 um, the rest of attempt 3 stays. Offset sigma 1.09 and 1.57 mV, trim_drift 4.35 mV at typ, 3.13 mV at slow and 6.26 mV at fast, phase margin at fast 70.1 and 79.7 degrees. At typ the trim bench leaves 0.54 and 0.68 steps at the strobe, and cal lands within 0.07 and 0.19 steps. VDDA current of the buffers up by 6 uA (vrefp_loop and vrefn_loop at fast). The row stays open (trim_drift in signoff/pending), with the analysis in section 2.
 
 2 Trim drift over temperature
 -----------------------------
 
-A part calibrates at start-up and then holds its codes over the whole temperature range. The trim_drift bench calibrates both buffers at -40 C by operating points, freezes the codes, and reads the differential error at 85 C, and then runs the reverse order. A forced offset in series with each buffer input stands for a part at three sigma on the difference (2.1 sigma on each buffer, of opposite sign), and the mirrored polarity runs as well. The table below gives its figures for the present circuits, from ``signoff sim`` at each corner's process and supply.
+A part calibrates at start-up and then holds its codes over the whole temperature range. The trim_drift bench calibrates both buffers at -40 C by operating points, freezes the codes, and reads the differential error at 85 C, and then runs the reverse order. A forced offset in series with each buffer input stands for a part at three sigma on the difference (2.1 sigma on each buffer, of opposite sign, so +2.29 mV on Vrefp and -3.30 mV on Vrefn from sigmas of 1.09 and 1.57 mV), and the mirrored polarity runs as well. The table below gives its figures for the present circuits, from ``signoff sim`` at each corner's process and supply.
 
 .. list-table::
    :header-rows: 1
@@ -141,21 +144,21 @@ A part calibrates at start-up and then holds its codes over the whole temperatur
      - Hot to cold, forced (mV)
      - Hot to cold, mirrored (mV)
    * - typ
-     - -0.18
-     - 4.13
-     - 0.14
-     - -2.89
+     - -0.35
+     - 4.35
+     - 0.27
+     - -3.01
    * - slow
-     - -1.17
-     - 3.01
-     - 0.87
-     - -2.14
+     - -1.35
+     - 3.13
+     - 0.93
+     - -2.25
    * - fast
-     - 1.57
-     - 6.16
-     - -0.98
-     - -4.16
+     - 1.40
+     - 6.26
+     - -0.84
+     - -4.29
 
 Two effects set these figures. The width trim's weight follows I/(gm + gmb), which at a fixed current grows 1.40 times from -40 C to 85 C, so a correction C calibrated cold leaves 0.40 C at 85 C and one calibrated hot leaves 0.29 C at -40 C. The corrections of the two buffers add on the difference, so the row holds only if 0.40 times three sigma of the difference stays below 0.49 mV. That is an untrimmed sigma of about 0.29 mV per buffer with no systematic offset, against the 1.08 and 0.95 mV that the replica and follower of refbuf_core give alone. Their area would have to grow more than tenfold, and a longer follower rings at each kick (section 1). The second effect is the Vrefn systematic offset of section 1, which adds 2.2 to 3.0 mV to the correction at typ and moves by 0.8 mV over the range on its own.
 
-A smaller untrimmed offset cannot meet the row, and the three attempts above took it from 4.45 to 4.13 mV at typ. The way on is the temperature-flat coarse trim named in section 5 of the miyra-refdrive architecture. An rppd tap at each error-amplifier input, chosen by the same search, takes the bulk of the correction as a resistor ratio, which does not drift, and the width matrix takes only the remainder. With a coarse step of 0.5 mV the width matrix corrects at most 0.25 mV per buffer, which drifts by 0.1 mV. The Vrefn systematic offset must go as well, in refbuf_core, because a trim of either kind cannot follow an offset that moves by itself.
+A smaller untrimmed offset cannot meet the row. The three attempts above took it from 4.45 to 4.13 mV at typ, and 4.35 mV remain with the Vrefn pair taken back. The way on is the temperature-flat coarse trim named in section 5 of the miyra-refdrive architecture. An rppd tap at each error-amplifier input, chosen by the same search, takes the bulk of the correction as a resistor ratio, which does not drift, and the width matrix takes only the remainder. With a coarse step of 0.5 mV the width matrix corrects at most 0.25 mV per buffer, which drifts by 0.1 mV. The Vrefn systematic offset must go as well, in refbuf_core, because a trim of either kind cannot follow an offset that moves by itself.

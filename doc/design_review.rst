@@ -94,7 +94,7 @@ The plan was reviewed before design work. A second review of the plan added five
      - serious
      - The width trim is worth I/(gm + gmb) x ln W and rises 1.2 to 1.4 times from -40 C to 85 C, while the threshold offsets it cancels stay put. A one-sigma part calibrated cold is 0.9 to 1.2 mV off hot.
      - Untrimmed offset sized by area to a sigma near 1 mV. A drift bench on a forced offset of three sigma on the difference, in both orders.
-     - The offset bench gives the untrimmed sigma, and trim_drift prints the drift at every corner. It misses (4.13 mV at typ), and the design notes (section 2) give the analysis.
+     - The offset bench gives the untrimmed sigma, and trim_drift prints the drift at every corner. It misses (4.35 mV at typ), and the design notes (section 2) give the analysis.
    * - DR12
      - serious
      - With followers sized for gm alone a thermometer carry has a sigma of 0.57 step, and averaging a and b across a carry moves the result by half the carry error.

@@ -11,7 +11,7 @@ from refdrive import bench, measure
 # opposite sign, gives three sigma on the difference, since the two offsets are
 # independent. Both constants must follow every change of the buffers.
 SIGMA_P  = 1.09e-3
-SIGMA_N  = 1.38e-3
+SIGMA_N  = 1.57e-3
 FORCED   = 2.1
 OFFSETS  = {"forced": (FORCED * SIGMA_P, -FORCED * SIGMA_N), "mirrored": (-FORCED * SIGMA_P, FORCED * SIGMA_N)}
 

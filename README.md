@@ -15,9 +15,9 @@ miyra-refdrive is the reference driver of a 12-bit, 100 MS/s pipelined ADC on IH
 
 ## 1 Status and results
 
-The whole circuit runs at transistor level and does its job at all three corners on the schematic: the reference chain, both buffers with their shared core, 45 level shifters, the calibration comparator, the calibration logic through d_cosim and the MDAC load. After calibration Vrefp - Vrefn stays within 0.246 mV (typ), 0.207 mV (slow) and 0.445 mV (fast) of 1.000 V at all 64 sampling instants (0.49 mV allowed). The references are read where phase 2 starts to fall, because the reference switches of the load push their own channel charge back into VREFP and VREFN during the edge (a reading at the middle of the edge, printed as error_mid_edge_mv, gives 4.1 to 5.5 mV). The trim range at the slow corner misses its 16 mV, the buffer core is not drawn yet, and the model and the logic flow are not built. Every open row and part is listed in signoff/pending, which CI prints, and the design notes record each attempt.
+The whole circuit runs at transistor level and does its job at all three corners on the schematic: the reference chain, both buffers with their shared core, 45 level shifters, the calibration comparator, the calibration logic through d_cosim and the MDAC load. After calibration Vrefp - Vrefn stays within 0.246 mV (typ), 0.207 mV (slow) and 0.445 mV (fast) of 1.000 V at all 64 sampling instants (0.49 mV allowed). The references are read where phase 2 starts to fall, because the reference switches of the load push their own channel charge back into VREFP and VREFN during the edge (a reading at the middle of the edge, printed as error_mid_edge_mv, gives 4.1 to 5.5 mV). The trim range at the slow corner misses its 16 mV, and so does the project's own trim_drift row at every corner (4.35 mV at typ against 0.49 mV, design notes, section 2). The buffer core is not drawn yet, and the model and the logic flow are not built. Every open row and part is listed in signoff/pending, which CI prints, and the design notes record each attempt.
 
-The table below gives each row's figure from the run `signoff run signoff/refdrive.toml` of CI on a clean clone of commit bea04c5 (its spec/table.md). This commit carries the same circuits, benches and measurement code, and changes only the documents and the title of the plot. Every figure is on the schematic.
+The table below gives each row's figure from the run `signoff run signoff/refdrive.toml` of CI on a clean clone of commit bea04c5 (its spec/table.md). Since that run the Vrefp error-amplifier pair and the Vrefn fold sinks have grown (design notes, section 1), which gives offset sigmas of 1.09 mV (Vrefp) and 1.57 mV (Vrefn) and phase margins of 70.1 and 79.7 degrees at fast (signoff sim). Of the other rows only cal and trim ran again with them, at typ, and the trim_drift row is not in this table. Every figure is on the schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
