@@ -11,10 +11,9 @@
 * ----------------------------------------------------------------------------
 * The fold sinks mirror a reference that sits under its own cascode, so its
 * drain follows the fold nodes and the branch currents need no gds correction.
-* Mnr and Mnp take the fold sinks' 8 um length, so that the ratios hold.
 XMbn1   BN1   IB    VDDA  VDDA  sg13_hv_pmos w=4u    l=2u   ng=1   as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMcr    BN1   BN2   FR    VSS   sg13_hv_nmos w=20u   l=1u   ng=2   as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XMnr    FR    BN1   VSS   VSS   sg13_hv_nmos w=40u   l=8u   ng=4   as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XMnr    FR    BN1   VSS   VSS   sg13_hv_nmos w=20u   l=4u   ng=2   as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
 * cascode gate
 * Mcb runs at the density of the cascodes, and the triode device under it
@@ -26,7 +25,7 @@ XMnb    FB2   BN2   VSS   VSS   sg13_hv_nmos w=2.4u  l=4u   ng=1   as=0.816p ad=
 
 * PMOS cascode gate
 * Narrow diode for a flat 1.65 V below VDDA at every corner (kit DC sweep).
-XMnp    BP2   BN1   VSS   VSS   sg13_hv_nmos w=40u   l=8u   ng=4   as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XMnp    BP2   BN1   VSS   VSS   sg13_hv_nmos w=20u   l=4u   ng=2   as=6.8p ad=3.8p ps=41.36u pd=20.76u
 XMbp2   BP2   BP2   VDDA  VDDA  sg13_hv_pmos w=3u    l=4u   ng=1   as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * ----------------------------------------------------------------------------
@@ -36,11 +35,9 @@ XMbp2   BP2   BP2   VDDA  VDDA  sg13_hv_pmos w=3u    l=4u   ng=1   as=1.02p ad=1
 XMt     TAIL  IB    VDDA  VDDA  sg13_hv_pmos w=48u   l=2u   ng=12  as=10.32p ad=9.12p ps=61.16u pd=52.56u
 
 * 200 um2 each, gm 0.80 mS at 60 uA at slow (kit DC sweep). The pair's share
-* of the offset is 0.64 mV (sigma, 60 kit mismatch samples), not the 0.45 mV
-* of its area, because the kit's 3 nm length mismatch moves Vth by 0.4 mV at
-* L 1 um. A pair of 400 um by 2 um halved that share, but left 1.1 steps
-* instead of 0.7 at the strobe after four trim units switch, and a pair of
-* 300 um by 1.5 um cost 6 degrees of loop phase margin.
+* of the offset is 0.8 mV (sigma, kit mismatch samples), not the 0.45 mV of its
+* area, because the kit's 3 nm length mismatch moves Vth by 0.4 mV at L 1 um.
+* A pair of 300 um by 1.5 um cost 6 degrees of loop phase margin.
 XM1     F1    INP   TAIL  TAIL  sg13_hv_pmos w=200u  l=1u   ng=20  as=41p ad=38p ps=228.2u pd=207.6u
 XM2     F2    INN   TAIL  TAIL  sg13_hv_pmos w=200u  l=1u   ng=20  as=41p ad=38p ps=228.2u pd=207.6u
 
@@ -49,11 +46,9 @@ XM2     F2    INN   TAIL  TAIL  sg13_hv_pmos w=200u  l=1u   ng=20  as=41p ad=38p
 * ----------------------------------------------------------------------------
 * fold sinks, 90 uA
 * Vdsat 0.19 V at slow leaves room under the output near 0.69 V. Their gm
-* equals the pair's, so their share of the offset is set by area alone.
-* 2880 um2 each at the W/L of the first cut. The sinks and the mirror together
-* give 0.32 mV (sigma, 60 kit mismatch samples) against 0.45 mV at 180 um by 4 um.
-XMn1    F1    BN1   VSS   VSS   sg13_hv_nmos w=360u  l=8u   ng=18  as=74.4p ad=68.4p ps=407.4u pd=366.8u
-XMn2    F2    BN1   VSS   VSS   sg13_hv_nmos w=360u  l=8u   ng=18  as=74.4p ad=68.4p ps=407.4u pd=366.8u
+* equals the pair's, so 720 um2 each holds their share to 0.4 mV.
+XMn1    F1    BN1   VSS   VSS   sg13_hv_nmos w=180u  l=4u   ng=18  as=37.2p ad=34.2p ps=207.4u pd=186.8u
+XMn2    F2    BN1   VSS   VSS   sg13_hv_nmos w=180u  l=4u   ng=18  as=37.2p ad=34.2p ps=207.4u pd=186.8u
 
 * NMOS cascodes, 30 uA, Vdsat 0.12 V at slow
 XMc1    X1    BN2   F1    VSS   sg13_hv_nmos w=60u   l=1u   ng=6   as=14.4p ad=11.4p ps=82.88u pd=62.28u

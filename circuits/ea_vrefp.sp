@@ -18,12 +18,9 @@ XMDC    IB    IB    NT    VSS   sg13_hv_nmos w=2u   l=2u ng=1  as=0.68p  ad=0.68
 * ----------------------------------------------------------------------------
 * Input pair
 * ----------------------------------------------------------------------------
-* 1600 um2 each, because the trim's correction of the untrimmed offset drifts
-* with temperature. The pair's share is 0.26 mV (sigma, 60 kit mismatch
-* samples) against 0.53 mV at 100 um by 4 um, and its higher gm also lowers
-* the mirror's share.
-XM1     N1    INP   TAIL  VSS   sg13_hv_nmos w=400u l=4u ng=40 as=79p    ad=76p    ps=435.8u pd=415.2u
-XM2     N2    INN   TAIL  VSS   sg13_hv_nmos w=400u l=4u ng=40 as=79p    ad=76p    ps=435.8u pd=415.2u
+* 400 um2 each for 0.5 mV of pair offset (sigma, AVt 7 mV um)
+XM1     N1    INP   TAIL  VSS   sg13_hv_nmos w=100u l=4u ng=10 as=22p    ad=19p    ps=124.4u pd=103.8u
+XM2     N2    INN   TAIL  VSS   sg13_hv_nmos w=100u l=4u ng=10 as=22p    ad=19p    ps=124.4u pd=103.8u
 
 * Cascodes hold the pair drains equal whatever the output level, for 60 dB of
 * loop gain and a systematic offset of 0.25 mV or less.

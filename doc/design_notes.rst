@@ -132,11 +132,11 @@ Each failure met on the way is listed below with its cause and fix. Where a bloc
      - The rows ask for a span at slow of at least 64 times the largest step at fast. Both buffers give about 62: the step follows I/(gm + gmb) over W and is largest at code 0, and the span falls 25 % from fast to slow. The schematic core of the last landing met trim_step_n only through the finger-count term of the kit's model (row above).
      - Open (trim_range_p, trim_step_n in signoff/pending). Lowering the Vrefn follower current would trade trim_step_n for trim_range_n and slow the kick's settling, so it stays at 5.2 mA. The attempts on the follower's length are the rows on the trim range above.
    * - trim_drift, first cut, on forced offsets of +2.48 mV (Vrefp) and -3.51 mV (Vrefn), 2.1 times the offset sigmas of 1.18 and 1.67 mV, and on the mirrored pair: 4.45 mV at typ, 3.23 mV at slow and 6.45 mV at fast, against 0.49 mV.
-     - The width trim's weight grows 1.40 times from -40 C to 85 C at typ (19.1 to 26.9 mV below mid code), so a correction calibrated cold is 40 % too large hot and one calibrated hot is 29 % too small cold. In the mirrored polarity the Vrefn systematic offset (next row) adds to the forced one, and that polarity sets the figure.
+     - The width trim's weight grows 1.40 times from -40 C to 85 C at typ (19.1 to 26.9 mV below mid code), so a correction calibrated cold is 40 % too large hot and one calibrated hot is 29 % too small cold. In the mirrored polarity the Vrefn systematic offset of that core (next row) added to the forced one, and that polarity set the figure.
      - Attempts 1 to 3 below lower the untrimmed offset sigma by error-amplifier area.
    * - Vrefn sits high untrimmed with no mismatch: +1.4, +3.0 and +5.5 mV at -40 C (slow, typ, fast), falling to +1.0, +2.2 and +4.3 mV at 85 C. The error amplifier's share is below 0.1 mV, the rest lies between the replica and the follower.
      - At 2.7 V of drain-source voltage the kit's sg13_hv_nmos carries more current per finger in an instance of more fingers: 7.06, 7.09 and 7.30 uA for 1, 84 and 544 fingers at equal bias and -40 C (kit DC sweep). At 1.75 V, where the Vrefp follower runs, they agree within 0.01 %. The replica has 84 fingers and the follower base 544.
-     - Open (vrefn_core_offset in signoff/pending), in refbuf_core. Replica and follower cells built from instances of one finger count would see the same model. An output sink of eight repeated replica units, tried first, changed nothing, because the sinks already hold 8:1 within 0.02 %.
+     - An output sink of eight repeated replica units, tried first, changed nothing, because the sinks already hold 8:1 within 0.02 %. The core's cells are now single-finger instances with m, as the drawn core extracts (the row on the schematic Vrefn offset above), and trim_drift at typ fell from 4.35 to 2.16 mV (signoff sim).
    * - trim_drift, attempt 1: error-amplifier input pairs of 400 um by 4 um (Vrefp, from 100 um by 4 um) and 400 um by 2 um (Vrefn, from 200 um by 1 um). Offset sigma 1.09 and 1.46 mV (offset bench, 30 samples at typ), trim_drift 4.25 mV at typ.
      - Kit mismatch samples of the chain with both buffers (60 per group at typ, mismatch on one group of devices at a time) put most of the sigma in the replica against the follower of refbuf_core: 1.08 mV (Vrefp) and 0.95 mV (Vrefn). Before this attempt the pairs gave 0.53 and 0.64 mV, the loads 0.53 and 0.45 mV and the sinks 0.15 and 0.32 mV. The gate drivers, cascodes and bias gave 0.01 mV or less.
      - Kept. The pairs now give 0.26 and 0.30 mV. Phase margin at fast 70.1 degrees (Vrefp) and 71.8 degrees (Vrefn), from 81.7 and 80.2.
@@ -149,6 +149,9 @@ Each failure met on the way is listed below with its cause and fix. Where a bloc
    * - The trim bench at typ gave 1.11 steps (Vrefn) at the strobe 30 ns after four trim units switched, against 0.68 before attempt 1. Vrefp improved from 0.86 to 0.56 steps.
      - The Vrefn pair of attempt 1 (400 um by 2 um) slowed the Vrefn loop's settling (the fold sinks of attempt 2 alone changed it by 0.01 step). Trim settling bears on every calibration (design review, DR3), while the pair took only 0.1 mV off a trim_drift figure that misses by eight times.
      - The Vrefn pair went back to 200 um by 1 um, the rest of attempt 3 stays. Offset sigma 1.09 and 1.57 mV, trim_drift 4.35 mV at typ, 3.13 mV at slow and 6.26 mV at fast, phase margin at fast 70.1 and 79.7 degrees. At typ the trim bench leaves 0.54 and 0.68 steps at the strobe, and cal lands within 0.07 and 0.19 steps. VDDA current of the buffers up by 6 uA (vrefp_loop and vrefn_loop at fast). The row stays open (trim_drift in signoff/pending), with the analysis in section 3.
+   * - The CI run of 61e7f31 gave a ref_error of 0.544 mV at fast (0.49 allowed), against 0.368 mV from the same circuits without the error-amplifier changes of the trim_drift attempts (signoff sim of e3562f4).
+     - The attempts' larger Vrefp pair and Vrefn fold sinks moved the calibration at fast by a step (code_p 127.5 against 126.5) and the static error after it from 0.07 to 0.11 mV. The fast corner has under 0.15 mV of margin, so one step of landing decides the row there.
+     - Both error amplifiers went back to their sizes before the attempts: the attempts took only 0.1 to 0.3 mV off a trim_drift figure that misses by four times. Their offset sigmas (1.23 and 1.49 mV with the single-finger core) set the drift bench's forced offsets again.
 
 2 Layout of the buffer core
 ---------------------------
@@ -226,7 +229,7 @@ Magic extracts one device for every finger, because each gate stripe between two
 3 Trim drift over temperature
 -----------------------------
 
-A part calibrates at start-up and then holds its codes over the whole temperature range. The trim_drift bench calibrates both buffers at -40 C by operating points, freezes the codes, and reads the differential error at 85 C, and then runs the reverse order. A forced offset in series with each buffer input stands for a part at three sigma on the difference (2.1 sigma on each buffer, of opposite sign, so +2.29 mV on Vrefp and -3.30 mV on Vrefn from sigmas of 1.09 and 1.57 mV), and the mirrored polarity runs as well. The table below gives its figures for the present circuits, from ``signoff sim`` at each corner's process and supply.
+A part calibrates at start-up and then holds its codes over the whole temperature range. The trim_drift bench calibrates both buffers at -40 C by operating points, freezes the codes, and reads the differential error at 85 C, and then runs the reverse order. A forced offset in series with each buffer input stands for a part at three sigma on the difference (2.1 sigma on each buffer, of opposite sign, so +2.58 mV on Vrefp and -3.13 mV on Vrefn from the offset sigmas of 1.23 and 1.49 mV), and the mirrored polarity runs as well. The table below gives its figures for the present circuits with the drawn core, from ``signoff sim`` of commit {DRIFT_COMMIT} at each corner's process and supply.
 
 .. list-table::
    :header-rows: 1
@@ -238,21 +241,21 @@ A part calibrates at start-up and then holds its codes over the whole temperatur
      - Hot to cold, forced (mV)
      - Hot to cold, mirrored (mV)
    * - typ
-     - -0.35
-     - 4.35
-     - 0.27
-     - -3.01
+     - -2.28
+     - 2.25
+     - 1.65
+     - -1.58
    * - slow
-     - -1.35
-     - 3.13
-     - 0.93
-     - -2.25
+     - -2.29
+     - 2.07
+     - 1.67
+     - -1.59
    * - fast
-     - 1.40
-     - 6.26
-     - -0.84
-     - -4.29
+     - -2.31
+     - 2.21
+     - 1.66
+     - -1.52
 
-Two effects set these figures. The width trim's weight follows I/(gm + gmb), which at a fixed current grows 1.40 times from -40 C to 85 C, so a correction C calibrated cold leaves 0.40 C at 85 C and one calibrated hot leaves 0.29 C at -40 C. The corrections of the two buffers add on the difference, so the row holds only if 0.40 times three sigma of the difference stays below 0.49 mV. That is an untrimmed sigma of about 0.29 mV per buffer with no systematic offset, against the 1.08 and 0.95 mV that the replica and follower of refbuf_core give alone. Their area would have to grow more than tenfold, and a longer follower rings at each kick (section 1). The second effect is the Vrefn systematic offset of section 1, which adds 2.2 to 3.0 mV to the correction at typ and moves by 0.8 mV over the range on its own.
+The width trim's weight follows I/(gm + gmb), which at a fixed current grows 1.40 times from -40 C to 85 C, so a correction C calibrated cold leaves 0.40 C at 85 C and one calibrated hot leaves 0.29 C at -40 C. The corrections of the two buffers add on the difference, so the row holds only if 0.40 times three sigma of the difference stays below 0.49 mV. That is an untrimmed sigma of about 0.29 mV per buffer, against the 1.08 and 0.95 mV that the replica and follower of refbuf_core give alone. Their area would have to grow more than tenfold, and a longer follower rings at each kick (section 1).
 
-A smaller untrimmed offset cannot meet the row. The three attempts above took it from 4.45 to 4.13 mV at typ, and 4.35 mV remain with the Vrefn pair taken back. The way on is the temperature-flat coarse trim named in section 5 of the miyra-refdrive architecture. An rppd tap at each error-amplifier input, chosen by the same search, takes the bulk of the correction as a resistor ratio, which does not drift, and the width matrix takes only the remainder. With a coarse step of 0.5 mV the width matrix corrects at most 0.25 mV per buffer, which drifts by 0.1 mV. The Vrefn systematic offset must go as well, in refbuf_core, because a trim of either kind cannot follow an offset that moves by itself.
+A smaller untrimmed offset cannot meet the row. The three attempts of section 1 took it from 4.45 to 4.13 mV at typ on the schematic core of the last landing, whose finger-count offset added to the correction. With the single-finger core and the drawn core in the benches it is 2.28 mV at typ, 2.29 mV at slow and 2.31 mV at fast. The way on is the temperature-flat coarse trim of the architecture. An rppd tap at each error-amplifier input, chosen by the same search, takes the bulk of the correction as a resistor ratio, which does not drift, and the width matrix takes only the remainder. With a coarse step of 0.5 mV the width matrix corrects at most 0.25 mV per buffer, which drifts by 0.1 mV.

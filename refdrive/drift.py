@@ -10,8 +10,8 @@ from refdrive import bench, measure
 # samples at typ, signoff sim of the offset bench). 2.1 sigma on each buffer, of
 # opposite sign, gives three sigma on the difference, since the two offsets are
 # independent. Both constants must follow every change of the buffers.
-SIGMA_P  = 1.12e-3
-SIGMA_N  = 1.48e-3
+SIGMA_P  = 1.23e-3
+SIGMA_N  = 1.49e-3
 FORCED   = 2.1
 OFFSETS  = {"forced": (FORCED * SIGMA_P, -FORCED * SIGMA_N), "mirrored": (-FORCED * SIGMA_P, FORCED * SIGMA_N)}
 
@@ -20,21 +20,11 @@ HOT      = 85
 ORDERS   = ("cold_to_hot", "hot_to_cold")
 STEPS    = 512                 # half steps: code and half cell
 TARGETS  = {"p": "vtop", "n": "vrn"}
-BUFFERS  = ["refbuf_p", "refbuf_n"]
 
 
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
-
-def netlist(setting):
-    """Under signoff the bench lists the leaf blocks, so that a drawn core takes the place of its
-    schematic, and the buffers above it are included here."""
-    text = setting.netlist()
-    if setting.inside:
-        text += "".join(f".include {bench.ROOT / 'circuits' / f'{name}.sp'}\n" for name in BUFFERS)
-    return text
-
 
 def trim_sources(setting, side):
     """The 20 trim lines of one buffer at VDDA levels, decoded from a code source that counts
@@ -83,7 +73,7 @@ def deck(setting, polarity):
         control += report(f"residue_{order}") + [f"option temp={end}"] + report(f"drift_{order}")
     trims = {side: " ".join(bench.trim_lines(side)) for side in "pn"}
     return f"""* trim drift bench, {polarity} offsets at {setting.corner}
-{netlist(setting)}
+{setting.netlist()}
 {bench.supplies(setting)}
 * reference chain
 Xbias     vdda 0 ibias ib_opa ib_refp ib_refn ib_cmp bias

@@ -1,6 +1,6 @@
 # miyra-refdrive
 
-miyra-refdrive is the reference driver of a 12-bit, 100 MS/s pipelined ADC on IHP SG13G2 (sg13_hv MOS). It holds Vrefp - Vrefn within 0.49 mV of 1.000 V at every MDAC sampling instant after a start-up calibration. Op-amp A forces a tap of the rppd divider R1 to the 1.2 V bandgap input, so VTOP sits at 1.5 V. R2 gives the six levels of the 3-bit last stage, R3 the comparator and common-mode levels, and a separate unloaded string gives VRN (0.5 V). Each of the Vrefp and Vrefn buffers closes an error-amplifier loop around a replica NMOS follower at one eighth of the current. A PMOS follower of 1.5 mA drives the gate that the replica shares with the output follower, which sits outside the loop with an 8-bit trim of its width plus a half cell. The gate carries no capacitor, so that the charge that each MDAC kick pushes through the follower's Cgs returns within the phase. A start-up search trims each output against its target through a preamp and StrongARM comparator, twice with swapped inputs, and applies the average. The top four trim bits drive 15 equal thermometer units.
+miyra-refdrive is the reference driver of a 12-bit, 100 MS/s pipelined ADC on IHP SG13G2 (sg13_hv MOS). It holds Vrefp - Vrefn within 0.49 mV of 1.000 V at every MDAC sampling instant after a start-up calibration. Op-amp A forces a tap of the rppd divider R1 to the 1.2 V bandgap input, so VTOP sits at 1.5 V. R2 gives the six levels of the 3-bit last stage, R3 the comparator and common-mode levels, and a separate unloaded string gives VRN (0.5 V). Each of the Vrefp and Vrefn buffers closes an error-amplifier loop around a replica NMOS follower at one eighth of the current. A PMOS follower (1.25 mA in the Vrefp buffer, 1 mA in the Vrefn one) drives the gate that the replica shares with the output follower, which sits outside the loop with an 8-bit trim of its width plus a half cell. The gate carries no capacitor, so that the charge that each MDAC kick pushes through the follower's Cgs returns within the phase. A start-up search trims each output against its target through a preamp and StrongARM comparator, twice with swapped inputs, and applies the average. The top four trim bits drive 15 equal thermometer units. The buffer core, replica and output follower with their trim cells, is drawn in common centroid, and its extracted netlist stands in both buffers of every bench but the offset bench.
 
 ```
  VREF_IN 1.2V ->[A]-> VTOP 1.5V --+--[R1: tap 4/5 -> A(-)]
@@ -69,7 +69,7 @@ From the same run, top took 16.4 to 17.3 minutes per corner, cal 11.7 to 14.7 an
 
 ## 3 Tools
 
-The project needs ngspice with the IHP SG13G2 kit under $PDK_ROOT, Verilator and Icarus Verilog, Python 3 with spicelib, numpy, matplotlib, gdstk and pytest, and `signoff`, the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice with the IHP SG13G2 kit under $PDK_ROOT, Verilator and Icarus Verilog, KLayout, Magic and netgen for the drawn core, Python 3 with spicelib, numpy, matplotlib, gdstk and pytest, and `signoff`, the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## 4 Commands
 
@@ -77,7 +77,18 @@ The two commands below set up a fresh machine and do the job.
 
 | Command | What it does |
 |---|---|
-| `make sim` | the whole circuit at CORNER=typ: calibration from reset, then 64 cycles under the MDAC load, with a PNG of Vrefp - Vrefn around the sampling instants |
-| `make check` | builds the d_cosim library and the buffer core's GDS, runs pytest, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make sim` | the whole circuit at CORNER=typ with the drawn core: calibration from reset, then 64 cycles under the MDAC load, with a PNG of Vrefp - Vrefn around the sampling instants |
+| `make check` | builds the d_cosim library, draws and extracts the buffer core, runs pytest, then `signoff run` on every configuration in signoff/, then prints the wall times and signoff/pending |
 
-Further targets: `make sizing CORNER=slow` writes gm/ID tables of sg13_hv and sized device cards under build/sizing/, and `make cal CORNER=fast` runs the start-up calibration and prints the codes before and after. `make gds` draws the buffer core into build/layout/refbuf_core.gds, and `make layout` draws it and runs `signoff run signoff/refbuf_core.toml` (KLayout DRC, Magic extraction, netgen LVS and the replica tracking row on the extracted core). `make model` and `make datasheet` are not built yet. `.ci/run` installs what the checks use and calls `make check`.
+Further targets are listed below.
+
+| Target | What it does |
+|---|---|
+| `make cal CORNER=fast` | the start-up calibration with the logic in ngspice, printing the codes before and after |
+| `make gds` | draws the buffer core into build/layout/refbuf_core.gds |
+| `make extracted` | draws the core, has Magic extract it (`signoff extract`) and merges its parallel fingers into build/extracted/refbuf_core_merged.spice, the netlist that every bench but offset simulates |
+| `make layout` | draws the core and runs `signoff run signoff/refbuf_core.toml`: KLayout DRC, Magic extraction, netgen LVS and the replica tracking row |
+| `make crossings` | the short benches at the crossings of the ranges, once, into build/crossings/summary.txt |
+| `make sizing CORNER=slow` | gm/ID tables of sg13_hv and sized device cards under build/sizing/ |
+
+`make model` and `make datasheet` are not built yet. `.ci/run` installs what the checks use and calls `make check`.
