@@ -229,7 +229,7 @@ Magic extracts one device for every finger, because each gate stripe between two
 3 Trim drift over temperature
 -----------------------------
 
-A part calibrates at start-up and then holds its codes over the whole temperature range. The trim_drift bench calibrates both buffers at -40 C by operating points, freezes the codes, and reads the differential error at 85 C, and then runs the reverse order. A forced offset in series with each buffer input stands for a part at three sigma on the difference (2.1 sigma on each buffer, of opposite sign, so +2.58 mV on Vrefp and -3.13 mV on Vrefn from the offset sigmas of 1.23 and 1.49 mV), and the mirrored polarity runs as well. The table below gives its figures for the present circuits with the drawn core, from ``signoff sim`` of commit {DRIFT_COMMIT} at each corner's process and supply.
+A part calibrates at start-up and then holds its codes over the whole temperature range. The trim_drift bench calibrates both buffers at -40 C by operating points, freezes the codes, and reads the differential error at 85 C, and then runs the reverse order. A forced offset in series with each buffer input stands for a part at three sigma on the difference (2.1 sigma on each buffer, of opposite sign, so +2.58 mV on Vrefp and -3.13 mV on Vrefn from the offset sigmas of 1.23 and 1.49 mV), and the mirrored polarity runs as well. The table below gives its figures for the present circuits with the drawn core, from ``signoff sim`` of commit a5a5d3f at each corner's process and supply.
 
 .. list-table::
    :header-rows: 1
