@@ -130,7 +130,7 @@ Each failure met on the way is listed below with its cause and fix. Where a bloc
      - The trim bench takes the transfer from two DC sweeps of a second copy of the chain and both buffers, whose trim lines come at VDDA levels from the code (benches/trim_lines.sp, shared with trim_carry), and keeps the transient through the level shifters for the bit settling. The bench now takes 2 minutes instead of 13.
    * - Trim rows with the drawn core, DC sweeps: Vrefp range 14.79 mV at slow (16 asked) with a largest step of 0.240 mV at fast, Vrefn 16.09 mV at slow with 0.260 mV at fast (0.25 asked).
      - The rows ask for a span at slow of at least 64 times the largest step at fast. Both buffers give about 62: the step follows I/(gm + gmb) over W and is largest at code 0, and the span falls 25 % from fast to slow. The schematic core of the last landing met trim_step_n only through the finger-count term of the kit's model (row above).
-     - Open (trim_range_p, trim_step_n in signoff/pending). Lowering the Vrefn follower current would trade trim_step_n for trim_range_n and slow the kick's settling, so it stays at 5.2 mA. The attempts on the follower's length are the rows on the trim range above.
+     - Open (trim_range_p, trim_step_n in signoff/pending). The Vrefn follower at 4.8 mA instead of 5.2 mA (sink gate line 24 um instead of 26 um) gave a step of 0.2507 mV at fast and a span of 15.53 mV at slow, so both rows missed, and it stays at 5.2 mA (signoff sim of a copy of 3db3a18). The attempts on the follower's length are the rows on the trim range above.
    * - trim_drift, first cut, on forced offsets of +2.48 mV (Vrefp) and -3.51 mV (Vrefn), 2.1 times the offset sigmas of 1.18 and 1.67 mV, and on the mirrored pair: 4.45 mV at typ, 3.23 mV at slow and 6.45 mV at fast, against 0.49 mV.
      - The width trim's weight grows 1.40 times from -40 C to 85 C at typ (19.1 to 26.9 mV below mid code), so a correction calibrated cold is 40 % too large hot and one calibrated hot is 29 % too small cold. In the mirrored polarity the Vrefn systematic offset of that core (next row) added to the forced one, and that polarity set the figure.
      - Attempts 1 to 3 below lower the untrimmed offset sigma by error-amplifier area.
