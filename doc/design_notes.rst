@@ -259,3 +259,65 @@ A part calibrates at start-up and then holds its codes over the whole temperatur
 The width trim's weight follows I/(gm + gmb), which at a fixed current grows 1.40 times from -40 C to 85 C, so a correction C calibrated cold leaves 0.40 C at 85 C and one calibrated hot leaves 0.29 C at -40 C. The corrections of the two buffers add on the difference, so the row holds only if 0.40 times three sigma of the difference stays below 0.49 mV. That is an untrimmed sigma of about 0.29 mV per buffer, against the 1.08 and 0.95 mV that the replica and follower of refbuf_core give alone. Their area would have to grow more than tenfold, and a longer follower rings at each kick (section 1).
 
 A smaller untrimmed offset cannot meet the row. The three attempts of section 1 took it from 4.45 to 4.13 mV at typ on the schematic core of the last landing, whose finger-count offset added to the correction. With the single-finger core and the drawn core in the benches it is 2.28 mV at typ, 2.29 mV at slow and 2.31 mV at fast. The way on is the temperature-flat coarse trim of the architecture. An rppd tap at each error-amplifier input, chosen by the same search, takes the bulk of the correction as a resistor ratio, which does not drift, and the width matrix takes only the remainder. With a coarse step of 0.5 mV the width matrix corrects at most 0.25 mV per buffer, which drifts by 0.1 mV.
+
+4 Crossings
+-----------
+
+Each block's shortest bench was run once outside CI (``make crossings``, commit 57bb395 with the command benches reading their supplies from signoff) at four crossings of the ranges that the three corners leave out: slow MOS at -40 C with the high supply (ss, 3.465 V), fast MOS at 85 C with the low supply (ff, 3.135 V), and fast and slow MOS at 3.3 V and 27 C with the resistors and capacitors at the opposite extreme (ff with wcs, ss with bcs). The table below gives the figures, from build/crossings/summary.txt of that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - ss, -40 C, 3.465 V
+     - ff, 85 C, 3.135 V
+     - ff, wcs passives
+     - ss, bcs passives
+   * - Op-amp A phase margin (deg)
+     - 75.0
+     - 65.2
+     - 74.2
+     - 65.5
+   * - R2 tap error (mV)
+     - 2.59
+     - 2.26
+     - 2.68
+     - 2.16
+   * - Vrefp and Vrefn loop phase margins (deg)
+     - 82.9, 80.2
+     - 81.3, 79.6
+     - 82.5, 80.3
+     - 81.7, 79.5
+   * - Trim range, Vrefp and Vrefn (mV)
+     - 14.81, 16.12
+     - 19.76, 21.46
+     - 17.11, 18.66
+     - 17.90, 19.42
+   * - Largest trim step, Vrefp and Vrefn (mV)
+     - 0.180, 0.196
+     - 0.240, 0.265
+     - 0.208, 0.226
+     - 0.218, 0.236
+   * - Trim settling 30 ns after four units switch, Vrefp and Vrefn (steps)
+     - 1.64, 1.58
+     - 1.53, 1.54
+     - 1.60, 1.70
+     - 1.55, 1.38
+   * - Comparator input noise (mV, estimate from .noise)
+     - 0.079
+     - 0.103
+     - 0.088
+     - 0.096
+   * - Untrimmed offset sigma, Vrefp and Vrefn (mV, 30 samples)
+     - 1.28, 1.46
+     - 1.23, 1.54
+     - 1.23, 1.50
+     - 1.23, 1.48
+   * - Chain sigma of VTOP - VRN (mV, 30 samples)
+     - 0.136
+     - 0.146
+     - 0.142
+     - 0.142
+
+Every block works at every crossing. The misses are those of the corners themselves, somewhat larger: the Vrefp trim range with the slow MOS (trim_range_p), the Vrefn step with the fast MOS at the low supply (0.265 mV, trim_step_n), the trim settling (trim_settle) and the comparator noise stretch row at fast with the low supply. They stay listed under those rows in signoff/pending. The first run of the offset bench at the two passive crossings stopped, because the command benches looked up their supplies in the locked corner list, which holds only the three corners; they now take them from signoff's environment.

@@ -27,9 +27,12 @@ class Setting:
     def __init__(self, bench, corner=None):
         self.inside = "SIGNOFF_HEADER" in os.environ
         self.corner = os.environ.get("SIGNOFF_CORNER") if self.inside else (corner or "typ")
-        values = corners.corners()[self.corner]
-        self.vdd = float(os.environ.get("SIGNOFF_VDD", values["vdd"]))
-        self.vddd = float(os.environ.get("SIGNOFF_VDDD", values["params"]["vddd"]))
+        if self.inside:
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.vddd = float(os.environ["SIGNOFF_VDDD"])
+        else:
+            values = corners.corners()[self.corner]
+            self.vdd, self.vddd = float(values["vdd"]), float(values["params"]["vddd"])
         self.folder = Path(os.environ["SIGNOFF_DIR"]) if self.inside else ROOT / "build" / "run" / bench / self.corner
         self.folder.mkdir(parents=True, exist_ok=True)
         self.started = clock.monotonic()

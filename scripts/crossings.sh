@@ -14,14 +14,15 @@ out=build/crossings
 mkdir -p "$out"
 : > "$out/summary.txt"
 
+# signoff sim exits non-zero on a missed row as well as on a failed run, so the
+# figures are gathered either way and a run that printed none is called failed.
 run() {
     local label=$1 bench=$2; shift 2
     local log="$out/${bench}_${label}.log"
-    if ! signoff sim "$@" "$bench" > "$log" 2>&1; then
-        echo "$bench $label: the run failed, see $log" | tee -a "$out/summary.txt"
-        return
-    fi
-    { grep -E "^$bench |^row " "$log" || echo "$bench: no figures printed"; } | sed "s/^/[$label] /" | tee -a "$out/summary.txt"
+    local status=0
+    signoff sim "$@" "$bench" > "$log" 2>&1 || status=$?
+    { grep -E "^$bench |^row " "$log" || echo "$bench: no figures printed, the run failed (exit $status), see $log"; } \
+        | sed "s/^/[$label] /" | tee -a "$out/summary.txt"
 }
 
 for bench in $benches; do
