@@ -263,7 +263,7 @@ A smaller untrimmed offset cannot meet the row. The three attempts of section 1 
 4 Crossings
 -----------
 
-Each block's shortest bench was run once outside CI (``make crossings``, commit 57bb395 with the command benches reading their supplies from signoff) at four crossings of the ranges that the three corners leave out: slow MOS at -40 C with the high supply (ss, 3.465 V), fast MOS at 85 C with the low supply (ff, 3.135 V), and fast and slow MOS at 3.3 V and 27 C with the resistors and capacitors at the opposite extreme (ff with wcs, ss with bcs). The table below gives the figures, from build/crossings/summary.txt of that run.
+Each block's shortest bench was run once outside CI (``make crossings`` on commit 57bb395, and the offset bench at the two passive crossings again on f05bd67) at four crossings of the ranges that the three corners leave out: slow MOS at -40 C with the high supply (ss, 3.465 V), fast MOS at 85 C with the low supply (ff, 3.135 V), and fast and slow MOS at 3.3 V and 27 C with the resistors and capacitors at the opposite extreme (ff with wcs, ss with bcs). The table below gives the figures, from build/crossings/summary.txt of that run.
 
 .. list-table::
    :header-rows: 1
