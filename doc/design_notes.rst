@@ -152,6 +152,12 @@ Each failure met on the way is listed below with its cause and fix. Where a bloc
    * - The CI run of 61e7f31 gave a ref_error of 0.544 mV at fast (0.49 allowed), against 0.368 mV from the same circuits without the error-amplifier changes of the trim_drift attempts (signoff sim of e3562f4).
      - The attempts' larger Vrefp pair and Vrefn fold sinks moved the calibration at fast by a step (code_p 127.5 against 126.5) and the static error after it from 0.07 to 0.11 mV. The fast corner has under 0.15 mV of margin, so one step of landing decides the row there.
      - Both error amplifiers went back to their sizes before the attempts: the attempts took only 0.1 to 0.3 mV off a trim_drift figure that misses by four times. Their offset sigmas (1.23 and 1.49 mV with the single-finger core) set the drift bench's forced offsets again.
+   * - The rows idle_shift_p and idle_shift_n, new in this landing, miss: the mean of each output at the sampling instants under random codes sits 0.19 mV (typ) and 0.22 and 0.27 mV (fast) below the idle cycles, against 0.02 mV (CI run of 57bb395).
+     - The output follower sits outside the loop, so the mean current that the MDAC load draws moves it over its own output resistance, 1/(gm + gmb), whatever the gate does. The gate attempts above (gate capacitors of 5 to 80 pF, the replica on its own driver, L 0.9 um against 1.2 um, driver currents of 1 to 2.5 mA) moved the loaded-against-idle error between 0.14 and 2.4 mV but never below 0.1 mV. Both outputs shift alike, so the difference moves by under 0.01 mV at typ.
+     - Open (idle_shift_p and idle_shift_n in signoff/pending). Only a follower with several times its gm, or the load's mean current taken inside the loop, would meet 0.02 mV per buffer.
+   * - The row trim_carry_p, new in this landing, misses: mean plus three sigma of the largest carry error over 30 samples is 1.07 steps for Vrefp, against 1 (0.96 for Vrefn), with the drawn core (CI run of 57bb395).
+     - A single carry has a sigma of 0.25 step, about twice the 0.13 step planned, because the unit cells are 16 fingers of 1.5 um by 0.9 um, about 5.3 times less gate area than the 4 um by 1.8 um fingers of the plan. The largest of 15 carries then comes near one step in some samples.
+     - Open (trim_carry_p in signoff/pending). The follower lengths tried above set the area: L 1.8 um with 4 um fingers had the area, and rang the gate at each kick; L 1.2 um rang as well. The carry error stays a figure of the drawn core until a follower can be made both large and fast.
 
 2 Layout of the buffer core
 ---------------------------
@@ -263,7 +269,7 @@ A smaller untrimmed offset cannot meet the row. The three attempts of section 1 
 4 Crossings
 -----------
 
-Each block's shortest bench was run once outside CI (``make crossings`` on commit 57bb395, and the offset bench at the two passive crossings again on f05bd67) at four crossings of the ranges that the three corners leave out: slow MOS at -40 C with the high supply (ss, 3.465 V), fast MOS at 85 C with the low supply (ff, 3.135 V), and fast and slow MOS at 3.3 V and 27 C with the resistors and capacitors at the opposite extreme (ff with wcs, ss with bcs). The table below gives the figures, from build/crossings/summary.txt of that run.
+Each block's shortest bench was run once outside CI (``make crossings`` on commit 57bb395, and the offset bench at the two passive crossings again on f05bd67) at four crossings of the ranges that the three corners leave out: slow MOS at -40 C with the high supply (ss, 3.465 V), fast MOS at 85 C with the low supply (ff, 3.135 V), and fast and slow MOS at 3.3 V and 27 C with the resistors and capacitors at the opposite extreme (ff with wcs, ss with bcs). The table below gives the figures, from the logs of those runs in build/crossings. The core's own bench (core_match) ran at the three corners only; the drawn core sits inside the trim and loop benches here.
 
 .. list-table::
    :header-rows: 1

@@ -31,27 +31,29 @@ The IP has the ports below. Digital ports are at the VDDD level.
 
 ## 2 Status and results
 
-The whole circuit runs at transistor level and does its job at all three corners on the schematic: the reference chain, both buffers with their shared core, 45 level shifters, the calibration comparator, the calibration logic through d_cosim and the MDAC load. After calibration Vrefp - Vrefn stays within 0.246 mV (typ), 0.207 mV (slow) and 0.445 mV (fast) of 1.000 V at all 64 sampling instants (0.49 mV allowed). The references are read where phase 2 starts to fall, because the reference switches of the load push their own channel charge back into VREFP and VREFN during the edge (a reading at the middle of the edge, printed as error_mid_edge_mv, gives 4.1 to 5.5 mV). The trim range at the slow corner misses its 16 mV, the drawn buffer core is signed off on its own (signoff/refbuf_core.toml) but the whole-circuit benches still simulate its schematic, and the model and the logic flow are not built. Every open row and part is listed in signoff/pending, which CI prints, and the design notes record each attempt.
+The whole circuit runs at transistor level and does its job at all three corners: the reference chain, both buffers, 45 level shifters, the calibration comparator, the calibration logic through d_cosim and the MDAC load. The buffer core is drawn (doc/refbuf_core_layout.png), passes KLayout DRC and netgen LVS in `signoff run signoff/refbuf_core.toml`, and its extraction stands in both buffers. After calibration Vrefp - Vrefn stays within 0.270 mV (typ), 0.163 mV (slow) and 0.368 mV (fast) of 1.000 V at all 64 sampling instants (0.49 mV allowed). The references are read where phase 2 starts to fall, because the reference switches of the load push their own channel charge back into VREFP and VREFN during the edge.
 
-The table below gives each row's figure from the run `signoff run signoff/refdrive.toml` of CI on a clean clone of commit bea04c5 (its spec/table.md). Since that run the Vrefp error-amplifier pair and the Vrefn fold sinks have grown (design notes, section 1), which gives offset sigmas of 1.09 mV (Vrefp) and 1.57 mV (Vrefn) and phase margins of 70.1 and 79.7 degrees at fast (signoff sim). Of the other rows only cal and trim ran again with them, at typ, and the trim_drift row is not in this table. Every figure is on the schematic.
+The table below is spec/table.md of `signoff run signoff/refdrive.toml` in CI on a clean clone of commit 57bb395, which ended in SIGNOFF OPEN with every failure on the pending list. The commits after it change the documents, the crossing script, and the way the command benches read their supply (from signoff's environment instead of the locked corner list, which gives the same values at the three corners); CI on a clean clone of the last of them gave the same table.
+
+The rows of top, cal, cal_seed, trim, trim_carry, trim_drift, vrefp_loop and vrefn_loop simulate the extracted refbuf_core in both buffers (Magic's netlist with its parallel fingers merged, which the same run checks against the schematic by LVS) and every other block from its schematic. signoff's status column says "on the schematic" for every row, because every bench holds schematic blocks. The offset rows stay on the schematic core, as the specification asks, and chain, r2_taps, opamp_a_loop and comparator_noise hold no core.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit at typical: worst \|Vrefp - Vrefn - 1.000 V\| at the sampling instants after calibration | at most 0.49 | 0.24598 | mV | typ | 0.24598 | 0.24598 | met on the schematic |
-| Differential reference error after calibration, every sampling instant over 64 cycles of random codes | at most 0.49 | 0.44512 | mV | fast | 0.20685 | 0.44512 | met on the schematic |
-| Untrimmed Vrefp buffer offset, sigma of 30 mismatch samples at typical | at most 3 | 1.1811 | mV | typ, sigma of 30 samples | 1.1811 | 1.1811 | met on the schematic |
-| Untrimmed Vrefn buffer offset, sigma of 30 mismatch samples at typical | at most 3 | 1.6672 | mV | typ, sigma of 30 samples | 1.6672 | 1.6672 | met on the schematic |
-| Vrefp trim range, the smaller of the spans above and below mid code | at least 16 | 14.771 | mV | slow | 14.771 | 19.764 | missed on the schematic |
-| Vrefp trim step, the largest of the 255 steps | at most 0.25 | 0.23931 | mV | fast | 0.17972 | 0.23931 | met on the schematic |
-| Vrefn trim range, the smaller of the spans above and below mid code | at least 16 | 15.639 | mV | slow | 15.639 | 20.007 | missed on the schematic |
-| Vrefn trim step, the largest of the 255 steps | at most 0.25 | 0.23312 | mV | fast | 0.18798 | 0.23312 | met on the schematic |
-| R2 tap error, worst of the six taps against their ideal levels, under the last-stage load | at most 10 | 2.6802 | mV | slow | 2.1592 | 2.6802 | met on the schematic |
-| Phase margin of op-amp A around R1 | at least 60 | 64.054 | deg | fast | 64.054 | 73.268 | met on the schematic |
-| Phase margin of the Vrefp buffer loop | at least 60 | 81.715 | deg | fast | 81.715 | 83.155 | met on the schematic |
-| Phase margin of the Vrefn buffer loop | at least 60 | 80.21 | deg | fast | 80.21 | 80.692 | met on the schematic |
+| Whole circuit at typical: worst \|Vrefp - Vrefn - 1.000 V\| at the sampling instants after calibration | at most 0.49 | 0.27011 | mV | typ | 0.27011 | 0.27011 | met on the schematic |
+| Differential reference error after calibration, every sampling instant over 64 cycles of random codes | at most 0.49 | 0.36764 | mV | fast | 0.16271 | 0.36764 | met on the schematic |
+| Untrimmed Vrefp buffer offset, sigma of 30 mismatch samples at typical | at most 3 | 1.2281 | mV | typ, sigma of 30 samples | 1.2281 | 1.2281 | met on the schematic |
+| Untrimmed Vrefn buffer offset, sigma of 30 mismatch samples at typical | at most 3 | 1.489 | mV | typ, sigma of 30 samples | 1.489 | 1.489 | met on the schematic |
+| Vrefp trim range, the smaller of the spans above and below mid code | at least 16 | 14.788 | mV | slow | 14.788 | 19.789 | missed on the schematic |
+| Vrefp trim step, the largest of the 255 steps | at most 0.25 | 0.23996 | mV | fast | 0.18016 | 0.23996 | met on the schematic |
+| Vrefn trim range, the smaller of the spans above and below mid code | at least 16 | 16.095 | mV | slow | 16.095 | 21.494 | met on the schematic |
+| Vrefn trim step, the largest of the 255 steps | at most 0.25 | 0.25958 | mV | fast | 0.19571 | 0.25958 | missed on the schematic |
+| R2 tap error, worst of the six taps against their ideal levels, under the last-stage load | at most 10 | 2.679 | mV | slow | 2.1557 | 2.679 | met on the schematic |
+| Phase margin of op-amp A around R1 | at least 60 | 65.242 | deg | fast | 65.242 | 74.903 | met on the schematic |
+| Phase margin of the Vrefp buffer loop | at least 60 | 81.284 | deg | fast | 81.284 | 82.842 | met on the schematic |
+| Phase margin of the Vrefn buffer loop | at least 60 | 79.591 | deg | fast | 79.591 | 80.184 | met on the schematic |
 | Time from reset release to ready | at most 2.5 | 2.1362 | us | typ | 2.1362 | 2.1362 | met on the schematic |
-| Vrefp after calibration against its target, in trim steps at the applied code | at most 1 | 0.4186 | steps | slow | 0.0755 | 0.4186 | met on the schematic |
-| Vrefn after calibration against its target, in trim steps at the applied code | at most 1 | 0.3573 | steps | typ | 0.1075 | 0.3573 | met on the schematic |
+| Vrefp after calibration against its target, in trim steps at the applied code | at most 1 | 0.4146 | steps | slow | 0.0206 | 0.4146 | met on the schematic |
+| Vrefn after calibration against its target, in trim steps at the applied code | at most 1 | 0.0672 | steps | slow | 0.0262 | 0.0672 | met on the schematic |
 | VDDA supply current, mean over the 64 load cycles | at most 15 | 14.575 | mA | typ | 14.575 | 14.575 | met on the schematic |
 | Settled error at the sampling instant, model against transistors, worst instant | at most 0.15 |  | mV |  |  |  | not measured |
 | Failed checks of the self-checking bench around the model, and unknown outputs after reset | at most 0 | 0 | checks | typ | 0 | 0 | met |
@@ -59,13 +61,23 @@ The table below gives each row's figure from the run `signoff run signoff/refdri
 | Worst hold slack of the routed logic at its slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | Routing, antenna and DRC markers of the routed logic | at most 0 |  | markers |  |  |  | not measured |
 | Worst error over 10,000 cycles of random codes, on the model | at most 0.49 |  | mV |  |  |  | not measured (stretch) |
-| Calibration comparator input noise, rms, estimated from .noise | at most 0.1 | 0.10174 | mV | fast | 0.080064 | 0.10174 | missed on the schematic (stretch) |
+| Calibration comparator input noise, rms, estimated from .noise | at most 0.1 | 0.10094 | mV | fast | 0.079887 | 0.10094 | missed on the schematic (stretch) |
+| Mean of Vrefp at the sampling instants under random codes against the idle cycles before them | at least -0.02, at most 0.02 | -0.22233 | mV | fast | -0.22233 | -0.19078 | missed on the schematic |
+| Mean of Vrefn at the sampling instants under random codes against the idle cycles before them | at least -0.02, at most 0.02 | -0.27375 | mV | fast | -0.27375 | -0.19489 | missed on the schematic |
+| Vrefn after calibration on mismatch seed 20, in trim steps at the applied code | at most 1 | 0.24 | steps | typ | 0.24 | 0.24 | met on the schematic |
+| Largest gap between VREFN - VRN at a strobe of the Vrefn searches and its settled value at the same codes | at most 0.25 | 0.2251 | steps | typ | 0.2251 | 0.2251 | met on the schematic |
+| VTOP - VRN, the uncalibrated part of the difference (op-amp A, R1, R3), sigma of 30 mismatch samples | at most 0.15 | 0.14208 | mV | typ, sigma of 30 samples | 0.14208 | 0.14208 | met on the schematic |
+| Vrefp trim, largest carry error of the 15 thermometer carries against the local mean step, 30 mismatch samples | at most 1 | 1.0683 | steps | typ, 3sigma of 30 samples | 0.00081142 | 1.0683 | missed on the schematic |
+| Vrefn trim, largest carry error of the 15 thermometer carries against the local mean step, 30 mismatch samples | at most 1 | 0.95785 | steps | typ, 3sigma of 30 samples | -0.0047216 | 0.95785 | met on the schematic |
+| Trim drift: calibrated at -40 C and read at 85 C with frozen codes, and the reverse, on three sigma of forced offset, at each corner's process and supply | at most 0.49 | 2.3109 | mV | fast | 2.2776 | 2.3109 | missed on the schematic |
 
 The plot below is Vrefp - Vrefn around the first sampling instants of the first load part and at all 16 of its instants, drawn by `python3 -m refdrive.plot` from the typical top run of the same CI run.
 
 ![Vrefp - Vrefn at the sampling instants, typical corner](doc/top_typ.png)
 
-From the same run, top took 16.4 to 17.3 minutes per corner, cal 11.7 to 14.7 and trim 13.0 to 13.8 (scripts/wall_times.py in CI). top also printed the largest kicks (-41.0 and 45.5 mV at typ), the residues at the sampling instants (-0.31 and -0.27 mV at typ) and the loaded-against-idle shifts (-0.16 and -0.19 mV at typ, against the 0.02 mV that the design review asks), and drew 14.57 mA at typ. cal gave 0.21 and 0.36 steps at typ, 0.42 and 0.11 at slow, 0.08 and 0.23 at fast. signoff/pending gives the reason for each open row.
+From the same run, top took 16.5 to 16.7 minutes per corner, cal 13.6 to 14.0, cal_seed 17.4, trim 2.1 to 2.5 and trim_drift 1.1 (scripts/wall_times.py in CI), and the whole CI run about 28 minutes. top also printed the largest kicks (-39.5 and 44.6 mV at fast) and the residues at the sampling instants (-0.41 and -0.39 mV at fast), and drew 14.58 mA at typ. cal landed within 0.41 step (Vrefp) and 0.07 step (Vrefn) at every corner.
+
+Open in signoff/pending, each with its attempts in doc/design_notes.rst: the Vrefp trim range at slow and the Vrefn step at fast (both buffers give a span at slow of about 62 times the step at fast, where the rows ask for 64), the Vrefp carry error on 30 mismatch samples (1.07 steps against 1), the drift of the calibrated trim from -40 C to 85 C (2.3 mV against 0.49, which needs the temperature-flat coarse trim of the architecture), and the loaded-against-idle shift of each output (about -0.2 mV against 0.02, which both outputs share). The Verilog-A model, the logic flow and the datasheet come next.
 
 ## 3 Tools
 
