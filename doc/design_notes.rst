@@ -207,7 +207,7 @@ Each row ends in a two-finger dummy island on both sides, whose gate, drain and 
 2.2 Sign-off figures
 ~~~~~~~~~~~~~~~~~~~~
 
-The figures below come from ``signoff run signoff/refbuf_core.toml``, which ended in SIGNOFF PASS. The wiring capacitances are the sums of the extracted capacitors on each net (capacitance only, no wire resistance).
+The figures below come from ``signoff run signoff/refbuf_core.toml`` in CI on a clean clone of 57bb395, which ended in SIGNOFF PASS, and from the extraction and replica tracking runs of the drawing's first cut, which the later schematic changes left as they were. The wiring capacitances are the sums of the extracted capacitors on each net (capacitance only, no wire resistance).
 
 .. list-table::
    :header-rows: 1
@@ -230,7 +230,7 @@ The figures below come from ``signoff run signoff/refbuf_core.toml``, which ende
 
 A replica short by one two-finger cell moves V(OUT) - V(REP) by about 2.6 mV (ln(84/82) times the 0.11 V of I/(gm + gmb) behind the 0.17 mV trim step), so the 1 mV bound of the row catches it. The planted layout fault takes one replica cell out of each middle row. LVS reports a replica of 120 um against 126 um, and the row, run at typ on a copy with the fault, reads 5.16 mV.
 
-Magic extracts one device for every finger, because each gate stripe between two contacted diffusions is a gate region of its own, and no drawing of separate fingers changes that. The merge is a choice of the extraction. A trial extraction of the same GDS with ``ext2spice merge aggressive`` gave 45 devices with multipliers, and signoff's extraction does not merge. Two extracted cores therefore add about 2060 PSP devices to a top bench that already carries about 1400.
+Magic extracts one device for every finger, because each gate stripe between two contacted diffusions is a gate region of its own, and no drawing of separate fingers changes that. Two such cores would add about 2060 PSP devices to a top bench that already carries about 1400. ``make extracted`` therefore runs ``signoff extract`` and then scripts/merge_fingers.py, which gives each set of parallel fingers (same nets, model, W and L) one instance with m and the mean of their junction areas, and keeps every capacitor: 45 instances. An instance with m simulates exactly as its fingers side by side (a check of 16 fingers against m = 16 gave the same current to ten digits), and refdrive.toml names the merged netlist as the core's extraction, which signoff matches against the schematic by LVS in every run. top took 16.5 to 16.7 minutes a corner with it (CI run of 57bb395).
 
 3 Trim drift over temperature
 -----------------------------
