@@ -27,6 +27,11 @@ write cal.raw {vectors}
 """
 
 
+def alters(setting, side, code, half):
+    """nutmeg lines that move the held trim lines of one buffer to a code and half bit."""
+    return [f"alter V{node} dc={level * setting.vddd}" for node, level in bench.line_levels(side, code, half).items()]
+
+
 def operating_points(setting, codes, seed=None):
     """The analog top alone at the final codes, then one step up on each buffer."""
     lines = [f"* cal operating points at {setting.corner}", setting.netlist(seed), bench.supplies(setting), bench.held(setting, codes)]
@@ -36,10 +41,9 @@ def operating_points(setting, codes, seed=None):
     for side in "pn":
         code, half = codes[side]
         neighbour = code + 1 if code < 255 else code - 1
-        moved = bench.line_levels(side, neighbour, half)
-        control += [f"alter V{node} dc={level * setting.vddd}" for node, level in moved.items()]
+        control += alters(setting, side, neighbour, half)
         control += ["op", f"print v(vref{side})-v(xdut.{'vtop' if side == 'p' else 'vrn'})"]
-        control += [f"alter V{node} dc={level * setting.vddd}" for node, level in bench.line_levels(side, code, half).items()]
+        control += alters(setting, side, code, half)
     lines += [".control", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -52,7 +56,7 @@ def settled(setting, trials, seed):
     control = []
     for index, codes in enumerate([{"p": (128, 0), "n": (128, 0)}] + trials):
         for side in "pn":
-            control += [f"alter V{node} dc={level * setting.vddd}" for node, level in bench.line_levels(side, *codes[side]).items()]
+            control += alters(setting, side, *codes[side])
         control += ["op", f"let settled = (v(vrefp) - v(xdut.vtop)) * 1000", f'echo "settled_p_{index} = $&settled"',
                     f"let settled = (v(vrefn) - v(xdut.vrn)) * 1000", f'echo "settled_n_{index} = $&settled"']
     lines += [".control", *control, ".endc", ".end"]
