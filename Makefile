@@ -47,8 +47,20 @@ cal: cosim extracted
 test:
 	$(PYTHON) -m pytest -q
 
+# A failed run ends by repeating its misses that signoff/pending does not hold, so
+# that they stand in the last lines of the log.
 check: cosim extracted test
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@mkdir -p build
+	@for config in $(CONFIGS); do \
+	  log=build/$$(basename $$config .toml).signoff.log; \
+	  signoff run $$config > $$log 2>&1; status=$$?; cat $$log; \
+	  if [ $$status -ne 0 ]; then \
+	    $(PYTHON) scripts/wall_times.py || true; \
+	    echo "== $$config: misses outside signoff/pending"; \
+	    grep -E '^ +(fail|error) ' $$log | grep -v '\[open:' || true; \
+	    exit 1; \
+	  fi; \
+	done
 	$(PYTHON) scripts/wall_times.py
 	@echo "== signoff/pending"
 	@cat signoff/pending

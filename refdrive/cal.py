@@ -3,12 +3,16 @@
 # ============================================================================
 import argparse
 import csv
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from refdrive import bench, measure
 
-STOP = bench.RESET_RELEASE + 2.4e-6
+# Past the 2.5 us that READY is allowed, so that a late READY is still measured. The run stops
+# where READY rises.
+STOP = bench.RESET_RELEASE + 2.6e-6
+CHUNKS = 3                                  # decks of settled points run side by side
 SAVED = ["v(vrefp)", "v(vrefn)", "v(xdut.vtop)", "v(xdut.vrn)", "v(stb)", "v(sel)", "v(ready)"] + [f"v({line})" for line in bench.TRIMS]
 
 
@@ -20,6 +24,7 @@ def transient(setting, seed=None):
 {bench.dut()}
 .control
 save {vectors}
+stop when v(ready) gt {setting.vddd / 2}
 tran 50p {STOP:.4e} 0 500p
 write cal.raw {vectors}
 .endc
@@ -50,18 +55,27 @@ def operating_points(setting, codes, seed=None):
 
 def settled(setting, trials, seed):
     """Each output against its target, settled, at the codes that each strobe saw. The first
-    point is the untrimmed part at code 128."""
-    lines = [f"* cal settled points at {setting.corner}", setting.netlist(seed), bench.supplies(setting),
-             bench.held(setting, {"p": (128, 0), "n": (128, 0)})]
-    control = []
-    for index, codes in enumerate([{"p": (128, 0), "n": (128, 0)}] + trials):
-        for side in "pn":
-            control += alters(setting, side, *codes[side])
-        control += ["op", f"let settled = (v(vrefp) - v(xdut.vtop)) * 1000", f'echo "settled_p_{index} = $&settled"',
-                    f"let settled = (v(vrefn) - v(xdut.vrn)) * 1000", f'echo "settled_n_{index} = $&settled"']
-    lines += [".control", *control, ".endc", ".end"]
-    log = setting.run("cal_settled", "\n".join(lines) + "\n")
-    return [(printed(log, f"settled_p_{index} ")[0], printed(log, f"settled_n_{index} ")[0]) for index in range(len(trials) + 1)]
+    point is the untrimmed part at code 128. The points are shared over CHUNKS decks run side by
+    side."""
+    points = [{"p": (128, 0), "n": (128, 0)}] + trials
+    chunks = [list(range(len(points)))[start::CHUNKS] for start in range(CHUNKS)]
+
+    def deck(indices):
+        lines = [f"* cal settled points at {setting.corner}", setting.netlist(seed), bench.supplies(setting),
+                 bench.held(setting, {"p": (128, 0), "n": (128, 0)})]
+        control = []
+        for index in indices:
+            for side in "pn":
+                control += alters(setting, side, *points[index][side])
+            control += ["op", f"let settled = (v(vrefp) - v(xdut.vtop)) * 1000", f'echo "settled_p_{index} = $&settled"',
+                        f"let settled = (v(vrefn) - v(xdut.vrn)) * 1000", f'echo "settled_n_{index} = $&settled"']
+        lines += [".control", *control, ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    with ThreadPoolExecutor(max_workers=CHUNKS) as pool:
+        logs = list(pool.map(lambda number: setting.run(f"cal_settled_{number}", deck(chunks[number])), range(CHUNKS)))
+    log = "\n".join(logs)
+    return [(printed(log, f"settled_p_{index} ")[0], printed(log, f"settled_n_{index} ")[0]) for index in range(len(points))]
 
 
 def printed(log, name):

@@ -28,9 +28,10 @@ ONSET = 0.99
 # ----------------------------------------------------------------------------
 
 def calibration(setting):
-    """The whole circuit from reset to the planned first reference phase. The MDAC networks are
-    left out: their reference switches stay open until READY, so they touch VREFP and VREFN only
-    through the junctions of the open switches, and they took a quarter of the run time."""
+    """The whole circuit from reset until READY rises, at the latest the planned first reference
+    phase. The MDAC networks are left out: their reference switches stay open until READY, so they
+    touch VREFP and VREFN only through the junctions of the open switches, and they took a quarter
+    of the run time."""
     vectors = " ".join(CALIBRATED)
     return f"""* top bench calibration at {setting.corner}
 {setting.netlist()}
@@ -38,6 +39,7 @@ def calibration(setting):
 {bench.dut()}
 .control
 save {vectors}
+stop when v(ready) gt {setting.vddd / 2}
 tran 50p {READY_BY:.4e} 0 500p
 write top_cal.raw {vectors}
 .endc
