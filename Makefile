@@ -5,7 +5,7 @@ CORNER  ?= typ
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim sizing gds extracted sim cal test check layout crossings model datasheet clean
+.PHONY: all cosim sizing gds extracted sim cal test check layout logic_flow crossings model datasheet clean
 
 all: cosim
 
@@ -55,6 +55,10 @@ check: cosim extracted test
 
 layout: gds
 	signoff run signoff/refbuf_core.toml
+
+# Calibration logic through the stock OpenROAD flow, in build/logic_flow
+logic_flow:
+	$(PYTHON) scripts/logic_flow.py
 
 # Short benches at the crossings of the ranges, once, outside CI
 crossings: cosim extracted

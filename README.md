@@ -100,6 +100,7 @@ Further targets are listed below.
 | `make gds` | draws the buffer core into build/layout/refbuf_core.gds |
 | `make extracted` | draws the core, has Magic extract it (`signoff extract`) and merges its parallel fingers into build/extracted/refbuf_core_merged.spice, the netlist that every bench but offset simulates |
 | `make layout` | draws the core and runs `signoff run signoff/refbuf_core.toml`: KLayout DRC, Magic extraction, netgen LVS and the replica tracking row |
+| `make logic_flow` | the calibration logic through the stock OpenROAD flow on sg13g2_stdcell into build/logic_flow, then its setup and hold slack at the slow and fast Liberty corners with a 5 % derate and its routing, antenna, design-rule and KLayout markers (the logic_flow bench) |
 | `make crossings` | the short benches at the crossings of the ranges, once, into build/crossings/summary.txt |
 | `make sizing CORNER=slow` | gm/ID tables of sg13_hv and sized device cards under build/sizing/ |
 
