@@ -158,6 +158,9 @@ Each failure met on the way is listed below with its cause and fix. Where a bloc
    * - The row trim_carry_p, new in this landing, misses: mean plus three sigma of the largest carry error over 30 samples is 1.07 steps for Vrefp, against 1 (0.96 for Vrefn), with the drawn core (CI run of 57bb395).
      - A single carry has a sigma of 0.25 step, about twice the 0.13 step planned, because the unit cells are 16 fingers of 1.5 um by 0.9 um, about 5.3 times less gate area than the 4 um by 1.8 um fingers of the plan. The largest of 15 carries then comes near one step in some samples.
      - Open (trim_carry_p in signoff/pending). The follower lengths tried above set the area: L 1.8 um with 4 um fingers had the area, and rang the gate at each kick; L 1.2 um rang as well. The carry error stays a figure of the drawn core until a follower can be made both large and fast.
+   * - The first run of the calibration logic through the flow ended with one max-fanout marker in its final report: the clock tree's root buffer drove 16 leaf buffers, against the Liberty limit of 8.
+     - With CTS_BUF_DISTANCE at 100 um the whole tree of the 110 um core lies within one buffer distance, so the tree builder put no buffer at its branch points. CTS_CLUSTER_SIZE of 8 bounds the leaves only.
+     - CTS_BUF_DISTANCE of 50 um gives 21 clock buffers, none driving more than 4, and no fanout marker (30 um gave 31 buffers).
 
 2 Layout of the buffer core
 ---------------------------
@@ -327,3 +330,35 @@ Each block's shortest bench was run once outside CI (``make crossings`` on commi
      - 0.142
 
 Every block works at every crossing. The misses are those of the corners themselves, somewhat larger: the Vrefp trim range with the slow MOS (trim_range_p), the Vrefn step with the fast MOS at the low supply (0.265 mV, trim_step_n), the trim settling (trim_settle) and the comparator noise stretch row at fast with the low supply. They stay listed under those rows in signoff/pending. The first run of the offset bench at the two passive crossings stopped, because the command benches looked up their supplies in the locked corner list, which holds only the three corners; they now take them from signoff's environment.
+
+5 Calibration logic flow
+------------------------
+
+The calibration logic (refdrive_cal) is placed and routed on sg13g2_stdcell by the stock OpenROAD flow of the PDK's platform, run by ``make logic_flow`` (scripts/logic_flow.py, with flow/config.mk and flow/refdrive_cal.sdc) in build/logic_flow. The die is 150 um square with a 110 um core 20 um inside it, because the platform's power ring needs a core of 100 um or more. The flow repairs at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners together, with a hold margin of 0.1 ns. The routing tracks follow the cells' grid (0.48 um in x and 0.42 um in y on Metal1 to Metal5), and the fill cells exclude the decap cells, whose Metal1 breaks rule M1.b once placed.
+
+The SDC gives the 100 MHz clock with 0.1 ns of uncertainty, 2 ns of input and output delay on every port, a sg13g2_buf_1 driving each input, 10 fF on each output, and the 5 % derate (early 0.95, late 1.05) on every path. The reset release reaches the flip-flops through the two-stage synchroniser, so its recovery and removal checks are timed like any other path.
+
+After the flow, the script opens 6_final.odb with the flow's own extraction (6_final.spef) in one OpenROAD session per corner, each with that corner's Liberty alone, and sets the derate again. The worse slack of the two corners is the figure of each row. The violations figure is the sum of the detailed router's DRC markers (5_route_drc.rpt), the nets that fail the antenna check on the final database, the max slew, fanout, capacitance, setup and hold violation counts of the final report (6_finish.rpt), and every marker of the platform's KLayout deck (``make drc``) except its global density rules. The script fails when any of these reports is missing or cannot be read.
+
+The results are given in the table below, from ``signoff sim signoff/refdrive.toml logic_flow`` on the files of commit 55d2e9e. A direct run of the script before it, and the reference run inside ``signoff run signoff/refdrive.toml --only faults -j 2`` on 95745f8, gave the same figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Value
+   * - Worst setup slack, slow and fast corner
+     - 5.346 ns and 6.824 ns
+   * - Worst hold slack, slow and fast corner
+     - 0.370 ns and 0.096 ns
+   * - Router DRC markers, antenna nets, final-report violations, KLayout markers
+     - 0, 0, 0, 0
+   * - Standard cells without fill
+     - 480 (62 flip-flops, 21 clock buffers, 98 repair buffers, 36 inverters, 263 other gates)
+   * - Die, core and cell area
+     - 22,500 um2, 11,583 um2, 7,209 um2 (62 % of the core)
+   * - Wall time of the flow on two cores
+     - 1.7 minutes (about 2 minutes with the timing sessions and ``make drc``)
+
+The KLayout deck also gives 15 markers of its global density and coverage rules (Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2) on the 150 um die. These rules apply to the whole chip and are closed by its fill, so the script prints them as density_markers, apart from the violations, and signoff/pending lists them. The flow's metal fill (USE_FILL) took them only to 13.

@@ -19,7 +19,7 @@ The plan was reviewed before design work. A second review of the plan added five
      - serious
      - Each search returns the floor of its crossing, so averaging whole codes leaves a buffer anywhere in (-1, +0.5] step and the difference up to 1.47 steps.
      - A half-weight cell per buffer; the logic applies a + b + 1 in half steps.
-     - logic_sim sweeps the crossing over one step and the comparator offset over +-10 steps for both buffers in both orders (0 failures). The cal bench prints each buffer's error in steps at the applied code at every corner: at most 0.41 step (CI run of 57bb395).
+     - logic_sim sweeps the crossing over one step and the comparator offset over +-10 steps for both buffers in both orders (0 failures). The planted fault half_bit_dropped, which drops the half bit from the average, gives 300 failures. The cal bench prints each buffer's error in steps at the applied code at every corner: at most 0.41 step (CI run of 57bb395).
    * - DR2
      - serious
      - The output moves with ln W, so the step is 1.2 to 1.4 times larger at code 0 and grows from slow to fast.

@@ -77,11 +77,13 @@ The plot below is Vrefp - Vrefn around the first sampling instants of the first 
 
 From the same run, top took 16.5 to 16.7 minutes per corner, cal 13.6 to 14.0, cal_seed 17.4, trim 2.1 to 2.5 and trim_drift 1.1 (scripts/wall_times.py in CI), and the whole CI run about 28 minutes. top also printed the largest kicks (-39.5 and 44.6 mV at fast) and the residues at the sampling instants (-0.41 and -0.39 mV at fast), and drew 14.58 mA at typ. cal landed within 0.41 step (Vrefp) and 0.07 step (Vrefn) at every corner.
 
-Open in signoff/pending, each with its attempts in doc/design_notes.rst: the Vrefp trim range at slow and the Vrefn step at fast (both buffers give a span at slow of about 62 times the step at fast, where the rows ask for 64), the Vrefp carry error on 30 mismatch samples (1.07 steps against 1), the drift of the calibrated trim from -40 C to 85 C (2.3 mV against 0.49, which needs the temperature-flat coarse trim of the architecture), and the loaded-against-idle shift of each output (about -0.2 mV against 0.02, which both outputs share). The Verilog-A model, the logic flow and the datasheet come next.
+The calibration logic goes through the stock OpenROAD flow on sg13g2_stdcell (`make logic_flow`, Design notes, section 5). In `signoff sim signoff/refdrive.toml logic_flow` on the files of 55d2e9e it routed 480 cells in a 110 um core with no DRC, antenna or final-report marker, with a worst setup slack of 5.346 ns (slow) and a worst hold slack of 0.096 ns (fast) under the 5 % derate, so the three logic rows are met there. The flow took 1.7 minutes on two cores. The platform's KLayout deck gives only its 15 global density markers, which the chip's fill closes (logic_density in signoff/pending). The planted logic fault, the half bit dropped from the average, is caught by logic_failures (300 failures) in `signoff run signoff/refdrive.toml --only faults -j 2` on 95745f8.
+
+Open in signoff/pending, each with its attempts in doc/design_notes.rst: the Vrefp trim range at slow and the Vrefn step at fast (both buffers give a span at slow of about 62 times the step at fast, where the rows ask for 64), the Vrefp carry error on 30 mismatch samples (1.07 steps against 1), the drift of the calibrated trim from -40 C to 85 C (2.3 mV against 0.49, which needs the temperature-flat coarse trim of the architecture), and the loaded-against-idle shift of each output (about -0.2 mV against 0.02, which both outputs share). The Verilog-A model and the datasheet come next.
 
 ## 3 Tools
 
-The project needs ngspice with the IHP SG13G2 kit under $PDK_ROOT, Verilator and Icarus Verilog, KLayout, Magic and netgen for the drawn core, Python 3 with spicelib, numpy, matplotlib, gdstk and pytest, and `signoff`, the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice with the IHP SG13G2 kit under $PDK_ROOT, Verilator and Icarus Verilog, KLayout, Magic and netgen for the drawn core, OpenROAD-flow-scripts in $FLOW_HOME with its ihp-sg13g2 platform for the logic, Python 3 with spicelib, numpy, matplotlib, gdstk and pytest, and `signoff`, the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## 4 Commands
 
