@@ -80,25 +80,28 @@ def corner_timing(corner):
     return {name: figure(text, name, log) for name in ("setup_slack_ns", "hold_slack_ns", "antenna_nets")}
 
 
-def route_markers():
-    return read(REPORTS / "5_route_drc.rpt").count("violation type:")
+def route_markers(path):
+    text = read(path)
+    count = len(re.findall(r"^violation type: ", text, re.MULTILINE))
+    if text.strip() and count == 0:
+        raise FlowError(f"{path}: no marker could be read")
+    return count
 
 
-def finish_markers():
-    text = read(REPORTS / "6_finish.rpt")
+def finish_markers(path):
+    text = read(path)
     counts = {}
     for name in FINISH_COUNTS:
         found = re.findall(rf"^{name} violation count (\d+)$", text, re.MULTILINE)
         if len(found) != 1:
-            raise FlowError(f"6_finish.rpt: '{name} violation count' found {len(found)} times")
+            raise FlowError(f"{path}: '{name} violation count' found {len(found)} times")
         counts[name] = int(found[0])
     return counts
 
 
-def klayout_markers():
+def klayout_markers(path):
     # The global density rules concern the whole chip and its fill, so their
     # markers are counted apart from the others.
-    path = REPORTS / "6_drc.lyrdb"
     try:
         database = ElementTree.fromstring(read(path))
     except ElementTree.ParseError as error:
@@ -121,6 +124,10 @@ def klayout_markers():
     return density, other
 
 
+def worst(timing, name):
+    return min(values[name] for values in timing.values())
+
+
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
@@ -139,9 +146,9 @@ def main():
 
     timing = {corner: corner_timing(corner) for corner in CORNER_LIBS}
     metrics = json.loads(read(LOGS / "6_report.json"))
-    route = route_markers()
-    finish = finish_markers()
-    density, deck = klayout_markers()
+    route = route_markers(REPORTS / "5_route_drc.rpt")
+    finish = finish_markers(REPORTS / "6_finish.rpt")
+    density, deck = klayout_markers(REPORTS / "6_drc.lyrdb")
     antennas = int(max(values["antenna_nets"] for values in timing.values()))
 
     for corner, values in timing.items():
@@ -157,8 +164,8 @@ def main():
     print(f"core_area_um2 = {metrics['finish__design__core__area']:.1f}")
     print(f"flow_minutes = {flow_seconds / 60:.2f}")
 
-    print(f"setup_slack_ns = {min(values['setup_slack_ns'] for values in timing.values()):.4f}")
-    print(f"hold_slack_ns = {min(values['hold_slack_ns'] for values in timing.values()):.4f}")
+    print(f"setup_slack_ns = {worst(timing, 'setup_slack_ns'):.4f}")
+    print(f"hold_slack_ns = {worst(timing, 'hold_slack_ns'):.4f}")
     print(f"violations = {route + antennas + sum(finish.values()) + deck}")
 
 
