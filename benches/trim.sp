@@ -242,6 +242,21 @@ echo "half_p_mv = $&half_p"
 echo "half_n_mv = $&half_n"
 set mean_p = "$&up_p"
 set mean_n = "$&up_n"
+
+* Transfer curve for the datasheet
+* The 256 codes go into a plot of their own with the code as its scale,
+* because wrdata writes every vector against its plot's scale.
+setplot new
+let code = vector(256)
+setscale code
+let transfer_p = dc3.out_p
+let transfer_n = dc3.out_n
+set wr_singlescale
+set wr_vecnames
+wrdata trim_transfer.txt transfer_p transfer_n
+unset wr_singlescale
+unset wr_vecnames
+
 * ----------------------------------------------------------------------------
 * Bit settling through the level shifters
 * ----------------------------------------------------------------------------

@@ -104,6 +104,14 @@ let ti = (1 - iforward)/iforward
 let tloop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let tdb = db(tloop)
 let tph = cph(tloop)
+
+* Loop gain for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata vrefp_loop_gain.txt tdb tph
+unset wr_singlescale
+unset wr_vecnames
+
 let freq = real(frequency)
 
 * Unity crossing
