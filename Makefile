@@ -3,6 +3,8 @@
 # ============================================================================
 CORNER  ?= typ
 PYTHON  ?= python3
+RUN     ?= build/signoff/refdrive
+CURVES  ?=
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all cosim sizing gds extracted sim cal test check layout crossings model datasheet clean
@@ -61,10 +63,19 @@ crossings: cosim extracted
 	bash scripts/crossings.sh
 
 # ----------------------------------------------------------------------------
+# Datasheet
+# ----------------------------------------------------------------------------
+
+# From a finished sign-off run (RUN). CURVES names other runs for the trim and
+# loop curves where RUN's benches did not write them.
+datasheet:
+	$(PYTHON) scripts/datasheet.py --run $(RUN) $(if $(CURVES),--curves $(CURVES))
+
+# ----------------------------------------------------------------------------
 # Not built yet (listed in signoff/pending)
 # ----------------------------------------------------------------------------
 
-model datasheet:
+model:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 

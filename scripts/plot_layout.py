@@ -23,13 +23,8 @@ LAYERS = [
 ]
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--gds", default="build/layout/refbuf_core.gds")
-    parser.add_argument("--out", default="doc/refbuf_core_layout.png")
-    args = parser.parse_args()
-
-    cell = gdstk.read_gds(args.gds).top_level()[0]
+def draw(gds):
+    cell = gdstk.read_gds(str(gds)).top_level()[0]
     figure, axes = plt.subplots(figsize=(9, 5.6), dpi=100)
     for (layer, datatype), colour, alpha, name in LAYERS:
         shapes = [p.points for p in cell.polygons if p.layer == layer and p.datatype == datatype]
@@ -47,7 +42,16 @@ def main():
     axes.set_title("refbuf_core")
     axes.legend(loc="upper left", bbox_to_anchor=(1.0, 1.0), fontsize=7)
     figure.tight_layout()
-    figure.savefig(args.out)
+    return figure
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--gds", default="build/layout/refbuf_core.gds")
+    parser.add_argument("--out", default="doc/refbuf_core_layout.png")
+    args = parser.parse_args()
+
+    draw(args.gds).savefig(args.out)
     print(f"wrote {args.out}")
 
 

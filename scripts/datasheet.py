@@ -1,0 +1,648 @@
+#!/usr/bin/env python3
+# ============================================================================
+# datasheet.py -- datasheet and its curves from a sign-off run
+# ============================================================================
+import argparse
+import csv
+import fnmatch
+import io
+import json
+import os
+import re
+import shutil
+import string
+import subprocess
+import sys
+import tempfile
+import tomllib
+from pathlib import Path
+from types import SimpleNamespace
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from refdrive import measure, top  # noqa: E402
+
+TEMPLATE = Path(__file__).with_name("datasheet_template.rst")
+CONFIG = "refdrive"
+CORNERS = ("typ", "slow", "fast")
+DPI = 100
+COLOURS = {"typ": "C0", "slow": "C2", "fast": "C3"}
+
+TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+VALUES_COLUMNS = ["row", "where", "value", "unit", "netlist"]
+STATUS = re.compile(r"(met|missed|not measured)(?: on the (?:schematic|extracted layout|layout|model))?( \(stretch\))?")
+LIMIT = re.compile(r"(?:at least ([^\s,]+))?(?:, )?(?:at most ([^\s,]+))?")
+
+# Netlist of each bench. Every bench that holds refbuf_core simulates its
+# extraction in both buffers, except offset, which keeps the schematic core.
+VIEWS = {
+    "extracted core": ["top", "cal", "cal_seed", "trim", "trim_carry", "trim_drift", "vrefp_loop", "vrefn_loop"],
+    "model and extracted core": ["model"],
+    "model": ["model_long"],
+    "schematic": ["offset", "chain", "r2_taps", "opamp_a_loop", "comparator_noise"],
+    "RTL": ["logic_sim"],
+    "routed logic": ["logic_flow"],
+}
+VIEW = {bench: view for view, benches in VIEWS.items() for bench in benches}
+
+DRIFT_NAMES = [
+    "offset_p_forced_mv", "offset_n_forced_mv",
+    "drift_cold_to_hot_forced_mv", "drift_cold_to_hot_mirrored_mv",
+    "drift_hot_to_cold_forced_mv", "drift_hot_to_cold_mirrored_mv",
+    "drift_error_mv",
+]
+LOOPS = [("opamp_a_loop", "Op-amp A around R1"), ("vrefp_loop", "Vrefp buffer"), ("vrefn_loop", "Vrefn buffer")]
+
+
+class DatasheetError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Run files
+# ----------------------------------------------------------------------------
+
+def need(path, what):
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{what} is missing: {path}")
+    return path
+
+
+def split_row(line):
+    """Cells of one Markdown table line, where a pipe inside a cell is escaped."""
+    text = line.strip()
+    if not (text.startswith("|") and text.endswith("|")) or text.endswith("\\|"):
+        raise ValueError("a table line must start and end with |")
+    cells = re.split(r"(?<!\\)\|", text[1:-1])
+    return [cell.strip().replace("\\|", "|") for cell in cells]
+
+
+def number(text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise DatasheetError(f"{what}: {text!r} is not a number") from None
+    if not np.isfinite(value):
+        raise DatasheetError(f"{what}: {text!r} is not a finite number")
+    return value
+
+
+def parse_table(text, source="table.md"):
+    """Rows of signoff's spec/table.md as dicts of its columns, with Worst, Least and Greatest as floats or None."""
+    lines = [line for line in text.splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise DatasheetError(f"{source} holds no rows")
+    try:
+        header = split_row(lines[0])
+        rule = split_row(lines[1])
+    except ValueError as error:
+        raise DatasheetError(f"{source}, line 1 or 2: {error}") from None
+    if header != TABLE_COLUMNS:
+        raise DatasheetError(f"{source}: columns {header}, not {TABLE_COLUMNS}")
+    if len(rule) != len(TABLE_COLUMNS) or not all(re.fullmatch(r":?-{3,}:?", cell) for cell in rule):
+        raise DatasheetError(f"{source}, line 2: not the rule under the header")
+
+    rows = []
+    for number_of_line, line in enumerate(lines[2:], start=3):
+        where = f"{source}, line {number_of_line}"
+        try:
+            cells = split_row(line)
+        except ValueError as error:
+            raise DatasheetError(f"{where}: {error}") from None
+        if len(cells) != len(TABLE_COLUMNS):
+            raise DatasheetError(f"{where}: {len(cells)} cells, not {len(TABLE_COLUMNS)}")
+        row = dict(zip(TABLE_COLUMNS, cells))
+        if not row["Row"] or not row["Unit"]:
+            raise DatasheetError(f"{where}: a row needs its text and unit")
+        match = LIMIT.fullmatch(row["Limit"])
+        if not row["Limit"] or not match or not any(match.groups()):
+            raise DatasheetError(f"{where}: limit {row['Limit']!r} is not 'at least' or 'at most'")
+        for bound in match.groups():
+            if bound is not None:
+                number(bound, where)
+        status = STATUS.fullmatch(row["Status"])
+        if not status:
+            raise DatasheetError(f"{where}: status {row['Status']!r} is not one that signoff writes")
+        row["result"], row["stretch"] = status.group(1), bool(status.group(2))
+        for column in ("Worst", "Least", "Greatest"):
+            row[column] = number(row[column], f"{where}, {column}") if row[column] else None
+        measured = row["result"] != "not measured"
+        if measured != (row["Worst"] is not None) or measured != bool(row["Where"]):
+            raise DatasheetError(f"{where}: status {row['Status']!r} does not fit its figure and corner")
+        rows.append(row)
+    return rows
+
+
+def parse_values(text, source="values.csv"):
+    """Figures of signoff's spec/values.csv: (row, where, value, unit) for every line."""
+    reader = csv.reader(io.StringIO(text))
+    header = next(reader, None)
+    if header != VALUES_COLUMNS:
+        raise DatasheetError(f"{source}: columns {header}, not {VALUES_COLUMNS}")
+    values = []
+    for index, cells in enumerate(reader, start=2):
+        if len(cells) != len(VALUES_COLUMNS) or not all(cells[:4]):
+            raise DatasheetError(f"{source}, line {index}: {cells} is not a whole line")
+        values.append((cells[0], cells[1], number(cells[2], f"{source}, line {index}"), cells[3]))
+    if not values:
+        raise DatasheetError(f"{source} holds no figures")
+    return values
+
+
+def parse_pending(text, config=CONFIG):
+    """Signoff items of the pending list as (check, item, reason); the project's own rows are left out."""
+    found = []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        key, _, reason = line.partition(" ")
+        if ":" not in key:
+            continue
+        name, _, rest = key.partition(":")
+        if not fnmatch.fnmatch(config, name):
+            continue
+        check, _, item = rest.partition(":")
+        if not check or not reason.strip():
+            raise DatasheetError(f"pending row {key!r} has no check or no reason")
+        found.append((check, item, reason.strip()))
+    return found
+
+
+def printed_figures(text, source):
+    """The 'name = number' lines of a bench log."""
+    figures = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*", line)
+        if match:
+            figures[match.group(1)] = number(match.group(2), f"{source}, {match.group(1)}")
+    return figures
+
+
+def parse_curve(text, columns, source):
+    """Columns of a wrdata file written with wr_vecnames and wr_singlescale."""
+    lines = text.splitlines()
+    if not lines or lines[0].split() != columns:
+        raise DatasheetError(f"{source}: columns {lines[0].split() if lines else []}, not {columns}")
+    try:
+        data = np.array([[float(cell) for cell in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise DatasheetError(f"{source}: {error}") from None
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(columns) or not np.all(np.isfinite(data)):
+        raise DatasheetError(f"{source} holds no whole curve")
+    return {name: data[:, index] for index, name in enumerate(columns)}
+
+
+# ----------------------------------------------------------------------------
+# The run
+# ----------------------------------------------------------------------------
+
+def commit_of(folder, clone):
+    """Commit of a run: its own record if it holds one, else the clone that made it."""
+    record = Path(folder) / "commit"
+    if record.is_file():
+        commit = record.read_text().split()
+        if not commit:
+            raise DatasheetError(f"{record} is empty")
+        return commit[0]
+    done = subprocess.run(["git", "-C", str(clone), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    if done.returncode:
+        raise DatasheetError(f"no commit for the run in {folder}: {clone} is no git clone ({done.stderr.strip()})")
+    changed = subprocess.run(["git", "-C", str(clone), "status", "--porcelain", "--untracked-files=no"],
+                             capture_output=True, text=True).stdout.strip()
+    return done.stdout.strip() + (" with local changes" if changed else "")
+
+
+def configuration(clone):
+    """Rows, benches and corners of the run's own configuration and the locked file that it includes."""
+    path = need(Path(clone) / "signoff" / f"{CONFIG}.toml", "the sign-off configuration")
+    own = tomllib.loads(path.read_text())
+    locked = tomllib.loads(need(Path(clone) / own["include"], "the locked limits file").read_text())
+    specs = locked.get("spec", []) + own.get("spec", [])
+    return SimpleNamespace(specs=specs, corners={corner["name"]: corner for corner in locked["corner"]})
+
+
+def match_rows(rows, specs):
+    """Give each table row its name and bench by its text, which is the row's about."""
+    by_about = {}
+    for spec in specs:
+        by_about.setdefault(spec["about"], []).append(spec)
+    for row in rows:
+        found = by_about.get(row["Row"], [])
+        if len(found) != 1:
+            raise DatasheetError(f"table row {row['Row'][:60]!r} matches {len(found)} rows of the configuration")
+        row["name"] = found[0]["name"]
+        row["bench"] = found[0]["figure"].split(".")[0]
+        if row["bench"] not in VIEW:
+            raise DatasheetError(f"bench {row['bench']} of row {row['name']} has no view in scripts/datasheet.py")
+        row["view"] = VIEW[row["bench"]]
+    missing = {spec["name"] for spec in specs} - {row["name"] for row in rows}
+    if missing:
+        raise DatasheetError(f"rows of the configuration missing from the table: {', '.join(sorted(missing))}")
+    return rows
+
+
+class Run:
+    """A finished sign-off run: its folder, the clone that made it and what it wrote."""
+
+    def __init__(self, folder, curves=None, clone=None):
+        self.folder = Path(folder).resolve()
+        if not self.folder.is_dir():
+            raise DatasheetError(f"no run folder {self.folder}")
+        self.clone = Path(clone).resolve() if clone else self.folder.parents[2]
+        self.commit = commit_of(self.folder, self.clone)
+        self.curves = Path(curves).resolve() if curves else self.folder
+        self.curves_commit = self.commit if self.curves == self.folder else commit_of(self.curves, self.clone)
+        self.config = configuration(self.clone)
+
+        report = json.loads(need(self.folder / "report.json", "the run's report").read_text())
+        self.verdict = report.get("verdict")
+        if not self.verdict:
+            raise DatasheetError(f"{self.folder / 'report.json'} holds no verdict")
+        spec = self.folder / "spec"
+        self.rows = match_rows(parse_table(need(spec / "table.md", "the run's table").read_text()), self.config.specs)
+        self.values = parse_values(need(spec / "values.csv", "the run's figures").read_text())
+        self.pending = parse_pending(need(self.clone / "signoff" / "pending", "the pending list").read_text())
+
+    def bench(self, name, corner, curves=False):
+        folder = (self.curves if curves else self.folder) / "spec" / name / corner
+        if not folder.is_dir():
+            raise DatasheetError(f"no run of {name} at {corner} in {folder.parent.parent.parent}")
+        return folder
+
+    def named(self, curves=False):
+        return f"signoff run of {self.commit}" if not curves or self.curves == self.folder else \
+            f"signoff sim runs of {self.curves_commit}"
+
+
+# ----------------------------------------------------------------------------
+# Curves
+# ----------------------------------------------------------------------------
+
+def save(figure, path, source):
+    figure.text(0.995, 0.004, f"scripts/datasheet.py, {source}", ha="right", va="bottom", fontsize=6, color="0.4")
+    figure.savefig(path, dpi=DPI, metadata={"Software": "scripts/datasheet.py", "Description": f"Generated by scripts/datasheet.py: {source}"})
+    plt.close(figure)
+
+
+def sampling_curves(run, path):
+    """Vrefp - Vrefn around the first sampling instants at each corner, and the error at all 64."""
+    limit = limit_of(run, "ref_error", "max")
+    figure, axes = plt.subplots(len(CORNERS) + 1, 1, figsize=(7, 8.4))
+    errors = {}
+    for axis, corner in zip(axes, CORNERS):
+        folder = run.bench("top", corner)
+        setting = SimpleNamespace(vdd=float(run.config.corners[corner]["vdd"]))
+        parts = []
+        for part in range(top.PARTS):
+            raw = need(folder / f"top_{part}.raw", "a raw file of the top bench")
+            try:
+                figures, (time, waves, instants) = top.part_figures(setting, raw)
+            except measure.MeasureError as error:
+                raise DatasheetError(f"top at {corner}: {error}") from None
+            parts.append(figures["errors"])
+            if part == 0:
+                difference = (waves["v(vrefp)"] - waves["v(vrefn)"] - measure.TARGET) * 1e3
+                window = (time >= instants[0] - 12e-9) & (time <= instants[4] + 2e-9)
+                axis.plot(time[window] * 1e9, difference[window], lw=0.8, color=COLOURS[corner])
+                axis.plot(instants[:5] * 1e9, figures["errors"][:5] * 1e3, "o", ms=4, color="k", label="sampling instants")
+        errors[corner] = np.concatenate(parts) * 1e3
+        if len(errors[corner]) != top.CYCLES:
+            raise DatasheetError(f"top at {corner}: {len(errors[corner])} sampling instants, not {top.CYCLES}")
+        axis.axhspan(-limit, limit, color="C2", alpha=0.15, label=f"within {limit:g} mV")
+        axis.set_ylim(-3, 3)
+        axis.set_ylabel("mV")
+        axis.set_title(f"Vrefp - Vrefn - 1 V, first load cycles, {corner}", fontsize=9)
+    axes[0].legend(loc="lower right", fontsize=7)
+    axes[-2].set_xlabel("time (ns)")
+
+    for corner in CORNERS:
+        axes[-1].plot(np.arange(top.CYCLES), errors[corner], "o-", ms=2.5, lw=0.6, color=COLOURS[corner], label=corner)
+    axes[-1].axhline(limit, color="k", lw=0.7)
+    axes[-1].axhline(-limit, color="k", lw=0.7)
+    axes[-1].set_xlabel("MDAC cycle")
+    axes[-1].set_ylabel("error at instant (mV)")
+    axes[-1].legend(fontsize=7, ncols=3)
+    figure.tight_layout(rect=(0, 0.015, 1, 1))
+    save(figure, path, f"{run.named()}, top bench at {', '.join(CORNERS)}")
+
+
+def trim_curves(run, path):
+    """Output against its target over the 256 codes of both buffers, and the step at each code."""
+    figure, (transfer, steps) = plt.subplots(2, 1, figsize=(7, 5.6), sharex=True)
+    for corner in CORNERS:
+        source = run.bench("trim", corner, curves=True) / "trim_transfer.txt"
+        curve = parse_curve(need(source, "the trim transfer").read_text(), ["code", "transfer_p", "transfer_n"], source)
+        if not np.array_equal(curve["code"], np.arange(256)):
+            raise DatasheetError(f"{source} does not hold codes 0 to 255")
+        for side, style in (("p", "-"), ("n", "--")):
+            label = f"Vref{side}, {corner}"
+            transfer.plot(curve["code"], curve[f"transfer_{side}"], style, lw=0.9, color=COLOURS[corner], label=label)
+            steps.plot(curve["code"][1:], np.diff(curve[f"transfer_{side}"]), style, lw=0.6, color=COLOURS[corner], label=label)
+    transfer.set_ylabel("output - target (mV)")
+    transfer.set_title("Trim transfer at DC, half cell off", fontsize=9)
+    transfer.legend(fontsize=7, ncols=3)
+    steps.axhline(0.25, color="k", lw=0.7)
+    steps.set_ylabel("step (mV)")
+    steps.set_xlabel("code")
+    figure.tight_layout(rect=(0, 0.015, 1, 1))
+    save(figure, path, f"{run.named(curves=True)}, trim bench at {', '.join(CORNERS)}")
+
+
+def loop_curves(run, path):
+    """Loop gain and phase of the three loops at each corner."""
+    figure, axes = plt.subplots(2, len(LOOPS), figsize=(9, 5.2), sharex="col")
+    for column, (bench, title) in enumerate(LOOPS):
+        gain, phase = axes[0][column], axes[1][column]
+        for corner in CORNERS:
+            source = run.bench(bench, corner, curves=True) / f"{bench}_gain.txt"
+            curve = parse_curve(need(source, "a loop gain").read_text(), ["frequency", "tdb", "tph"], source)
+            gain.semilogx(curve["frequency"], curve["tdb"], lw=0.9, color=COLOURS[corner], label=corner)
+            phase.semilogx(curve["frequency"], curve["tph"], lw=0.9, color=COLOURS[corner], label=corner)
+        gain.axhline(0, color="k", lw=0.6)
+        phase.axhline(-120, color="k", lw=0.6, ls=":")
+        phase.set_ylim(-300, 10)
+        gain.set_title(title, fontsize=9)
+        phase.set_xlabel("frequency (Hz)")
+    axes[0][0].set_ylabel("loop gain (dB)")
+    axes[1][0].set_ylabel("phase (deg)")
+    axes[0][0].legend(fontsize=7)
+    figure.tight_layout(rect=(0, 0.02, 1, 1))
+    save(figure, path, f"{run.named(curves=True)}, loop benches at {', '.join(CORNERS)}")
+
+
+def layout_picture(run, path):
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import plot_layout
+
+    gds = need(run.clone / "build" / "layout" / "refbuf_core.gds", "the drawn core")
+    figure = plot_layout.draw(gds)
+    figure.tight_layout(rect=(0, 0.02, 1, 1))
+    save(figure, path, f"build/layout/refbuf_core.gds of the clone of {run.commit}")
+
+
+# ----------------------------------------------------------------------------
+# Text
+# ----------------------------------------------------------------------------
+
+def rst(text):
+    """Table text with the characters that reStructuredText would take as markup escaped."""
+    text = str(text).replace("\\", "\\\\")
+    for mark in "|*`":
+        text = text.replace(mark, "\\" + mark)
+    return re.sub(r"_(?=\W|$)", r"\\_", text)
+
+
+def list_table(header, rows, widths):
+    lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(str(width) for width in widths)}", ""]
+    for row in [header] + rows:
+        if len(row) != len(header):
+            raise DatasheetError(f"table row {row} has {len(row)} cells, not {len(header)}")
+        lines.append(f"   * - {rst(row[0]) or ' '}")
+        lines += [f"     - {rst(cell) or ' '}" for cell in row[1:]]
+    return "\n".join(lines)
+
+
+def figure_text(value):
+    return f"{value:.5g}"
+
+
+def listed(run):
+    items = [item for check, item, _ in run.pending if check == "spec"]
+    return {row["name"] for row in run.rows if any(fnmatch.fnmatch(row["name"], item) for item in items)}
+
+
+def rows_table(run):
+    pending = listed(run)
+    body = []
+    for row in run.rows:
+        status = row["result"] + (" (stretch)" if row["stretch"] else "") + (", listed" if row["name"] in pending else "")
+        figure = figure_text(row["Worst"]) if row["Worst"] is not None else "none"
+        body.append([row["name"], row["Row"], row["Limit"], figure, row["Unit"], row["Where"] or "none", row["view"], status])
+    return list_table(["Name", "Row", "Limit", "Figure", "Unit", "Corner", "View", "Status"], body,
+                      [14, 34, 10, 8, 6, 10, 9, 9])
+
+
+def corner_table(run):
+    names = {row["name"] for row in run.rows}
+    found = {}
+    for name, where, value, unit in run.values:
+        if name not in names:
+            raise DatasheetError(f"values.csv names a row {name} that the table does not hold")
+        if where in CORNERS:
+            found.setdefault(name, {})[where] = (value, unit)
+    body = []
+    for row in run.rows:
+        figures = found.get(row["name"], {})
+        if set(figures) == set(CORNERS):
+            body.append([row["name"]] + [figure_text(figures[corner][0]) for corner in CORNERS] + [row["Unit"]])
+    if not body:
+        raise DatasheetError("values.csv holds no row at all three corners")
+    return list_table(["Name"] + list(CORNERS) + ["Unit"], body, [30, 16, 16, 16, 12])
+
+
+def corners_table(run):
+    body = []
+    for name in CORNERS:
+        corner = run.config.corners[name]
+        passives = "typical" if "res" not in corner else f"{corner['res']} resistors, {corner['cap']} capacitors"
+        body.append([name, corner["process"], f"{corner['vdd']} V", f"{corner['params']['vddd']} V", f"{corner['temp']} C", passives])
+    return list_table(["Corner", "MOS", "VDDA", "VDDD", "Temperature", "Passives"], body, [12, 10, 12, 12, 16, 38])
+
+
+def drift_figures(run):
+    figures = {}
+    for corner in CORNERS:
+        source = need(run.bench("trim_drift", corner) / "command.log", "the trim_drift log")
+        printed = printed_figures(source.read_text(), source)
+        missing = [name for name in DRIFT_NAMES if name not in printed]
+        if missing:
+            raise DatasheetError(f"{source} does not print {', '.join(missing)}")
+        figures[corner] = printed
+    return figures
+
+
+def drift_table(figures):
+    body = [[corner] + [f"{figures[corner][name]:.2f}" for name in DRIFT_NAMES[2:]] for corner in CORNERS]
+    return list_table(["Corner", "Cold to hot, forced (mV)", "Cold to hot, mirrored (mV)", "Hot to cold, forced (mV)",
+                       "Hot to cold, mirrored (mV)", "Row figure (mV)"], body, [12, 18, 18, 18, 18, 16])
+
+
+def misses_table(run):
+    by_name = {row["name"]: row for row in run.rows}
+    body = []
+    for check, item, reason in run.pending:
+        row = by_name.get(item) if check == "spec" else None
+        if row and row["Worst"] is not None:
+            figure = f"{figure_text(row['Worst'])} {row['Unit']} at {row['Where']} ({row['Limit']})"
+        elif row:
+            figure = f"not measured ({row['Limit']} {row['Unit']})"
+        else:
+            figure = "see reason"
+        body.append([item if check == "spec" else f"{check}:{item}" if item else check, figure, reason])
+    if not body:
+        raise DatasheetError("the pending list holds no signoff item, so section 6 would be empty")
+    return list_table(["Item", "Figure", "Reason"], body, [18, 20, 62])
+
+
+def layout_table(run):
+    folder = run.folder.parent / "refbuf_core"
+    report = json.loads(need(folder / "report.json", "the layout run's report").read_text())
+    checks = report.get("checks", {})
+    body = [["Verdict of the layout run", f"SIGNOFF {report.get('verdict')}"]]
+    for check, label in (("drc", "KLayout DRC"), ("lvs", "netgen LVS"), ("pex", "Magic extraction")):
+        if check not in checks or not checks[check]["items"]:
+            raise DatasheetError(f"the layout run's report holds no {check} check")
+        for item in checks[check]["items"]:
+            body.append([f"{label} of {item['name']}", f"{item['status']}: {item['text']}"])
+    area = report.get("figures", {}).get("refbuf_core.area_um2")
+    if area is None:
+        raise DatasheetError("the layout run's report holds no area of refbuf_core")
+    body.append(["Area", f"{area:,.0f} um2"])
+    for row in parse_table(need(folder / "spec" / "table.md", "the layout run's table").read_text(), "refbuf_core table.md"):
+        body.append([row["Row"].split(". ")[0], f"{figure_text(row['Worst'])} {row['Unit']} at {row['Where']} "
+                     f"({row['Limit']}), {row['result']}"])
+    return list_table(["Figure", "Value"], body, [40, 60])
+
+
+def limit_of(run, name, key):
+    for spec in run.config.specs:
+        if spec["name"] == name and key in spec:
+            return float(spec[key])
+    raise DatasheetError(f"the configuration gives row {name} no {key}")
+
+
+def curves_note(run):
+    """Whether the runs of the curves simulated the cells of the sign-off run."""
+    if run.curves == run.folder:
+        return ""
+    differ = []
+    for bench in ["trim"] + [name for name, _ in LOOPS]:
+        for corner in CORNERS:
+            own = need(run.bench(bench, corner, curves=True) / "cells.spice", "the cells of a curve run")
+            signed = need(run.bench(bench, corner) / "cells.spice", "the cells of a run")
+            if own.read_bytes() != signed.read_bytes():
+                differ.append(f"{bench} at {corner}")
+    if differ:
+        return (f"The trim and loop curves come from the {run.named(curves=True)}, whose cells differ from those of "
+                f"the sign-off run in {', '.join(differ)}.")
+    return (f"The trim and loop curves come from the {run.named(curves=True)}, because the benches of the sign-off "
+            f"run did not yet write them. Those runs simulated the same cells as the sign-off run at every corner.")
+
+
+def origin(run):
+    text = f"Every figure below comes from the {run.named()}, which ended in SIGNOFF {run.verdict}"
+    if run.curves != run.folder:
+        return text + f", except the trim and loop curves of section 7, which come from the {run.named(curves=True)}."
+    return text + "."
+
+
+def values_for_text(run, drift):
+    by_name = {row["name"]: row for row in run.rows}
+
+    def worst(name):
+        row = by_name[name]
+        if row["Worst"] is None:
+            raise DatasheetError(f"row {name} has no figure, which the text needs")
+        return row["Worst"]
+
+    worst_drift = max(abs(figures["drift_error_mv"]) for figures in drift.values())
+    limit = limit_of(run, "ref_error", "max")
+    margin = limit - worst("ref_error")
+    span = abs(float(run.config.corners["fast"]["temp"]) - float(run.config.corners["slow"]["temp"]))
+    if margin > 0:
+        margin_text = (f"With the worst calibrated error of ref_error ({worst('ref_error'):.2f} mV), {margin:.2f} mV of "
+                       f"the {limit:g} mV remain, which a three-sigma part uses up after about "
+                       f"{span * margin / worst_drift:.0f} K of change if the drift is taken as proportional to the "
+                       f"temperature change (an estimate, not a simulated figure).")
+    else:
+        margin_text = f"The worst calibrated error of ref_error ({worst('ref_error'):.2f} mV) leaves no margin for drift."
+    offsets = drift[CORNERS[0]]
+    return {
+        "run": run.named(),
+        "origin": origin(run),
+        "commit": run.commit,
+        "curves_run": run.named(curves=True),
+        "curves_note": curves_note(run),
+        "ready_us": f"{worst('cal_ready'):.2f}",
+        "forced_p": f"{offsets['offset_p_forced_mv']:+.2f}",
+        "forced_n": f"{offsets['offset_n_forced_mv']:+.2f}",
+        "drift_worst": f"{worst_drift:.2f}",
+        "drift_sigma": f"{worst_drift / 3:.2f}",
+        "margin_text": margin_text,
+    }
+
+
+# ----------------------------------------------------------------------------
+# Datasheet
+# ----------------------------------------------------------------------------
+
+def generated(run):
+    lines = [f".. Generated by scripts/datasheet.py from the {run.named()}: spec/table.md, values.csv and the bench folders"]
+    if run.curves != run.folder:
+        lines.append(f".. of that run, and the trim and loop curves of the {run.named(curves=True)}.")
+    lines.append(".. Do not edit by hand. Run make datasheet instead.")
+    return "\n".join(lines)
+
+
+def build(run, out):
+    """Every file into a scratch folder first, so that a failure leaves the old datasheet whole."""
+    out.mkdir(parents=True, exist_ok=True)
+    scratch = Path(tempfile.mkdtemp(prefix=".datasheet.", dir=out))
+    try:
+        written = write(run, scratch)
+        for path in written:
+            os.replace(path, out / path.name)
+    finally:
+        shutil.rmtree(scratch, ignore_errors=True)
+    return out / "datasheet.rst"
+
+
+def write(run, out):
+    pictures = {"sampling": sampling_curves, "trim": trim_curves, "loops": loop_curves, "layout": layout_picture}
+    for name, draw in pictures.items():
+        draw(run, out / f"{name}.png")
+
+    drift = drift_figures(run)
+    fields = values_for_text(run, drift)
+    fields.update(
+        generated=generated(run),
+        corners_table=corners_table(run),
+        rows_table=rows_table(run),
+        corner_table=corner_table(run),
+        drift_table=drift_table(drift),
+        misses_table=misses_table(run),
+        layout_table=layout_table(run),
+    )
+    try:
+        text = string.Template(TEMPLATE.read_text()).substitute(fields)
+    except (KeyError, ValueError) as error:
+        raise DatasheetError(f"{TEMPLATE.name}: no value for {error}") from None
+    (out / "datasheet.rst").write_text(text)
+    return [out / f"{name}.png" for name in pictures] + [out / "datasheet.rst"]
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--run", default="build/signoff/refdrive", help="folder of a finished signoff run of refdrive.toml")
+    parser.add_argument("--curves", help="folder of the runs that hold the trim and loop curves (default: the run)")
+    parser.add_argument("--clone", help="the clone that made the run (default: three levels above it)")
+    parser.add_argument("--out", default="doc/datasheet")
+    args = parser.parse_args()
+    try:
+        run = Run(args.run, args.curves or None, args.clone)
+        page = build(run, Path(args.out))
+    except DatasheetError as error:
+        sys.exit(f"datasheet: {error}")
+    print(f"wrote {page} from the {run.named()}")
+
+
+if __name__ == "__main__":
+    main()

@@ -31,6 +31,8 @@ The IP has the ports below. Digital ports are at the VDDD level.
 
 ## 2 Status and results
 
+The datasheet, [doc/datasheet/datasheet.rst](doc/datasheet/datasheet.rst), gives the design, its ports and operation, every row with its figure, corner and view, the drift after calibration, the listed misses, and the typical curves and layout. It is built by `make datasheet` from the sign-off run of 364b930, with the trim and loop curves from `signoff sim` runs of 512b35c, the first commit whose benches write them (same cells at every corner).
+
 The whole circuit runs at transistor level and does its job at all three corners: the reference chain, both buffers, 45 level shifters, the calibration comparator, the calibration logic through d_cosim and the MDAC load. The buffer core is drawn (doc/refbuf_core_layout.png), passes KLayout DRC and netgen LVS in `signoff run signoff/refbuf_core.toml`, and its extraction stands in both buffers. After calibration Vrefp - Vrefn stays within 0.270 mV (typ), 0.163 mV (slow) and 0.368 mV (fast) of 1.000 V at all 64 sampling instants (0.49 mV allowed). The references are read where phase 2 starts to fall, because the reference switches of the load push their own channel charge back into VREFP and VREFN during the edge.
 
 The table below is spec/table.md of `signoff run signoff/refdrive.toml` in CI on a clean clone of commit 57bb395, which ended in SIGNOFF OPEN with every failure on the pending list. The commits after it change the documents, the crossing script, and the way the command benches read their supply (from signoff's environment instead of the locked corner list, which gives the same values at the three corners); CI on a clean clone of the last of them gave the same table.
@@ -77,7 +79,7 @@ The plot below is Vrefp - Vrefn around the first sampling instants of the first 
 
 From the same run, top took 16.5 to 16.7 minutes per corner, cal 13.6 to 14.0, cal_seed 17.4, trim 2.1 to 2.5 and trim_drift 1.1 (scripts/wall_times.py in CI), and the whole CI run about 28 minutes. top also printed the largest kicks (-39.5 and 44.6 mV at fast) and the residues at the sampling instants (-0.41 and -0.39 mV at fast), and drew 14.58 mA at typ. cal landed within 0.41 step (Vrefp) and 0.07 step (Vrefn) at every corner.
 
-Open in signoff/pending, each with its attempts in doc/design_notes.rst: the Vrefp trim range at slow and the Vrefn step at fast (both buffers give a span at slow of about 62 times the step at fast, where the rows ask for 64), the Vrefp carry error on 30 mismatch samples (1.07 steps against 1), the drift of the calibrated trim from -40 C to 85 C (2.3 mV against 0.49, which needs the temperature-flat coarse trim of the architecture), and the loaded-against-idle shift of each output (about -0.2 mV against 0.02, which both outputs share). The Verilog-A model, the logic flow and the datasheet come next.
+Open in signoff/pending, each with its attempts in doc/design_notes.rst: the Vrefp trim range at slow and the Vrefn step at fast (both buffers give a span at slow of about 62 times the step at fast, where the rows ask for 64), the Vrefp carry error on 30 mismatch samples (1.07 steps against 1), the drift of the calibrated trim from -40 C to 85 C (2.3 mV against 0.49, which needs the temperature-flat coarse trim of the architecture), and the loaded-against-idle shift of each output (about -0.2 mV against 0.02, which both outputs share). The Verilog-A model and the logic flow come next.
 
 ## 3 Tools
 
@@ -102,5 +104,6 @@ Further targets are listed below.
 | `make layout` | draws the core and runs `signoff run signoff/refbuf_core.toml`: KLayout DRC, Magic extraction, netgen LVS and the replica tracking row |
 | `make crossings` | the short benches at the crossings of the ranges, once, into build/crossings/summary.txt |
 | `make sizing CORNER=slow` | gm/ID tables of sg13_hv and sized device cards under build/sizing/ |
+| `make datasheet` | doc/datasheet/datasheet.rst and its PNGs from the finished sign-off run in RUN (default build/signoff/refdrive, so right after `make check`); CURVES names other runs for the trim and loop curves |
 
-`make model` and `make datasheet` are not built yet. `.ci/run` installs what the checks use and calls `make check`.
+`make model` is not built yet. `.ci/run` installs what the checks use and calls `make check`.
