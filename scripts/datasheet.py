@@ -259,7 +259,7 @@ class Run:
         self.clone = Path(clone).resolve() if clone else self.folder.parents[2]
         self.commit = commit_of(self.folder, self.clone)
         self.curves = Path(curves).resolve() if curves else self.folder
-        self.curves_commit = self.commit if self.curves == self.folder else commit_of(self.curves, self.clone)
+        self.curves_commit = self.commit if self.curves == self.folder else commit_of(self.curves, self.curves.parents[2])
         self.config = configuration(self.clone)
 
         report = json.loads(need(self.folder / "report.json", "the run's report").read_text())
@@ -278,8 +278,11 @@ class Run:
         return folder
 
     def named(self, curves=False):
-        return f"signoff run of {self.commit}" if not curves or self.curves == self.folder else \
-            f"signoff sim runs of {self.curves_commit}"
+        """The run as the text names it. Folders of signoff sim runs hold no report."""
+        if not curves or self.curves == self.folder:
+            return f"signoff run of {self.commit}"
+        kind = "signoff run" if (self.curves / "report.json").is_file() else "signoff sim runs"
+        return f"{kind} of {self.curves_commit}"
 
 
 # ----------------------------------------------------------------------------
