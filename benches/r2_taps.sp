@@ -52,10 +52,12 @@ XCCMPN  vrn  0 cap_cmim w=25.8u l=25.8u
 * ----------------------------------------------------------------------------
 * 3-bit stage load
 * ----------------------------------------------------------------------------
-* Phase 1 from 0.2 to 4.6 ns and phase 2 from 5.2 to 9.6 ns of each 10 ns cycle
-VP1     p1_src  0 pulse(0 {vdd} 0.2n 100p 100p 4.3n 10n)
+* Phase 1 from 0.2 to 4.6 ns and phase 2 from 5.2 to 9.6 ns of each 10 ns cycle.
+* Phase 1 is already closed at time zero, so that every comparator cap has a
+* DC path for the operating point.
+VP1     p1_src  0 pulse({vdd} 0 4.6n 100p 100p 5.5n 10n)
 RP1     p1_src  p1  20
-VP1B    p1b_src 0 pulse({vdd} 0 0.2n 100p 100p 4.3n 10n)
+VP1B    p1b_src 0 pulse(0 {vdd} 4.6n 100p 100p 5.5n 10n)
 RP1B    p1b_src p1b 20
 VP2     p2_src  0 pulse(0 {vdd} 5.2n 100p 100p 4.3n 10n)
 RP2     p2_src  p2  20

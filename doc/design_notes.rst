@@ -158,6 +158,9 @@ Each failure met on the way is listed below with its cause and fix. Where a bloc
    * - The row trim_carry_p, new in this landing, misses: mean plus three sigma of the largest carry error over 30 samples is 1.07 steps for Vrefp, against 1 (0.96 for Vrefn), with the drawn core (CI run of 57bb395).
      - A single carry has a sigma of 0.25 step, about twice the 0.13 step planned, because the unit cells are 16 fingers of 1.5 um by 0.9 um, about 5.3 times less gate area than the 4 um by 1.8 um fingers of the plan. The largest of 15 carries then comes near one step in some samples.
      - Open (trim_carry_p in signoff/pending). The follower lengths tried above set the area: L 1.8 um with 4 um fingers had the area, and rang the gate at each kick; L 1.2 um rang as well. The carry error stays a figure of the drawn core until a follower can be made both large and fast.
+   * - The r2_taps operating point converged only through ngspice's transient fallback (a note of every CI run since the bench landed).
+     - Every switch of the last-stage load was open at time zero, so the comparator caps had no DC path.
+     - Phase 1 is closed from time zero, as in the top bench's load. The operating point now converges by gmin stepping, and the tap error at typ is 2.42 mV (signoff sim, against 2.16 mV before, 10 mV allowed).
    * - The CI run of 364b930 ended after 1454 s with the spec check failed, although three clean-clone runs of the same commit here had ended in SIGNOFF OPEN. The part of its log on record holds only the notes, not the failed item.
      - The likeliest cause is a time-out. signoff gives each bench run one of the 8 cores, but top then runs its four load parts side by side, so from the end of its calibration about 17 simulations shared 8 cores. Here top took 16.5 minutes a corner and cal_seed 17.4 against a limit of 20.
      - The load cycles are LTE-bound, and ``trtol=25`` cut their CPU time by 40 % for at most 0.007 mV at the sampling instants (one load part at typ, against trtol 7). The calibration runs are bound by the logic's events, so trtol left their 27,201 time points and every strobe the same. They now stop where READY rises (cal runs on to 2.6 us after reset release if READY is late), and cal_seed's settled points run as three decks side by side. A failed ``make check`` now ends by repeating the misses that are not on the pending list.
