@@ -1,6 +1,7 @@
 # ============================================================================
 # test_logic_flow.py -- report readers of the logic flow script
 # ============================================================================
+import klayout.db as db
 import pytest
 
 from scripts import logic_flow
@@ -84,6 +85,92 @@ def test_garbled_drc_database_fails(tmp_path, text):
     report.write_text(whole[: len(whole) // 2] if text == "truncated" else database(["V9.z"]))
     with pytest.raises(logic_flow.FlowError):
         logic_flow.klayout_markers(report)
+
+
+def die_layout(path, layers):
+    layout = db.Layout()
+    top = layout.create_cell("top")
+    top.shapes(layout.layer(189, 4)).insert(db.Box(0, 0, 150000, 150000))
+    for layer, datatype in layers:
+        top.shapes(layout.layer(layer, datatype)).insert(db.Box(20000, 20000, 21000, 21000))
+    layout.write(str(path))
+
+
+def shapes(path, layer, datatype):
+    layout = db.Layout()
+    layout.read(str(path))
+    index = layout.find_layer(layer, datatype)
+    region = db.Region()
+    if index is not None:
+        # A region made straight from the iterator reads the layout lazily, and
+        # the layout is gone once this returns, so the shapes are copied.
+        region.insert(layout.top_cell().begin_shapes_rec(index))
+    return region
+
+
+def test_frame_rings_the_die_and_unframe_takes_it_out(tmp_path):
+    die_layout(tmp_path / "final.gds", logic_flow.FILL_LAYERS.values())
+    logic_flow.frame(tmp_path / "final.gds", tmp_path / "framed.gds")
+    ring = shapes(tmp_path / "framed.gds", *logic_flow.SEAL)
+    assert ring.merged().holes().area() == 150000 * 150000
+    logic_flow.unframe(tmp_path / "framed.gds", tmp_path / "filled.gds")
+    assert shapes(tmp_path / "filled.gds", *logic_flow.SEAL).is_empty()
+    assert not shapes(tmp_path / "filled.gds", 10, 22).is_empty()
+
+
+def test_a_layer_left_unfilled_fails(tmp_path):
+    layers = [pair for name, pair in logic_flow.FILL_LAYERS.items() if name != "Metal3"]
+    die_layout(tmp_path / "final.gds", layers)
+    logic_flow.frame(tmp_path / "final.gds", tmp_path / "framed.gds")
+    with pytest.raises(logic_flow.FlowError, match="Metal3"):
+        logic_flow.unframe(tmp_path / "framed.gds", tmp_path / "filled.gds")
+
+
+def test_a_block_with_its_own_seal_ring_fails(tmp_path):
+    die_layout(tmp_path / "final.gds", [logic_flow.SEAL])
+    with pytest.raises(logic_flow.FlowError):
+        logic_flow.frame(tmp_path / "final.gds", tmp_path / "framed.gds")
+
+
+MACRO = """	distances = {
+		'distance_m1' => 1.5,
+		'distance_m2' => 1.5,
+		'distance_m3' => 2.0,
+		'distance_m4' => 2.0,
+		'distance_m5' => 2.0
+	}
+"""
+
+
+def test_metal_distances_set_each_layer_once():
+    text = logic_flow.metal_distances(MACRO, [0.42, 0.5, 0.6, 1.0, 1.25])
+    assert "'distance_m1' => 0.42," in text
+    assert "'distance_m5' => 1.25\n" in text
+    with pytest.raises(logic_flow.FlowError, match="distance_m3"):
+        logic_flow.metal_distances(MACRO.replace("'distance_m3' => 2.0,\n", ""), [0.42] * 5)
+
+
+DENSITY_LOG = "".join(
+    f"2026-01-01 00:00:00 +0000: Memory Usage (1K) : {name:<10s} Density % = {value:5.2f}%  [Min = 35.00%]\n"
+    for name, value in zip(logic_flow.FILL_LAYERS, [35.9, 20.62, 43.93, 39.14, 41.9, 48.37, 48.36, 32.9, 28.22]))
+
+
+def test_kit_densities_are_read_for_every_layer():
+    densities = logic_flow.kit_densities(DENSITY_LOG, "kit_density.log")
+    assert densities["Metal2"] == 39.14
+    assert densities["TopMetal2"] == 28.22
+    with pytest.raises(logic_flow.FlowError, match="GatPoly"):
+        logic_flow.kit_densities(DENSITY_LOG.replace("GatPoly", "Poly"), "kit_density.log")
+
+
+@pytest.mark.parametrize("code, markers, passes", [(0, 0, True), (1, 3, True), (1, 0, False), (0, 2, False),
+                                                   (2, 0, False)])
+def test_kit_exit_code_must_agree_with_its_markers(code, markers, passes):
+    if passes:
+        logic_flow.kit_verdict("kit_density", code, markers)
+    else:
+        with pytest.raises(logic_flow.FlowError):
+            logic_flow.kit_verdict("kit_density", code, markers)
 
 
 def test_worst_slack_in_both_orders():
