@@ -222,7 +222,10 @@ def unframe(source, target):
     layout = db.Layout()
     layout.read(str(source))
     top = layout.top_cell()
-    layout.clear_layer(layout.find_layer(*SEAL))
+    seal = layout.find_layer(*SEAL)
+    if seal is None:
+        raise FlowError(f"{source} has lost its EdgeSeal ring")
+    layout.clear_layer(seal)
     empty = []
     for name, (layer, datatype) in FILL_LAYERS.items():
         index = layout.find_layer(layer, datatype)
