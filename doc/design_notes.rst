@@ -167,6 +167,12 @@ Each failure met on the way is listed below with its cause and fix. Where a bloc
    * - The first run of the calibration logic through the flow ended with one max-fanout marker in its final report: the clock tree's root buffer drove 16 leaf buffers, against the Liberty limit of 8.
      - With CTS_BUF_DISTANCE at 100 um the whole tree of the 110 um core lies within one buffer distance, so the tree builder put no buffer at its branch points. CTS_CLUSTER_SIZE of 8 bounds the leaves only.
      - CTS_BUF_DISTANCE of 50 um gives 21 clock buffers, none driving more than 4, and no fanout marker (30 um gave 31 buffers).
+   * - The platform's KLayout deck gave 15 markers of its global density and coverage rules on the routed logic with no fill (attempt 1), and 13 with the flow's own metal fill, USE_FILL (attempt 2).
+     - The routed block holds only its cells, wires and power grid. Of the 150 um die, Activ covers 17.6 %, GatPoly 9.5 %, Metal1 17.2 %, Metal2 5.8 %, Metal3 5.4 %, Metal4 0.5 %, Metal5 1.0 %, TopMetal1 15.8 % and TopMetal2 16.2 %, against global minimums of 35 % (Activ and Metal1 to Metal5), 15 % (GatPoly) and 25 % (TopMetal1 and TopMetal2). The flow's fill places no Activ or GatPoly.
+     - IHP's filler for SG13G2 on the final GDS (attempts 3 and 4, next row).
+   * - Attempt 3, IHP's filler with its batch defaults (metal distances of 1.5, 1.5, 2.0, 2.0 and 2.0 um): 7 markers. Metal1 to Metal5 reached 31.8, 21.4, 19.4, 33.6 and 33.1 % of the die against the 35 % minimum, and the Metal2 and Metal3 coverage stayed below 25 %. Activ (35.9 %), GatPoly (20.6 %), TopMetal1 (32.9 %) and TopMetal2 (28.2 %) met their rules.
+     - Few gaps in the routed core hold a 1 um fill square 0.42 um clear of every wire, so Metal2 and Metal3 reach only 12.4 and 11.9 % in the core. The default distances cover only 26 to 32 % of the 20 um margin around it. The kit's density deck gave only the five global markers, because it drops the 800 um windows that do not lie inside the die.
+     - Attempt 4: distances of 0.42 um on Metal1 to Metal3, the filler's floor (rule MnFil.b), and 1.0 um on Metal4 and Metal5. All nine layers then lie within their global limits (section 5), and the platform deck, the kit's density deck and its fill and off-grid tables give no marker. With 0.42 um on every layer Metal4 and Metal5 reached 65.1 and 65.8 %, over the 60 % maximum, and with 0.6 um on Metal1 to Metal3 Metal2 fell to 33.7 %.
 
 2 Layout of the buffer core
 ---------------------------
@@ -344,9 +350,13 @@ The calibration logic (refdrive_cal) is placed and routed on sg13g2_stdcell by t
 
 The SDC gives the 100 MHz clock with 0.1 ns of uncertainty, 2 ns of input and output delay on every port, a sg13g2_buf_1 driving each input, 10 fF on each output, and the 5 % derate (early 0.95, late 1.05) on every path. The reset release reaches the flip-flops through the two-stage synchroniser, so its recovery and removal checks are timed like any other path.
 
-After the flow, the script opens 6_final.odb with the flow's own extraction (6_final.spef) in one OpenROAD session per corner, each with that corner's Liberty alone, and sets the derate again. The worse slack of the two corners is the figure of each row. The violations figure is the sum of the detailed router's DRC markers (5_route_drc.rpt), the nets that fail the antenna check on the final database, the max slew, fanout, capacitance, setup and hold violation counts of the final report (6_finish.rpt), and every marker of the platform's KLayout deck (``make drc``) except its global density rules. The script fails when any of these reports is missing or cannot be read.
+After the flow, IHP's filler for SG13G2 (filler.py of the kit, with its Activ and GatPoly, metal and top-metal macros) fills the final GDS into 6_filled.gds. The filler fills the inside of the seal ring, so a 1 um EdgeSeal ring is placed just outside the die for the run and removed afterwards. The metal distances are set in a dialog that batch mode skips, so the filler runs on a copy of the kit's macros in build/logic_flow/fill whose metal macro carries 0.42 um on Metal1 to Metal3 and 1.0 um on Metal4 and Metal5 (section 1). The script fails when the filler places nothing on one of the nine layers.
 
-The results are given in the table below, from ``signoff sim signoff/refdrive.toml logic_flow`` on the files of commit 55d2e9e. A direct run of the script before it, and the reference run inside ``signoff run signoff/refdrive.toml --only faults -j 2`` on 95745f8, gave the same figures.
+The script then opens 6_final.odb with the flow's own extraction (6_final.spef) in one OpenROAD session per corner, each with that corner's Liberty alone, and sets the derate again. The worse slack of the two corners is the figure of each row. The violations figure is the sum of the detailed router's DRC markers (5_route_drc.rpt), the nets that fail the antenna check on the final database, the max slew, fanout, capacitance, setup and hold violation counts of the final report (6_finish.rpt), every marker of the platform's KLayout deck on the filled GDS, density and coverage rules included, and the markers of two runs of the kit's run_drc.py on it: the density deck (``--density_only``) and the tables of the fill rules and the 5 nm grid (activfiller, gatpolyfiller, metalnfiller, topmetal1filler, topmetal2filler and offgrid). run_drc.py exits 1 on markers and on failures alike, so its exit code must agree with its result database, and the fill run must report every filler rule group. The script fails when any of these reports is missing or cannot be read.
+
+The slack figures come from the extraction of the routed database, which holds no fill. The spacing rules between fill shapes (MnFil.b and the like) sit in the kit's extra-rule deck, which the bench leaves out for its minute of run time. The kit's whole deck (``run_drc.py --mp=1``, main, extra and density rules) gave 0 errors over its 292 rules on 6_filled.gds of commit 1039089, in 93 s.
+
+The results are given in the table below, from ``signoff sim signoff/refdrive.toml logic_flow --corner typ`` on the files of commit 1039089. The slack and cell figures are the same as in the runs before the fill step, on 55d2e9e and in ``signoff run signoff/refdrive.toml --only faults -j 2`` on 95745f8.
 
 .. list-table::
    :header-rows: 1
@@ -358,13 +368,52 @@ The results are given in the table below, from ``signoff sim signoff/refdrive.to
      - 5.346 ns and 6.824 ns
    * - Worst hold slack, slow and fast corner
      - 0.370 ns and 0.096 ns
-   * - Router DRC markers, antenna nets, final-report violations, KLayout markers
+   * - Router DRC markers, antenna nets, final-report violations
+     - 0, 0, 0
+   * - Markers of the platform deck (other rules, density and coverage), of the kit's density deck, and of its fill and grid tables
      - 0, 0, 0, 0
    * - Standard cells without fill
      - 480 (62 flip-flops, 21 clock buffers, 98 repair buffers, 36 inverters, 263 other gates)
    * - Die, core and cell area
      - 22,500 um2, 11,583 um2, 7,209 um2 (62 % of the core)
-   * - Wall time of the flow on two cores
-     - 1.7 minutes (about 2 minutes with the timing sessions and ``make drc``)
+   * - Wall time on two cores
+     - 1.4 minutes for the flow, 1.8 minutes for the whole bench with the fill and its three checks (about 25 s) and the timing sessions
 
-The KLayout deck also gives 15 markers of its global density and coverage rules (Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2) on the 150 um die. These rules apply to the whole chip and are closed by its fill, so the script prints them as density_markers, apart from the violations, and signoff/pending lists them. The flow's metal fill (USE_FILL) took them only to 13.
+The kit's density deck gives the densities below on the filled die. The limits are those of the SG13G2 layout rules, sections 5.6 to 5.25.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Layer
+     - Density after fill (%)
+     - Global limits (%)
+   * - Activ
+     - 35.90
+     - 35 to 55
+   * - GatPoly
+     - 20.62
+     - 15 or more
+   * - Metal1
+     - 43.93
+     - 35 to 60
+   * - Metal2
+     - 39.14
+     - 35 to 60
+   * - Metal3
+     - 41.90
+     - 35 to 60
+   * - Metal4
+     - 48.37
+     - 35 to 60
+   * - Metal5
+     - 48.36
+     - 35 to 60
+   * - TopMetal1
+     - 32.90
+     - 25 to 70
+   * - TopMetal2
+     - 28.22
+     - 25 to 70
+
+Activ has the smallest margin. The filler keeps its Activ fill 1.1 um from GatPoly and Cont and 1 um from every NWell edge, which leaves almost no room in the rows of cells (0.3 % of the core), and its Activ pattern has no setting. TopMetal2 (3.2 points) and Metal2 (4.1 points) follow, and Metal2 falls below 35 % between a distance of 0.5 um (37.9 %) and 0.6 um (33.7 %). The platform deck clips its 800 um coverage windows to the die, so on this block they hold the global densities to 25 and 75 %.

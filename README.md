@@ -79,7 +79,7 @@ The plot below is Vrefp - Vrefn around the first sampling instants of the first 
 
 From the same run, top took 16.5 to 16.7 minutes per corner, cal 13.6 to 14.0, cal_seed 17.4, trim 2.1 to 2.5 and trim_drift 1.1 (scripts/wall_times.py in CI), and the whole CI run about 28 minutes. top also printed the largest kicks (-39.5 and 44.6 mV at fast) and the residues at the sampling instants (-0.41 and -0.39 mV at fast), and drew 14.58 mA at typ. cal landed within 0.41 step (Vrefp) and 0.07 step (Vrefn) at every corner.
 
-The calibration logic goes through the stock OpenROAD flow on sg13g2_stdcell (`make logic_flow`, Design notes, section 5). In `signoff sim signoff/refdrive.toml logic_flow` on the files of 55d2e9e it routed 480 cells in a 110 um core with no DRC, antenna or final-report marker, with a worst setup slack of 5.346 ns (slow) and a worst hold slack of 0.096 ns (fast) under the 5 % derate, so the three logic rows are met there. The flow took 1.7 minutes on two cores. The platform's KLayout deck gives only its 15 global density markers, which the chip's fill closes (logic_density in signoff/pending). The planted logic fault, the half bit dropped from the average, is caught by logic_failures (300 failures) in `signoff run signoff/refdrive.toml --only faults -j 2` on 95745f8.
+The calibration logic goes through the stock OpenROAD flow on sg13g2_stdcell (`make logic_flow`, Design notes, section 5). In `signoff sim signoff/refdrive.toml logic_flow` on the files of 55d2e9e it routed 480 cells in a 110 um core with no DRC, antenna or final-report marker, with a worst setup slack of 5.346 ns (slow) and a worst hold slack of 0.096 ns (fast) under the 5 % derate, so the three logic rows are met there. The flow took 1.7 minutes on two cores. IHP's filler for SG13G2 then fills the final GDS, and the platform's KLayout deck, the kit's density deck and its fill tables give no marker on the filled block, so the global density and coverage rules count among the violations (signoff sim of 1039089). The planted logic fault, the half bit dropped from the average, is caught by logic_failures (300 failures) in `signoff run signoff/refdrive.toml --only faults -j 2` on 95745f8.
 
 Open in signoff/pending, each with its attempts in doc/design_notes.rst: the Vrefp trim range at slow and the Vrefn step at fast (both buffers give a span at slow of about 62 times the step at fast, where the rows ask for 64), the Vrefp carry error on 30 mismatch samples (1.07 steps against 1), the drift of the calibrated trim from -40 C to 85 C (2.3 mV against 0.49, which needs the temperature-flat coarse trim of the architecture), and the loaded-against-idle shift of each output (about -0.2 mV against 0.02, which both outputs share). The Verilog-A model comes next.
 
@@ -104,7 +104,7 @@ Further targets are listed below.
 | `make gds` | draws the buffer core into build/layout/refbuf_core.gds |
 | `make extracted` | draws the core, has Magic extract it (`signoff extract`) and merges its parallel fingers into build/extracted/refbuf_core_merged.spice, the netlist that every bench but offset simulates |
 | `make layout` | draws the core and runs `signoff run signoff/refbuf_core.toml`: KLayout DRC, Magic extraction, netgen LVS and the replica tracking row |
-| `make logic_flow` | the calibration logic through the stock OpenROAD flow on sg13g2_stdcell into build/logic_flow, then its setup and hold slack at the slow and fast Liberty corners with a 5 % derate and its routing, antenna, design-rule and KLayout markers (the logic_flow bench) |
+| `make logic_flow` | the calibration logic through the stock OpenROAD flow on sg13g2_stdcell into build/logic_flow, then its setup and hold slack at the slow and fast Liberty corners with a 5 % derate and its routing, antenna, design-rule and KLayout markers, the last on the GDS filled by IHP's filler (the logic_flow bench) |
 | `make crossings` | the short benches at the crossings of the ranges, once, into build/crossings/summary.txt |
 | `make sizing CORNER=slow` | gm/ID tables of sg13_hv and sized device cards under build/sizing/ |
 | `make datasheet` | doc/datasheet/datasheet.rst and its PNGs from the finished sign-off run in RUN (default build/signoff/refdrive, so right after `make check`); CURVES names other runs for the trim and loop curves |
