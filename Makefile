@@ -5,7 +5,7 @@ CORNER  ?= typ
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim sizing gds extracted sim cal test check layout crossings model datasheet clean
+.PHONY: all cosim osdi sizing gds extracted sim cal test check layout crossings model datasheet clean
 
 all: cosim
 
@@ -17,6 +17,12 @@ cosim: build/cosim/refdrive_cal.so
 
 build/cosim/refdrive_cal.so: rtl/refdrive_cal.sv scripts/build_cosim.sh
 	bash scripts/build_cosim.sh
+
+osdi: build/model/refbuf.osdi
+
+build/model/refbuf.osdi: model/refbuf.va
+	@mkdir -p build/model
+	openvaf model/refbuf.va -o $@
 
 sizing:
 	$(PYTHON) scripts/sizing.py --corner $(CORNER)
@@ -47,7 +53,7 @@ cal: cosim extracted
 test:
 	$(PYTHON) -m pytest -q
 
-check: cosim extracted test
+check: cosim osdi extracted test
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	$(PYTHON) scripts/wall_times.py
 	@echo "== signoff/pending"
@@ -60,11 +66,14 @@ layout: gds
 crossings: cosim extracted
 	bash scripts/crossings.sh
 
+# Verilog-A buffer model
+model: osdi
+
 # ----------------------------------------------------------------------------
 # Not built yet (listed in signoff/pending)
 # ----------------------------------------------------------------------------
 
-model datasheet:
+datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 
