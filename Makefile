@@ -66,8 +66,9 @@ layout: gds
 crossings: cosim extracted
 	bash scripts/crossings.sh
 
-# Verilog-A buffer model
-model: osdi
+# Verilog-A buffer model, its parameters from block runs at CORNER
+model: osdi extracted
+	$(PYTHON) -m refdrive.model --corner $(CORNER)
 
 # ----------------------------------------------------------------------------
 # Not built yet (listed in signoff/pending)

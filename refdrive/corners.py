@@ -50,6 +50,7 @@ def environment():
 def spiceinit(folder):
     """ngspice start-up file in a run folder: the kit's OSDI models and one thread."""
     osdi = sorted((PDK / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))
+    osdi += [ROOT / path for path in tomllib.loads(CONFIG.read_text())["spice"].get("osdi", [])]
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10", *(f"osdi {path}" for path in osdi)]
     Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
 
