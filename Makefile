@@ -39,11 +39,11 @@ extracted: gds
 # Simulation
 # ----------------------------------------------------------------------------
 
-sim: cosim extracted
+sim: cosim osdi extracted
 	$(PYTHON) -m refdrive.top --corner $(CORNER) --plot build/run/top/$(CORNER)/sampling.png
 	@echo "plot: build/run/top/$(CORNER)/sampling.png"
 
-cal: cosim extracted
+cal: cosim osdi extracted
 	$(PYTHON) -m refdrive.cal --corner $(CORNER)
 
 # ----------------------------------------------------------------------------
@@ -63,7 +63,7 @@ layout: gds
 	signoff run signoff/refbuf_core.toml
 
 # Short benches at the crossings of the ranges, once, outside CI
-crossings: cosim extracted
+crossings: cosim osdi extracted
 	bash scripts/crossings.sh
 
 # Verilog-A buffer model, its parameters from block runs at CORNER

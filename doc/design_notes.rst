@@ -158,6 +158,21 @@ Each failure met on the way is listed below with its cause and fix. Where a bloc
    * - The row trim_carry_p, new in this landing, misses: mean plus three sigma of the largest carry error over 30 samples is 1.07 steps for Vrefp, against 1 (0.96 for Vrefn), with the drawn core (CI run of 57bb395).
      - A single carry has a sigma of 0.25 step, about twice the 0.13 step planned, because the unit cells are 16 fingers of 1.5 um by 0.9 um, about 5.3 times less gate area than the 4 um by 1.8 um fingers of the plan. The largest of 15 carries then comes near one step in some samples.
      - Open (trim_carry_p in signoff/pending). The follower lengths tried above set the area: L 1.8 um with 4 um fingers had the area, and rang the gate at each kick; L 1.2 um rang as well. The carry error stays a figure of the drawn core until a follower can be made both large and fast.
+   * - ngspice refused the model's parameters on its instance line (unknown parameter sink).
+     - OpenVAF makes a Verilog-A parameter a model parameter unless it is marked otherwise.
+     - Every parameter of refbuf.va carries ``(* type="instance" *)``, so the model bench writes the block runs' values on each instance.
+   * - The model's block run read the untrimmed Vrefp output as exactly 0.1000 mV above its input.
+     - ``echo`` of ``$&v(out)`` prints six significant digits, which leaves 10 uV steps on a 1.5 V node.
+     - The block deck prints each figure with ``print`` at twelve digits (0.1028 mV at typ).
+   * - Model, first cut (a one-pole loop straight onto the gate, the gate driver and capacitors fitted to the gate's response above 100 MHz, a replica without a node of its own): agree_mv 0.131 mV at typ. The model gave about half of the transistors' loaded-against-idle shift at the sampling instants (Vrefn -0.14 against -0.21 mV at worst).
+     - Each kick moves the gate through the follower's Cgs, the gate driver's own gate-source capacitor puts part of that move on the error-amplifier output, and the loop holds it there for tens of ns. The first cut had no amplifier output node and no replica couplings.
+     - Attempt 2 below. A scratch run with a two-way driver capacitor on a 10 pF loop node, both guessed, gave about 0.06 mV at typ, which showed the mechanism.
+   * - Model, attempt 2: a loop node with the driver's kickback share, and a replica node with its capacitor and its couplings from the output and the gate, all fitted to the block's AC response from 30 MHz to 1 GHz. agree_mv 0.140 (typ), 0.118 (slow) and 0.175 mV (fast), a miss at fast.
+     - The output at the sampling instant is the tail of the gate's recovery, about 0.5 % of the kick 4.4 ns after it. Scratch runs at each corner moved agree_mv from 0.14 to 0.06 mV (typ) and from 0.17 to 0.05 mV (fast) with the gate driver conductance 10 % lower. The AC fit puts that conductance 3 % (Vrefp) and 10 % (Vrefn) high, because the real driver and amplifier output are not one pole each.
+     - Attempt 3: the block run also records the output's response to a 100 uA, 0.3 ns current pulse, and a golden-section search sets the model's gate driver conductance so that the model's response matches it from 1 to 8 ns after the pulse. agree_mv 0.101 (typ), 0.104 (slow) and 0.104 mV (fast), section 5.
+   * - The block's gate response to the output below 10 MHz was 10 to 20 times the model's.
+     - The output sinks' Cgd carries each output move onto their gate line (NB, BS), which moves both sinks, and the loop answers the replica sink's share, so the two largely cancel at the output.
+     - Not modelled. The AC fits start at 30 MHz. Decoupling the gate lines in a scratch transistor run moved the sampled outputs by up to 0.03 mV (Vrefp) and 0.11 mV (Vrefn). The block runs use a stiff supply, so that the 1 A of the AC run does not move VDDA, which under the transient load moved the outputs by under 4 uV.
 
 2 Layout of the buffer core
 ---------------------------
@@ -327,3 +342,76 @@ Each block's shortest bench was run once outside CI (``make crossings`` on commi
      - 0.142
 
 Every block works at every crossing. The misses are those of the corners themselves, somewhat larger: the Vrefp trim range with the slow MOS (trim_range_p), the Vrefn step with the fast MOS at the low supply (0.265 mV, trim_step_n), the trim settling (trim_settle) and the comparator noise stretch row at fast with the low supply. They stay listed under those rows in signoff/pending. The first run of the offset bench at the two passive crossings stopped, because the command benches looked up their supplies in the locked corner list, which holds only the three corners; they now take them from signoff's environment.
+
+5 Buffer model
+--------------
+
+The Verilog-A model (model/refbuf.va, compiled by ``make model`` with OpenVAF into build/model/refbuf.osdi) holds one buffer per instance and uses continuous-time functions only. The output follower follows the EKV interpolation I = Is F^2 with F = ln(1 + exp(u)), where u = (Vg/n - Vs + w ln W)/(2 Vt) and n = (gm + gmb)/gm. Its sink is a constant current, so the sink current and gm + gmb fix the inversion level, and the trim enters as the weight w times the log of the width against code 128. The replica runs the same law at one eighth of the current on a node of its own, with its capacitor and its couplings from the output and the gate. The error amplifier is a transconductor into a loop node, scaled so that the loop gain has its measured DC gain and crosses unity at its measured frequency, and it holds the replica at the input plus the measured offset. A share of each gate move lands on the loop node, as the gate driver's gate-source capacitor puts it there. The gate driver is a conductance from the loop node to the gate, and the gate carries its own capacitor and the follower's Cgs to the output, which carries the decoupling capacitor.
+
+The model bench (``python3 -m refdrive.model``, the model bench of signoff/refdrive.toml) takes every parameter from block runs of each buffer at its own corner, on the extracted core, with the trim lines held at VDDA levels. Operating points give the sink current, gm + gmb (a 50 uA load step), the gate-to-replica slope, the offset at code 128 and the trim weight across one thermometer unit either side of mid code. A two-injection AC run at the replica feedback gives the loop's gain and crossing, and the AC response of the output, gate, amplifier output and replica to 1 A drawn from the output gives the capacitors, the driver conductance and the kickback share by least squares from 30 MHz to 1 GHz. A small current pulse then sets the driver conductance (section 1). The bench then runs both buffers as transistors and as model instances on 16 cycles of the same seeded MDAC codes at forced trim codes (120.5 on Vrefp, 136 on Vrefn), each under the transistor MDAC load of the top bench. The table below gives the figures of ``signoff sim signoff/refdrive.toml model`` at each corner, with the wall and CPU time of the whole bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+   * - agree_mv, worst difference of the settled error at the 16 sampling instants (0.15 mV allowed)
+     - 0.101
+     - 0.104
+     - 0.104
+   * - Error at the forced codes, transistors (mV)
+     - 2.436
+     - 2.196
+     - 2.570
+   * - Vrefp sink current (mA), gm + gmb (mS), trim weight (mV)
+     - 4.027, 38.31, 105.1
+     - 4.001, 45.03, 88.9
+     - 4.053, 34.12, 118.8
+   * - Vrefn sink current (mA), gm + gmb (mS), trim weight (mV)
+     - 5.200, 45.51, 114.3
+     - 5.159, 53.36, 96.7
+     - 5.235, 40.61, 128.9
+   * - Loop gain (dB) and crossing (MHz), Vrefp and Vrefn
+     - 60.5, 7.02 and 77.9, 9.97
+     - 60.6, 6.80 and 76.9, 10.43
+     - 60.3, 7.31 and 78.4, 9.87
+   * - Output capacitor (pF), Vrefp and Vrefn
+     - 20.6, 18.2
+     - 22.7, 20.2
+     - 18.6, 16.2
+   * - Wall and CPU time of the bench (s)
+     - 59, 113
+     - 55, 98
+     - 59, 101
+
+Benches share no results, so model_long repeats the block runs of its corner. It (``python3 -m refdrive.model_long``) runs the model alone for 10,000 cycles under a behavioural MDAC load of nine stages (benches/mdac_model_load.sp), whose switches are conductances scaled by the clocks and whose codes and stage inputs come from seeded ngspice random sources held for one cycle. Each buffer sits at the half step nearest its target by the model's own trim law, where a calibration lands. The table below gives its figures from ``signoff sim`` at each corner. The row is a stretch row and gates nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+   * - error_mv, worst of 10,000 sampling instants (0.49 mV, stretch)
+     - 0.099
+     - 0.132
+     - 0.247
+   * - Mean error (mV)
+     - 0.013
+     - -0.097
+     - 0.056
+   * - Codes, Vrefp and Vrefn
+     - 127.5, 127.5
+     - 128, 127.5
+     - 126.5, 127.5
+   * - Wall and CPU time of the bench (s)
+     - 118, 121
+     - 114, 118
+     - 117, 122
+
+The planted fault sink_mirror (tests/faults/sink_mirror.patch) draws the Vrefp sink mirror 48 um wide instead of 96 um. The block run then reads a sink current of 2.08 mA, and the own row follower_current_p (3.8 to 4.2 mA at typ, on the model bench's sink_p_ma) fails, while the model still agrees with the transistors (agree_mv 0.079 mV), as it takes its parameters from the faulty circuit. The figures come from ``signoff sim`` of the model bench at typ on a patched copy.

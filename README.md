@@ -77,11 +77,13 @@ The plot below is Vrefp - Vrefn around the first sampling instants of the first 
 
 From the same run, top took 16.5 to 16.7 minutes per corner, cal 13.6 to 14.0, cal_seed 17.4, trim 2.1 to 2.5 and trim_drift 1.1 (scripts/wall_times.py in CI), and the whole CI run about 28 minutes. top also printed the largest kicks (-39.5 and 44.6 mV at fast) and the residues at the sampling instants (-0.41 and -0.39 mV at fast), and drew 14.58 mA at typ. cal landed within 0.41 step (Vrefp) and 0.07 step (Vrefn) at every corner.
 
-Open in signoff/pending, each with its attempts in doc/design_notes.rst: the Vrefp trim range at slow and the Vrefn step at fast (both buffers give a span at slow of about 62 times the step at fast, where the rows ask for 64), the Vrefp carry error on 30 mismatch samples (1.07 steps against 1), the drift of the calibrated trim from -40 C to 85 C (2.3 mV against 0.49, which needs the temperature-flat coarse trim of the architecture), and the loaded-against-idle shift of each output (about -0.2 mV against 0.02, which both outputs share). The Verilog-A model, the logic flow and the datasheet come next.
+The Verilog-A buffer model came after that CI run. Its bench takes every parameter from block runs of each buffer at the corner and runs model and transistors on 16 cycles of the same forced codes. `signoff sim` of the model bench gave agree_mv of 0.101 mV (typ), 0.104 mV (slow) and 0.104 mV (fast) against 0.15 mV, in about a minute per corner, and model_long, the model alone over 10,000 cycles, gave 0.099, 0.132 and 0.247 mV against the 0.49 mV stretch row in about two minutes (doc/design_notes.rst, section 5).
+
+Open in signoff/pending, each with its attempts in doc/design_notes.rst: the Vrefp trim range at slow and the Vrefn step at fast (both buffers give a span at slow of about 62 times the step at fast, where the rows ask for 64), the Vrefp carry error on 30 mismatch samples (1.07 steps against 1), the drift of the calibrated trim from -40 C to 85 C (2.3 mV against 0.49, which needs the temperature-flat coarse trim of the architecture), and the loaded-against-idle shift of each output (about -0.2 mV against 0.02, which both outputs share). The logic flow and the datasheet come next.
 
 ## 3 Tools
 
-The project needs ngspice with the IHP SG13G2 kit under $PDK_ROOT, Verilator and Icarus Verilog, KLayout, Magic and netgen for the drawn core, Python 3 with spicelib, numpy, matplotlib, gdstk and pytest, and `signoff`, the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice with the IHP SG13G2 kit under $PDK_ROOT, Verilator and Icarus Verilog, KLayout, Magic and netgen for the drawn core, OpenVAF for the Verilog-A model, Python 3 with spicelib, numpy, matplotlib, gdstk and pytest, and `signoff`, the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## 4 Commands
 
@@ -90,7 +92,7 @@ The two commands below set up a fresh machine and do the job.
 | Command | What it does |
 |---|---|
 | `make sim` | the whole circuit at CORNER=typ with the drawn core: calibration from reset, then 64 cycles under the MDAC load, with a PNG of Vrefp - Vrefn around the sampling instants |
-| `make check` | builds the d_cosim library, draws and extracts the buffer core, runs pytest, then `signoff run` on every configuration in signoff/, then prints the wall times and signoff/pending |
+| `make check` | builds the d_cosim library and the Verilog-A model, draws and extracts the buffer core, runs pytest, then `signoff run` on every configuration in signoff/, then prints the wall times and signoff/pending |
 
 Further targets are listed below.
 
@@ -102,5 +104,6 @@ Further targets are listed below.
 | `make layout` | draws the core and runs `signoff run signoff/refbuf_core.toml`: KLayout DRC, Magic extraction, netgen LVS and the replica tracking row |
 | `make crossings` | the short benches at the crossings of the ranges, once, into build/crossings/summary.txt |
 | `make sizing CORNER=slow` | gm/ID tables of sg13_hv and sized device cards under build/sizing/ |
+| `make model CORNER=fast` | compiles model/refbuf.va with OpenVAF into build/model/refbuf.osdi, then runs the model bench at CORNER: block runs for the parameters, then model against transistors |
 
-`make model` and `make datasheet` are not built yet. `.ci/run` installs what the checks use and calls `make check`.
+`make datasheet` is not built yet. `.ci/run` installs what the checks use and calls `make check`.
