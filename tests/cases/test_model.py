@@ -205,3 +205,14 @@ def test_errors_of_a_truncated_raw_file_fail(write_raw, tmp_path):
     cut.write_bytes(raw.read_bytes()[: raw.stat().st_size // 2])
     with pytest.raises(measure.MeasureError):
         model.errors(cut, SimpleNamespace(vdd=3.3))
+
+
+def test_long_run_errors_on_the_unit_clock(write_raw, monkeypatch):
+    monkeypatch.setattr(model_long, "CYCLES", 16)
+    raw = loaded_raw(write_raw, 1.0, model_long.WARMUP + 16)
+    errors = model_long.errors(raw)
+    cycle = np.arange(model_long.WARMUP, model_long.WARMUP + 16)
+    assert errors == pytest.approx(1e-5 * cycle + 2e-4, abs=1e-8)
+    monkeypatch.setattr(model_long, "CYCLES", 17)
+    with pytest.raises(measure.MeasureError):
+        model_long.errors(raw)
