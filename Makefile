@@ -7,7 +7,7 @@ RUN     ?= build/signoff/refdrive
 CURVES  ?=
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim sizing gds extracted sim cal test check layout logic_flow crossings model datasheet clean
+.PHONY: all cosim osdi sizing gds extracted sim cal test check layout logic_flow crossings model datasheet clean
 
 all: cosim
 
@@ -19,6 +19,12 @@ cosim: build/cosim/refdrive_cal.so
 
 build/cosim/refdrive_cal.so: rtl/refdrive_cal.sv scripts/build_cosim.sh
 	bash scripts/build_cosim.sh
+
+osdi: build/model/refbuf.osdi
+
+build/model/refbuf.osdi: model/refbuf.va
+	@mkdir -p build/model
+	openvaf model/refbuf.va -o $@
 
 sizing:
 	$(PYTHON) scripts/sizing.py --corner $(CORNER)
@@ -35,11 +41,11 @@ extracted: gds
 # Simulation
 # ----------------------------------------------------------------------------
 
-sim: cosim extracted
+sim: cosim osdi extracted
 	$(PYTHON) -m refdrive.top --corner $(CORNER) --plot build/run/top/$(CORNER)/sampling.png
 	@echo "plot: build/run/top/$(CORNER)/sampling.png"
 
-cal: cosim extracted
+cal: cosim osdi extracted
 	$(PYTHON) -m refdrive.cal --corner $(CORNER)
 
 # ----------------------------------------------------------------------------
@@ -51,7 +57,7 @@ test:
 
 # A failed run ends by repeating its misses that signoff/pending does not hold, so
 # that they stand in the last lines of the log.
-check: cosim extracted test
+check: cosim osdi extracted test
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 	  log=build/$$(basename $$config .toml).signoff.log; \
@@ -75,8 +81,12 @@ logic_flow:
 	$(PYTHON) scripts/logic_flow.py
 
 # Short benches at the crossings of the ranges, once, outside CI
-crossings: cosim extracted
+crossings: cosim osdi extracted
 	bash scripts/crossings.sh
+
+# Verilog-A buffer model, its parameters from block runs at CORNER
+model: osdi extracted
+	$(PYTHON) -m refdrive.model --corner $(CORNER)
 
 # ----------------------------------------------------------------------------
 # Datasheet
@@ -86,14 +96,6 @@ crossings: cosim extracted
 # loop curves where RUN's benches did not write them.
 datasheet:
 	$(PYTHON) scripts/datasheet.py --run $(RUN) $(if $(CURVES),--curves $(CURVES))
-
-# ----------------------------------------------------------------------------
-# Not built yet (listed in signoff/pending)
-# ----------------------------------------------------------------------------
-
-model:
-	@echo "make $@: not built yet, see signoff/pending" >&2
-	@exit 1
 
 clean:
 	rm -rf build

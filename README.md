@@ -81,11 +81,13 @@ From the same run, top took 16.5 to 16.7 minutes per corner, cal 13.6 to 14.0, c
 
 The calibration logic goes through the stock OpenROAD flow on sg13g2_stdcell (`make logic_flow`, Design notes, section 5). In `signoff sim signoff/refdrive.toml logic_flow` on the files of 55d2e9e it routed 480 cells in a 110 um core with no DRC, antenna or final-report marker, with a worst setup slack of 5.346 ns (slow) and a worst hold slack of 0.096 ns (fast) under the 5 % derate, so the three logic rows are met there. The flow took 1.7 minutes on two cores. IHP's filler for SG13G2 then fills the final GDS, and the platform's KLayout deck, the kit's density deck and its fill tables give no marker on the filled block, so the global density and coverage rules count among the violations (signoff sim of 1039089). The planted logic fault, the half bit dropped from the average, is caught by logic_failures (300 failures) in `signoff run signoff/refdrive.toml --only faults -j 2` on 95745f8.
 
-Open in signoff/pending, each with its attempts in doc/design_notes.rst: the Vrefp trim range at slow and the Vrefn step at fast (both buffers give a span at slow of about 62 times the step at fast, where the rows ask for 64), the Vrefp carry error on 30 mismatch samples (1.07 steps against 1), the drift of the calibrated trim from -40 C to 85 C (2.3 mV against 0.49, which needs the temperature-flat coarse trim of the architecture), and the loaded-against-idle shift of each output (about -0.2 mV against 0.02, which both outputs share). The Verilog-A model comes next.
+The Verilog-A buffer model came after that CI run. Its bench takes every parameter from block runs of each buffer at the corner and runs model and transistors on 16 cycles of the same forced codes. `signoff sim` of the model bench gave agree_mv of 0.101 mV (typ), 0.104 mV (slow) and 0.104 mV (fast) against 0.15 mV, in about a minute per corner, and model_long, the model alone over 10,000 cycles, gave 0.099, 0.132 and 0.247 mV against the 0.49 mV stretch row in about two minutes (doc/design_notes.rst, section 6).
+
+Open in signoff/pending, each with its attempts in doc/design_notes.rst: the Vrefp trim range at slow and the Vrefn step at fast (both buffers give a span at slow of about 62 times the step at fast, where the rows ask for 64), the Vrefp carry error on 30 mismatch samples (1.07 steps against 1), the drift of the calibrated trim from -40 C to 85 C (2.3 mV against 0.49, which needs the temperature-flat coarse trim of the architecture), and the loaded-against-idle shift of each output (about -0.2 mV against 0.02, which both outputs share).
 
 ## 3 Tools
 
-The project needs ngspice with the IHP SG13G2 kit under $PDK_ROOT, Verilator and Icarus Verilog, KLayout, Magic and netgen for the drawn core, OpenROAD-flow-scripts in $FLOW_HOME with its ihp-sg13g2 platform for the logic, Python 3 with spicelib, numpy, matplotlib, gdstk and pytest, and `signoff`, the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice with the IHP SG13G2 kit under $PDK_ROOT, Verilator and Icarus Verilog, KLayout, Magic and netgen for the drawn core, OpenVAF for the Verilog-A model, OpenROAD-flow-scripts in $FLOW_HOME with its ihp-sg13g2 platform for the logic, Python 3 with spicelib, numpy, matplotlib, gdstk and pytest, and `signoff`, the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## 4 Commands
 
@@ -94,7 +96,7 @@ The two commands below set up a fresh machine and do the job.
 | Command | What it does |
 |---|---|
 | `make sim` | the whole circuit at CORNER=typ with the drawn core: calibration from reset, then 64 cycles under the MDAC load, with a PNG of Vrefp - Vrefn around the sampling instants |
-| `make check` | builds the d_cosim library, draws and extracts the buffer core, runs pytest, then `signoff run` on every configuration in signoff/, then prints the wall times and signoff/pending |
+| `make check` | builds the d_cosim library and the Verilog-A model, draws and extracts the buffer core, runs pytest, then `signoff run` on every configuration in signoff/, then prints the wall times and signoff/pending |
 
 Further targets are listed below.
 
@@ -108,5 +110,6 @@ Further targets are listed below.
 | `make crossings` | the short benches at the crossings of the ranges, once, into build/crossings/summary.txt |
 | `make sizing CORNER=slow` | gm/ID tables of sg13_hv and sized device cards under build/sizing/ |
 | `make datasheet` | doc/datasheet/datasheet.rst and its PNGs from the finished sign-off run in RUN (default build/signoff/refdrive, so right after `make check`); CURVES names other runs for the trim and loop curves |
+| `make model CORNER=fast` | compiles model/refbuf.va with OpenVAF into build/model/refbuf.osdi, then runs the model bench at CORNER: block runs for the parameters, then model against transistors |
 
-`make model` is not built yet. `.ci/run` installs what the checks use and calls `make check`.
+`.ci/run` installs what the checks use, calls `make check` and then `make datasheet`.
