@@ -54,7 +54,7 @@ The plan was reviewed before design work. A second review of the plan added five
      - serious
      - CPU time was planned for the top bench alone.
      - cal without the MDAC load; model on 16 forced cycles; faults on short benches.
-     - The whole CI run took about 28 minutes on 8 cores, and scripts/wall_times.py prints every bench's wall time per corner after it. The trim transfer comes from DC sweeps (2 minutes a corner instead of 13). The model bench takes about 1 minute and 2 CPU minutes a corner, model_long about 2 minutes on one thread (signoff sim, design notes section 5).
+     - The whole CI run took about 28 minutes on 8 cores, and scripts/wall_times.py prints every bench's wall time per corner after it. The trim transfer comes from DC sweeps (2 minutes a corner instead of 13). The model bench takes about 1 minute and 2 CPU minutes a corner, model_long about 2 minutes on one thread (signoff sim, design notes section 6).
    * - DR9
      - moderate
      - A 0.3 mA preamp has 65 uV of noise, three sigma 0.2 mV.
