@@ -24,10 +24,10 @@ XMsd    BS    BS    VSS   VSS   sg13_hv_nmos w=20u   l=2u   ng=2   as=6.8p ad=3.
 * FB on the inverting input: a higher EAOUT lifts VG and REP.
 XEA     VDDA  VSS   IB    VIN   FB    EAOUT ea_vrefn
 
-* dominant pole, 3.3 pF and 5 pF
-* The second capacitor holds EAOUT against the kick that the driver's Cgs
-* brings back from the follower gate.
-XCc     EAOUT VSS   cap_cmim w=46.9u l=46.9u
+* dominant pole, 5 pF
+* It also holds EAOUT against the kick that the driver's Cgs brings back from
+* the follower gate. A further 3.3 pF here held the loop near 10 MHz, too slow
+* to return a trim carry's gate charge by the strobe.
 XCe     EAOUT VSS   cap_cmim w=57.7u l=57.7u
 
 * ----------------------------------------------------------------------------

@@ -34,10 +34,11 @@ XEA     VDDA VSS IBEA VINF FB EAOUT ea_vrefp
 XRZ     EAOUT CZ    VSS   rppd w=2u l=3.5u
 XCC     CZ    VSS   cap_cmim w=40.8u l=40.8u
 
-* 10 pF straight on EAOUT. Through the driver's Cgs each MDAC kick moves
+* 3.3 pF straight on EAOUT. Through the driver's Cgs each MDAC kick moves
 * EAOUT, and with only the 490 Ohm branch there the driver's output turned
-* inductive and the follower gate rang for several ns.
-XCE     EAOUT VSS   cap_cmim w=81.6u l=81.6u
+* inductive and the follower gate rang for several ns. 10 pF here held the
+* loop near 7 MHz, too slow to return a trim carry's gate charge by the strobe.
+XCE     EAOUT VSS   cap_cmim w=46.9u l=46.9u
 
 * ----------------------------------------------------------------------------
 * Gate driver
