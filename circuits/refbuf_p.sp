@@ -60,12 +60,13 @@ XCORE   VDDA VSS VG REP OUT
 * ----------------------------------------------------------------------------
 * Trim charge compensation
 * ----------------------------------------------------------------------------
-* A unit that turns on lifts its drain from OUT to VDDA, and its Cgd and
-* channel charge push about 20 fC onto VG, which the replica hands to the error
-* amplifier. Each line falls by VDDA at the same time, so a small cap from the
-* line to VG takes that charge back. 2.8 um sits between the sizes that cancel
-* the turn-on (2.6 um) and the turn-off (2.9 um) of four units at typ. B3 and
-* B2 get half and a quarter of the area; the smaller cells are left out.
+* A unit that turns on lifts its drain from OUT to VDDA, and its Cgd, channel
+* and drain wiring push charge onto VG, which the replica hands to the error
+* amplifier. The unit's line falls by VDDA at the same time, so a small cap
+* from the line to VG takes that charge back. 2.8 um lies between the sizes
+* that cancel the turn-on (2.65 um) and the turn-off (2.9 um) of four units at
+* typ. B3 and B2 get half and a quarter of the area, and the smaller cells
+* none.
 XCQ0     T0    VG    cap_cmim w=2.8u  l=2.8u
 XCQ1     T1    VG    cap_cmim w=2.8u  l=2.8u
 XCQ2     T2    VG    cap_cmim w=2.8u  l=2.8u

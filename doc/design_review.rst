@@ -28,8 +28,8 @@ The plan was reviewed before design work. A second review of the plan added five
    * - DR3
      - serious
      - A switched trim cell puts 30 to 120 fC on a capacitive gate, and the slow loop leaves early bits wrong.
-     - A PMOS follower of 1 to 1.25 mA drives the shared gate, and the search settles four cycles per bit (2.14 us to READY).
-     - The trim bench steps the code 128, 192, 127, 128, 64 through the level shifters and prints each buffer's error 30 ns after each change: 1.57 and 1.55 steps at typ, 1.46 and 1.42 at slow, 1.71 and 1.68 at fast with the drawn core, against a quarter step, because the replica carries the gate's blip to the error amplifier (trim_settle in signoff/pending). cal_seed prints every strobe of a calibration against the settled value at its codes, and cal lands within 0.41 step at every corner (CI run of 57bb395).
+     - A PMOS follower of 1 to 1.25 mA drives the shared gate, and the search settles four cycles per bit (2.14 us to READY). Caps from the trim lines to the gate take back most of the switched cells' charge, and both buffer loops cross near 15 MHz.
+     - The trim bench steps the code 128, 192, 127, 128, 64 through the level shifters and prints each buffer's error 30 ns after each change: 0.19 and 0.34 steps at typ, 0.31 and 0.36 at slow, 0.29 and 0.31 at fast with the drawn core, caps from the trim lines to the gate and the loops near 15 MHz (signoff sim of 0f2795a), against a quarter step (trim_settle in signoff/pending). cal_seed prints every strobe of a calibration against the settled value at its codes. cal landed within 0.41 step at every corner before these changes (CI run of 57bb395) and has not been run on them.
    * - DR4
      - serious
      - The random-code load shifts each output at the sampling instant through a capacitive gate.
