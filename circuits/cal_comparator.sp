@@ -47,24 +47,25 @@ XMP_tgtnb   TGTNB TGTN  VDDA  VDDA  sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p p
 * ----------------------------------------------------------------------------
 * Input mux, precharge and swap
 * ----------------------------------------------------------------------------
-* Both stages keep the NMOS on down to 0.5 V and the PMOS up to 1.5 V, 1 to 2 kOhm each.
-XMN_bufp    VBUFP ENP   MBUF  VSS   sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Both stages keep the NMOS on down to 0.5 V and the PMOS up to 1.5 V. The NMOS
+* are 4 um wide because at 2 um their channel noise made half of noise_mv.
+XMN_bufp    VBUFP ENP   MBUF  VSS   sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMP_bufp    VBUFP ENPB  MBUF  VDDA  sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMN_tgtp    VTGTP ENP   MTGT  VSS   sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN_tgtp    VTGTP ENP   MTGT  VSS   sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMP_tgtp    VTGTP ENPB  MTGT  VDDA  sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMN_bufn    VBUFN ENN   MBUF  VSS   sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN_bufn    VBUFN ENN   MBUF  VSS   sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMP_bufn    VBUFN ENNB  MBUF  VDDA  sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMN_tgtn    VTGTN ENN   MTGT  VSS   sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN_tgtn    VTGTN ENN   MTGT  VSS   sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMP_tgtn    VTGTN ENNB  MTGT  VDDA  sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * precharge puts the buffer on both inputs
-XMN_bpos    MBUF  TGTPB INP   VSS   sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN_bpos    MBUF  TGTPB INP   VSS   sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMP_bpos    MBUF  TGTP  INP   VDDA  sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMN_tpos    MTGT  TGTP  INP   VSS   sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN_tpos    MTGT  TGTP  INP   VSS   sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMP_tpos    MTGT  TGTPB INP   VDDA  sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMN_bneg    MBUF  TGTNB INN   VSS   sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN_bneg    MBUF  TGTNB INN   VSS   sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMP_bneg    MBUF  TGTN  INN   VDDA  sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMN_tneg    MTGT  TGTN  INN   VSS   sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN_tneg    MTGT  TGTN  INN   VSS   sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMP_tneg    MTGT  TGTNB INN   VDDA  sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * parking in power-down
@@ -81,6 +82,13 @@ XMP_ibsw    IB    PD    BIASP VDDA  sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p p
 XMP_diode   BIASP BIASP VDDA  VDDA  sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMP_bpoff   BIASP PDB   VDDA  VDDA  sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP_tail    TAIL  BIASP VDDA  VDDA  sg13_hv_pmos w=400u l=1u ng=100 as=77.2p ad=76p ps=446.6u pd=438u
+
+* input caps
+* 0.5 pF on each gate bounds the noise that the switches leave there and takes
+* the strobe kick that the preamp sends back. Without them the 4 um switches
+* moved the trip point to 14 uV at fast, because more of each kick reached VRN.
+XC_inp      INP   VSS   cap_cmim w=18.3u l=18.3u
+XC_inn      INN   VSS   cap_cmim w=18.3u l=18.3u
 
 * input pair
 XMP_inp     PREN  INP   TAIL  TAIL  sg13_hv_pmos w=320u l=0.4u ng=16 as=61.2p ad=54.4p ps=366.1u pd=325.4u

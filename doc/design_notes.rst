@@ -164,6 +164,15 @@ Each failure met on the way is listed below with its cause and fix. Where a bloc
    * - The CI run of 364b930 ended after 1454 s with the spec check failed, although three clean-clone runs of the same commit here had ended in SIGNOFF OPEN. The part of its log on record holds only the notes, not the failed item.
      - The likeliest cause is a time-out. signoff gives each bench run one of the 8 cores, but top then runs its four load parts side by side, so from the end of its calibration about 17 simulations shared 8 cores. Here top took 16.5 minutes a corner and cal_seed 17.4 against a limit of 20.
      - The load cycles are LTE-bound, and ``trtol=25`` cut their CPU time by 40 % for at most 0.007 mV at the sampling instants (one load part at typ, against trtol 7). The calibration runs are bound by the logic's events, so trtol left their 27,201 time points and every strobe the same. They now stop where READY rises (cal runs on to 2.6 us after reset release if READY is late), and cal_seed's settled points run as three decks side by side. A failed ``make check`` now ends by repeating the misses that are not on the pending list.
+   * - comparator_noise, attempt 1: the stretch row missed at fast with 0.101 mV (0.091 mV at typ, 0.080 mV at slow, 0.103 mV at fast with the low supply). The mux and precharge NMOS went from 2 um to 4 um: 0.0946 mV at fast, 0.0859 mV at typ and 0.0769 mV at slow (signoff sim).
+     - The per-device spectra of the .noise run at fast, integrated from 10 kHz to 10 GHz, put 48 % of the output noise power in the NMOS halves of the four switches in the signal path (XMN_bufp, XMN_bpos, XMN_tgtp, XMN_tneg), 10 % in their PMOS halves, 24 % in op-amp A on VTOP, 10 % in the preamp pair and 3 % in the bias. The switches and the preamp's input capacitance set the input pole, so their noise behaves like kT/C. The wider switches lowered their own noise by only 12 % (35 to 31 uV each) and raised the bandwidth from VBUFP from 43.9 to 56.7 MHz, over which every other source integrates.
+     - Not kept. Scratch runs of the comparator alone at fast (input steps of 2 mV, then 20 uV, and 1 uV ramps in both directions) moved the trip point from 5.5 to 14 uV on the Vrefn pair and from 2.5 to 5.5 uV on the Vrefp pair, and 16 of 64 small decisions after a large one came out wrong (none before). Lower switch resistance lets more of the strobe kick, which the preamp sends back to its gates, reach the VRN tap.
+   * - comparator_noise, attempt 2: the switches of the earlier size and 0.5 pF of cap_cmim on each preamp gate (INP and INN), which lowers the input pole. 0.0930 mV at fast, 0.0832 mV at typ and 0.0729 mV at slow (signoff sim).
+     - The caps bound the kT/C noise that the switches leave on the gates and filter the op-amp A noise above the pole, at the cost of the bandwidth from VBUFP (35.5 MHz at fast, 31.9 MHz at typ). The trip point at fast fell to 0.5 uV on both pairs, and cal at fast gave the same codes as before (READY at 2.136 us, 0.021 and 0.053 steps). But the residue of a 2 mV input step at the next strobe rose from 3.8 to 6.0 uV at typ on the Vrefn pair, and 32 of 64 small decisions came out wrong at typ against 16.
+     - Not kept, because the comparator's memory grew.
+   * - comparator_noise, attempt 3: the 4 um NMOS switches of attempt 1 and the 0.5 pF gate caps of attempt 2. 0.0895 mV at fast, 0.0810 mV at typ and 0.0723 mV at slow (signoff sim). At the crossings 0.0718 mV (ss, 3.465 V), 0.0908 mV (ff, 3.135 V), 0.0794 mV (ff with wcs passives) and 0.0842 mV (ss with bcs passives).
+     - The switch share fell to 44 % at fast, op-amp A is now the largest single source at 32 %, and the bandwidth from VBUFP is 49.7 MHz at fast and 44.0 MHz at typ. In the scratch runs the trip point is 3.5 uV (Vrefn pair) and 1.5 uV (Vrefp pair) at fast, 2.5 and 0.5 uV at typ, with at most 1 uV between the rising and falling ramps. The residue of a 2 mV step is 2.6 uV at typ and 4.3 uV at slow, against 3.8 and 5.7 uV before, and the small decisions after a large one are all right at fast and as before at typ.
+     - Kept. cal at fast: READY at 2.136 us, Vrefp within 0.021 step and Vrefn within 0.053 step (signoff sim), the same as before. The stretch row is met at every corner and left signoff/pending.
    * - The first run of the calibration logic through the flow ended with one max-fanout marker in its final report: the clock tree's root buffer drove 16 leaf buffers, against the Liberty limit of 8.
      - With CTS_BUF_DISTANCE at 100 um the whole tree of the 110 um core lies within one buffer distance, so the tree builder put no buffer at its branch points. CTS_CLUSTER_SIZE of 8 bounds the leaves only.
      - CTS_BUF_DISTANCE of 50 um gives 21 clock buffers, none driving more than 4, and no fanout marker (30 um gave 31 buffers).
@@ -341,7 +350,7 @@ Each block's shortest bench was run once outside CI (``make crossings`` on commi
      - 0.142
      - 0.142
 
-Every block works at every crossing. The misses are those of the corners themselves, somewhat larger: the Vrefp trim range with the slow MOS (trim_range_p), the Vrefn step with the fast MOS at the low supply (0.265 mV, trim_step_n), the trim settling (trim_settle) and the comparator noise stretch row at fast with the low supply. They stay listed under those rows in signoff/pending. The first run of the offset bench at the two passive crossings stopped, because the command benches looked up their supplies in the locked corner list, which holds only the three corners; they now take them from signoff's environment.
+Every block works at every crossing. The misses are those of the corners themselves, somewhat larger: the Vrefp trim range with the slow MOS (trim_range_p), the Vrefn step with the fast MOS at the low supply (0.265 mV, trim_step_n), and the trim settling (trim_settle). They stay listed under those rows in signoff/pending. The comparator noise stretch row, missed at fast with the low supply (0.103 mV), is met there since the switch and gate-cap change of section 1 (0.0908 mV, signoff sim). The first run of the offset bench at the two passive crossings stopped, because the command benches looked up their supplies in the locked corner list, which holds only the three corners; they now take them from signoff's environment.
 
 5 Calibration logic flow
 ------------------------
