@@ -35,7 +35,7 @@ The datasheet, [doc/datasheet/datasheet.rst](doc/datasheet/datasheet.rst), gives
 
 The whole circuit runs at transistor level and does its job at all three corners: the reference chain, both buffers, 45 level shifters, the calibration comparator, the calibration logic through d_cosim and the MDAC load. The buffer core is drawn (doc/refbuf_core_layout.png), passes KLayout DRC and netgen LVS in `signoff run signoff/refbuf_core.toml`, and its extraction stands in both buffers. After calibration Vrefp - Vrefn stays within 0.270 mV (typ), 0.163 mV (slow) and 0.368 mV (fast) of 1.000 V at all 64 sampling instants (0.49 mV allowed). The references are read where phase 2 starts to fall, because the reference switches of the load push their own channel charge back into VREFP and VREFN during the edge.
 
-The table below is spec/table.md of `signoff run signoff/refdrive.toml` in CI on a clean clone of commit 57bb395, which ended in SIGNOFF OPEN with every failure on the pending list. The commits after it change the documents, the crossing script, and the way the command benches read their supply (from signoff's environment instead of the locked corner list, which gives the same values at the three corners); CI on a clean clone of the last of them gave the same table. The comparator's input switches and gate caps changed after that (doc/design_notes.rst, section 1), which meets the comparator noise stretch row at every corner: 0.0895 mV at fast, 0.0810 mV at typ and 0.0723 mV at slow (signoff sim), with cal at fast unchanged.
+The table below is spec/table.md of `signoff run signoff/refdrive.toml` in CI on a clean clone of commit 57bb395, which ended in SIGNOFF OPEN with every failure on the pending list. The commits after it change the documents, the crossing script, and the way the command benches read their supply (from signoff's environment instead of the locked corner list, which gives the same values at the three corners); CI on a clean clone of the last of them gave the same table. The comparator's input switches and gate caps changed after that (Design notes, section 1), which meets the comparator noise stretch row at every corner: 0.0895 mV at fast, 0.0810 mV at typ and 0.0723 mV at slow (signoff sim), with cal at fast unchanged.
 
 The rows of top, cal, cal_seed, trim, trim_carry, trim_drift, vrefp_loop and vrefn_loop simulate the extracted refbuf_core in both buffers (Magic's netlist with its parallel fingers merged, which the same run checks against the schematic by LVS) and every other block from its schematic. signoff's status column says "on the schematic" for every row, because every bench holds schematic blocks. The offset rows stay on the schematic core, as the specification asks, and chain, r2_taps, opamp_a_loop and comparator_noise hold no core.
 
