@@ -52,33 +52,6 @@ Xcore   VDDA  VSS   VG    REP   OUT
 + T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 B0 B1 B2 B3 H refbuf_core
 
 * ----------------------------------------------------------------------------
-* Trim charge compensation
-* ----------------------------------------------------------------------------
-* A unit that turns on lifts its drain from OUT to VDDA, and its Cgd and
-* channel charge push about 20 fC onto VG, which the replica hands to the error
-* amplifier. Each line falls by VDDA at the same time, so a small cap from the
-* line to VG takes that charge back. 2.8 um sits between the sizes that cancel
-* the turn-on (2.6 um) and the turn-off (2.9 um) of four units at typ. B3 and
-* B2 get half and a quarter of the area; the smaller cells are left out.
-XCQ0     T0    VG    cap_cmim w=2.8u  l=2.8u
-XCQ1     T1    VG    cap_cmim w=2.8u  l=2.8u
-XCQ2     T2    VG    cap_cmim w=2.8u  l=2.8u
-XCQ3     T3    VG    cap_cmim w=2.8u  l=2.8u
-XCQ4     T4    VG    cap_cmim w=2.8u  l=2.8u
-XCQ5     T5    VG    cap_cmim w=2.8u  l=2.8u
-XCQ6     T6    VG    cap_cmim w=2.8u  l=2.8u
-XCQ7     T7    VG    cap_cmim w=2.8u  l=2.8u
-XCQ8     T8    VG    cap_cmim w=2.8u  l=2.8u
-XCQ9     T9    VG    cap_cmim w=2.8u  l=2.8u
-XCQ10    T10   VG    cap_cmim w=2.8u  l=2.8u
-XCQ11    T11   VG    cap_cmim w=2.8u  l=2.8u
-XCQ12    T12   VG    cap_cmim w=2.8u  l=2.8u
-XCQ13    T13   VG    cap_cmim w=2.8u  l=2.8u
-XCQ14    T14   VG    cap_cmim w=2.8u  l=2.8u
-XCQB3    B3    VG    cap_cmim w=2.0u  l=2.0u
-XCQB2    B2    VG    cap_cmim w=1.4u  l=1.4u
-
-* ----------------------------------------------------------------------------
 * Sinks
 * ----------------------------------------------------------------------------
 * One unit of 10 um by 2 um fingers, 20 on REP and 160 on OUT for exactly 8:1.

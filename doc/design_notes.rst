@@ -199,10 +199,10 @@ Each failure met on the way is listed below with its cause and fix. Where a bloc
      - Not modelled. The AC fits start at 30 MHz. Decoupling the gate lines in a scratch transistor run moved the sampled outputs by up to 0.03 mV (Vrefp) and 0.11 mV (Vrefn). The block runs use a stiff supply, so that the 1 A of the AC run does not move VDDA, which under the transient load moved the outputs by under 4 uV.
    * - Trim settling, attempt 2 (attempt 1, a replica on its own driver, is the row on large code moves above): a cap_cmim of 2.8 um by 2.8 um from each thermometer line to the follower gate, 2.0 um and 1.4 um from B3 and B2, in both buffers. The trim bench left 0.43 and 0.54 steps at typ and 0.67 and 0.77 at fast 30 ns after a change (from 1.57, 1.55, 1.71 and 1.68).
      - A unit's line falls by VDDA while its drain rises from OUT to VDDA, so a cap from the line takes back the charge that the cell's Cgd, channel and drain wiring put on the gate. Scratch runs of four units at typ cancelled the turn-on with 2.65 um and the turn-off with 2.9 um. At fast the turn-off still left 0.105 and 0.130 mV and the turn-on 0.008 and 0.016 mV. A switched-off drain discharges through its own cell over about 4 ns, and the replica node takes charge of its own from the unit drains (its integral differs from the gate's by 3 mV ns at turn-on and -6 mV ns at turn-off, fast), so no single cap on the gate cancels both directions. 20 pF more on each sink gate line (scratch run) did not help (0.097 and 0.157 mV at the fast turn-off).
-     - Kept. Phase margin at fast 81.2 and 79.5 degrees, at slow 82.8 and 80.1 degrees, unchanged. The trim transfer is a DC sweep, so the range and step rows do not move (Vrefn step 0.2596 mV at fast).
+     - Not kept. Phase margin at fast 81.2 and 79.5 degrees, at slow 82.8 and 80.1 degrees, unchanged, and the trim transfer is a DC sweep, so the range and step rows do not move (Vrefn step 0.2596 mV at fast). In the CI run of 5e26221 (top 0.294, 0.184 and 0.393 mV, cal within 0.41 step) cal_seed gave a Vrefn strobe gap of 1.20 steps against 0.25 (row cal_seed_strobe_n, 0.23 step before). The 34 added caps change the mismatch draws of seed 20, which left the untrimmed VREFN 0.02 mV below VRN instead of 0.40 mV, and the gap came at the strobe after the first 64-code move. Whether the caps or the new draw caused it was not separated, so the caps were taken out again.
    * - Trim settling, attempt 3: attempt 2 with 3.3 pF straight on the Vrefp EAOUT (from 10 pF) and the Vrefn EAOUT on its 5 pF alone (the 3.3 pF beside it removed). Unity-gain crossing at typ 14.3 MHz (Vrefp, from 7.0) and 15.7 MHz (Vrefn, from 9.9). The trim bench left 0.19 and 0.34 steps at typ, 0.31 and 0.36 at slow and 0.29 and 0.31 at fast.
      - The residue of attempt 2 is a short impulse into the loop, and its tail 30 ns later falls with a faster crossing. The caps were sized with the slower loop, and they now over-compensate the turn-on of four units, which leaves the worst figure at typ and slow (Vrefn 0.051 and 0.046 mV). The Vrefp turn-off at fast gives 0.046 mV. Only Vrefp at typ reaches a quarter step.
-     - Not kept. top at typ gave an error of 0.365 mV (0.49 allowed, 0.27 to 0.30 mV before), supply 14.58 mA, idle shifts -0.167 and -0.245 mV (-0.19 and -0.19 before). The trim-line caps act only while a line switches, so the rise is most likely the smaller EAOUT caps passing more of each kick from the gate, which no run has yet separated. Top at slow and fast was not run on this attempt. Phase margin 75.8, 77.8 and 79.6 degrees (Vrefp at fast, typ and slow) and 74.2, 75.0 and 75.4 degrees (Vrefn). Trim range at slow 14.79 mV (Vrefp) and 16.09 mV (Vrefn), Vrefn step 0.2596 mV at fast, as before. The caps were not re-sized for the faster loop. With the reference error at fast already the row nearest its limit (0.369 mV, 0.544 mV once before), a rise of 0.07 to 0.1 mV at typ is not worth a figure of the project's own, so the error-amplifier caps went back to 10 pF (Vrefp) and 3.3 plus 5 pF (Vrefn), and attempt 2 stands.
+     - Not kept. top at typ gave an error of 0.365 mV (0.49 allowed, 0.27 to 0.30 mV before), supply 14.58 mA, idle shifts -0.167 and -0.245 mV (-0.19 and -0.19 before). The trim-line caps act only while a line switches, so the rise is most likely the smaller EAOUT caps passing more of each kick from the gate, which no run has yet separated. Top at slow and fast was not run on this attempt. Phase margin 75.8, 77.8 and 79.6 degrees (Vrefp at fast, typ and slow) and 74.2, 75.0 and 75.4 degrees (Vrefn). Trim range at slow 14.79 mV (Vrefp) and 16.09 mV (Vrefn), Vrefn step 0.2596 mV at fast, as before. The caps were not re-sized for the faster loop. With the reference error at fast already the row nearest its limit (0.369 mV, 0.544 mV once before), a rise of 0.07 to 0.1 mV at typ is not worth a figure of the project's own, so the error-amplifier caps went back to 10 pF (Vrefp) and 3.3 plus 5 pF (Vrefn).
 
 2 Layout of the buffer core
 ---------------------------

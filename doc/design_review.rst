@@ -28,8 +28,8 @@ The plan was reviewed before design work. A second review of the plan added five
    * - DR3
      - serious
      - A switched trim cell puts 30 to 120 fC on a capacitive gate, and the slow loop leaves early bits wrong.
-     - A PMOS follower of 1 to 1.25 mA drives the shared gate, and the search settles four cycles per bit (2.14 us to READY). Caps from the trim lines to the gate take back most of the switched cells' charge.
-     - The trim bench steps the code 128, 192, 127, 128, 64 through the level shifters and prints each buffer's error 30 ns after each change: 0.43 and 0.54 steps at typ and 0.67 and 0.77 at fast with the drawn core and the caps from the trim lines to the gate (signoff sim of 50886c5), against a quarter step (trim_settle in signoff/pending). cal_seed prints every strobe of a calibration against the settled value at its codes.
+     - A PMOS follower of 1 to 1.25 mA drives the shared gate, and the search settles four cycles per bit (2.14 us to READY).
+     - The trim bench steps the code 128, 192, 127, 128, 64 through the level shifters and prints each buffer's error 30 ns after each change: 1.57 and 1.55 steps at typ, 1.46 and 1.42 at slow, 1.71 and 1.68 at fast with the drawn core (CI run of 2af94a0), against a quarter step, because the replica carries the gate's blip to the error amplifier (trim_settle in signoff/pending, with three attempts). cal_seed prints every strobe of a calibration against the settled value at its codes, and cal lands within 0.41 step at every corner.
    * - DR4
      - serious
      - The random-code load shifts each output at the sampling instant through a capacitive gate.
