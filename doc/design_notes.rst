@@ -163,7 +163,7 @@ Each failure met on the way is listed below with its cause and fix. Where a bloc
      - Phase 1 is closed from time zero, as in the top bench's load. The operating point now converges by gmin stepping, and the tap error at typ is 2.42 mV (signoff sim, against 2.16 mV before, 10 mV allowed).
    * - The CI run of 364b930 ended after 1454 s with the spec check failed, although three clean-clone runs of the same commit here had ended in SIGNOFF OPEN. The part of its log on record holds only the notes, not the failed item.
      - The likeliest cause is a time-out. signoff gives each bench run one of the 8 cores, but top then runs its four load parts side by side, so from the end of its calibration about 17 simulations shared 8 cores. Here top took 16.5 minutes a corner and cal_seed 17.4 against a limit of 20.
-     - The load cycles are LTE-bound, and ``trtol=25`` cut their CPU time by 40 % for at most 0.007 mV at the sampling instants (one load part at typ, against trtol 7). The calibration runs are bound by the logic's events, so trtol left their 27,201 time points and every strobe the same. They now stop where READY rises (cal runs on to 2.6 us after reset release if READY is late), and cal_seed's settled points run as three decks side by side. A failed ``make check`` now ends by repeating the misses that are not on the pending list.
+     - The load cycles are LTE-bound, and ``trtol=25`` cut their CPU time by 40 % for at most 0.007 mV at the sampling instants (one load part at typ, against trtol 7). The calibration runs are bound by the logic's events, so trtol left their 27,201 time points and every strobe the same. They now stop where READY rises (cal runs on to 2.6 us after reset release if READY is late), and cal_seed's settled points run as three decks side by side. A failed ``make check`` now ends by repeating the misses that are not on the pending list. A CI run of 8509a48 here, with other simulations beside it, still timed out top at all three corners (its calibration runs took 14.6 to 16.7 minutes, then the load parts shared the cores with cal and cal_seed), so the benches off the longest path (trim_drift, model, model_long, offset, logic_flow) now run at nice 10. The CI run of e741fc4 then took about 24 minutes, with top at 13.9 to 14.4 minutes a corner and cal_seed at 14.4.
    * - comparator_noise, attempt 1: the stretch row missed at fast with 0.101 mV (0.091 mV at typ, 0.080 mV at slow, 0.103 mV at fast with the low supply). The mux and precharge NMOS went from 2 um to 4 um: 0.0946 mV at fast, 0.0859 mV at typ and 0.0769 mV at slow (signoff sim).
      - The per-device spectra of the .noise run at fast, integrated from 10 kHz to 10 GHz, put 48 % of the output noise power in the NMOS halves of the four switches in the signal path (XMN_bufp, XMN_bpos, XMN_tgtp, XMN_tneg), 10 % in their PMOS halves, 24 % in op-amp A on VTOP, 10 % in the preamp pair and 3 % in the bias. The switches and the preamp's input capacitance set the input pole, so their noise behaves like kT/C. The wider switches lowered their own noise by only 12 % (35 to 31 uV each) and raised the bandwidth from VBUFP from 43.9 to 56.7 MHz, over which every other source integrates.
      - Not kept. Scratch runs of the comparator alone at fast (input steps of 2 mV, then 20 uV, and 1 uV ramps in both directions) moved the trip point from 5.5 to 14 uV on the Vrefn pair and from 2.5 to 5.5 uV on the Vrefp pair, and 16 of 64 small decisions after a large one came out wrong (none before). Lower switch resistance lets more of the strobe kick, which the preamp sends back to its gates, reach the VRN tap.

@@ -29,7 +29,7 @@ The plan was reviewed before design work. A second review of the plan added five
      - serious
      - A switched trim cell puts 30 to 120 fC on a capacitive gate, and the slow loop leaves early bits wrong.
      - A PMOS follower of 1 to 1.25 mA drives the shared gate, and the search settles four cycles per bit (2.14 us to READY).
-     - The trim bench steps the code 128, 192, 127, 128, 64 through the level shifters and prints each buffer's error 30 ns after each change: 1.57 and 1.55 steps at typ, 1.46 and 1.42 at slow, 1.71 and 1.68 at fast with the drawn core (CI run of 2af94a0), against a quarter step, because the replica carries the gate's blip to the error amplifier (trim_settle in signoff/pending, with three attempts). cal_seed prints every strobe of a calibration against the settled value at its codes, and cal lands within 0.41 step at every corner.
+     - The trim bench steps the code 128, 192, 127, 128, 64 through the level shifters and prints each buffer's error 30 ns after each change: 1.57 and 1.55 steps at typ, 1.46 and 1.42 at slow, 1.71 and 1.68 at fast with the drawn core (CI run of e741fc4), against a quarter step, because the replica carries the gate's blip to the error amplifier (trim_settle in signoff/pending, with three attempts). cal_seed prints every strobe of a calibration against the settled value at its codes, and cal lands within 0.41 step at every corner.
    * - DR4
      - serious
      - The random-code load shifts each output at the sampling instant through a capacitive gate.
@@ -54,12 +54,12 @@ The plan was reviewed before design work. A second review of the plan added five
      - serious
      - CPU time was planned for the top bench alone.
      - cal without the MDAC load; model on 16 forced cycles; faults on short benches.
-     - The whole CI run took about 28 minutes on 8 cores, and scripts/wall_times.py prints every bench's wall time per corner after it. The trim transfer comes from DC sweeps (2 minutes a corner instead of 13). The model bench takes about 1 minute and 2 CPU minutes a corner, model_long about 2 minutes on one thread (signoff sim, design notes section 6).
+     - The whole CI run took about 24 minutes on 8 cores (CI run of e741fc4), with top at 13.9 to 14.4 minutes a corner, cal_seed at 14.4 and cal at 11.9 to 13.0, against the 20-minute limit of a bench run. scripts/wall_times.py prints every bench's wall time per corner after it. The trim transfer comes from DC sweeps (2 minutes a corner instead of 13), the load cycles run at trtol 25, the calibration runs stop where READY rises, and the benches that are not on the longest path run at nice 10. The model bench takes about 1 minute a corner and model_long under 2 (design notes, sections 1 and 6).
    * - DR9
      - moderate
      - A 0.3 mA preamp has 65 uV of noise, three sigma 0.2 mV.
      - A preamp of about 1 mA, powered down after READY.
-     - comparator_noise prints noise_mv at every corner, an estimate from .noise, with the rppd loads' own share.
+     - comparator_noise prints noise_mv at every corner, an estimate from .noise, with the rppd loads' own share: 0.081, 0.072 and 0.090 mV at typ, slow and fast after the input switches were widened and the preamp gates given 0.5 pF each (CI run of e741fc4).
    * - DR10
      - moderate
      - A comparator offset on a buffer that needs +15 mV clips the swapped search at 255.

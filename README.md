@@ -31,25 +31,25 @@ The IP has the ports below. Digital ports are at the VDDD level.
 
 ## 2 Status and results
 
-The datasheet, [doc/datasheet/datasheet.rst](doc/datasheet/datasheet.rst), gives the design, its ports and operation, every row with its figure, corner and view, the drift after calibration, the listed misses, and the typical curves and layout. It is built by `make datasheet` from the sign-off run of 364b930, with the trim and loop curves from `signoff sim` runs of 512b35c, the first commit whose benches write them (same cells at every corner).
+The datasheet, [doc/datasheet/datasheet.rst](doc/datasheet/datasheet.rst), gives the design, its ports and operation, every row with its figure, corner and view, the drift after calibration, the listed misses, and the typical curves and layout. `make datasheet` builds it from a finished sign-off run, and CI builds it after `make check`; the committed copy comes from the CI run of e741fc4 named below.
 
-The whole circuit runs at transistor level and does its job at all three corners: the reference chain, both buffers, 45 level shifters, the calibration comparator, the calibration logic through d_cosim and the MDAC load. The buffer core is drawn (doc/refbuf_core_layout.png), passes KLayout DRC and netgen LVS in `signoff run signoff/refbuf_core.toml`, and its extraction stands in both buffers. After calibration Vrefp - Vrefn stays within 0.270 mV (typ), 0.163 mV (slow) and 0.368 mV (fast) of 1.000 V at all 64 sampling instants (0.49 mV allowed). The references are read where phase 2 starts to fall, because the reference switches of the load push their own channel charge back into VREFP and VREFN during the edge.
+The whole circuit runs at transistor level and does its job at all three corners: the reference chain, both buffers, 45 level shifters, the calibration comparator, the calibration logic through d_cosim and the MDAC load. The buffer core is drawn (doc/refbuf_core_layout.png), passes KLayout DRC and netgen LVS in `signoff run signoff/refbuf_core.toml`, and its extraction stands in both buffers. After calibration Vrefp - Vrefn stays within 0.272 mV (typ), 0.168 mV (slow) and 0.369 mV (fast) of 1.000 V at all 64 sampling instants (0.49 mV allowed). The references are read where phase 2 starts to fall, because the reference switches of the load push their own channel charge back into VREFP and VREFN during the edge.
 
-The table below is spec/table.md of `signoff run signoff/refdrive.toml` in CI on a clean clone of commit 57bb395, which ended in SIGNOFF OPEN with every failure on the pending list. The commits after it change the documents, the crossing script, and the way the command benches read their supply (from signoff's environment instead of the locked corner list, which gives the same values at the three corners); CI on a clean clone of the last of them gave the same table. The comparator's input switches and gate caps changed after that (Design notes, section 1), which meets the comparator noise stretch row at every corner: 0.0895 mV at fast, 0.0810 mV at typ and 0.0723 mV at slow (signoff sim), with cal at fast unchanged.
+The table below is spec/table.md of `signoff run signoff/refdrive.toml` in CI on a clean clone of commit e741fc4, which ended in SIGNOFF OPEN with every failure on the pending list (refbuf_core: SIGNOFF PASS; faults: 3 of 3 caught). The commits after it change only documents.
 
-The rows of top, cal, cal_seed, trim, trim_carry, trim_drift, vrefp_loop and vrefn_loop simulate the extracted refbuf_core in both buffers (Magic's netlist with its parallel fingers merged, which the same run checks against the schematic by LVS) and every other block from its schematic. signoff's status column says "on the schematic" for every row, because every bench holds schematic blocks. The offset rows stay on the schematic core, as the specification asks, and chain, r2_taps, opamp_a_loop and comparator_noise hold no core.
+The rows of top, cal, cal_seed, trim, trim_carry, trim_drift, model, model_long, vrefp_loop and vrefn_loop simulate the extracted refbuf_core in both buffers (Magic's netlist with its parallel fingers merged, which the same run checks against the schematic by LVS) and every other block from its schematic; the two model rows and follower_current_p come from the Verilog-A model and its block runs. signoff's status column says "on the schematic" for every row, because every bench holds schematic blocks. The offset rows stay on the schematic core, as the specification asks, and chain, r2_taps, opamp_a_loop and comparator_noise hold no core.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit at typical: worst \|Vrefp - Vrefn - 1.000 V\| at the sampling instants after calibration | at most 0.49 | 0.27011 | mV | typ | 0.27011 | 0.27011 | met on the schematic |
-| Differential reference error after calibration, every sampling instant over 64 cycles of random codes | at most 0.49 | 0.36764 | mV | fast | 0.16271 | 0.36764 | met on the schematic |
+| Whole circuit at typical: worst \|Vrefp - Vrefn - 1.000 V\| at the sampling instants after calibration | at most 0.49 | 0.27231 | mV | typ | 0.27231 | 0.27231 | met on the schematic |
+| Differential reference error after calibration, every sampling instant over 64 cycles of random codes | at most 0.49 | 0.36857 | mV | fast | 0.16759 | 0.36857 | met on the schematic |
 | Untrimmed Vrefp buffer offset, sigma of 30 mismatch samples at typical | at most 3 | 1.2281 | mV | typ, sigma of 30 samples | 1.2281 | 1.2281 | met on the schematic |
 | Untrimmed Vrefn buffer offset, sigma of 30 mismatch samples at typical | at most 3 | 1.489 | mV | typ, sigma of 30 samples | 1.489 | 1.489 | met on the schematic |
 | Vrefp trim range, the smaller of the spans above and below mid code | at least 16 | 14.788 | mV | slow | 14.788 | 19.789 | missed on the schematic |
 | Vrefp trim step, the largest of the 255 steps | at most 0.25 | 0.23996 | mV | fast | 0.18016 | 0.23996 | met on the schematic |
 | Vrefn trim range, the smaller of the spans above and below mid code | at least 16 | 16.095 | mV | slow | 16.095 | 21.494 | met on the schematic |
 | Vrefn trim step, the largest of the 255 steps | at most 0.25 | 0.25958 | mV | fast | 0.19571 | 0.25958 | missed on the schematic |
-| R2 tap error, worst of the six taps against their ideal levels, under the last-stage load | at most 10 | 2.679 | mV | slow | 2.1557 | 2.679 | met on the schematic |
+| R2 tap error, worst of the six taps against their ideal levels, under the last-stage load | at most 10 | 2.6835 | mV | slow | 2.1546 | 2.6835 | met on the schematic |
 | Phase margin of op-amp A around R1 | at least 60 | 65.242 | deg | fast | 65.242 | 74.903 | met on the schematic |
 | Phase margin of the Vrefp buffer loop | at least 60 | 81.284 | deg | fast | 81.284 | 82.842 | met on the schematic |
 | Phase margin of the Vrefn buffer loop | at least 60 | 79.591 | deg | fast | 79.591 | 80.184 | met on the schematic |
@@ -57,33 +57,34 @@ The rows of top, cal, cal_seed, trim, trim_carry, trim_drift, vrefp_loop and vre
 | Vrefp after calibration against its target, in trim steps at the applied code | at most 1 | 0.4146 | steps | slow | 0.0206 | 0.4146 | met on the schematic |
 | Vrefn after calibration against its target, in trim steps at the applied code | at most 1 | 0.0672 | steps | slow | 0.0262 | 0.0672 | met on the schematic |
 | VDDA supply current, mean over the 64 load cycles | at most 15 | 14.575 | mA | typ | 14.575 | 14.575 | met on the schematic |
-| Settled error at the sampling instant, model against transistors, worst instant | at most 0.15 |  | mV |  |  |  | not measured |
+| Settled error at the sampling instant, model against transistors, worst instant | at most 0.15 | 0.10836 | mV | slow | 0.09874 | 0.10836 | met on the schematic |
 | Failed checks of the self-checking bench around the model, and unknown outputs after reset | at most 0 | 0 | checks | typ | 0 | 0 | met |
-| Worst setup slack of the routed logic at its slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed logic at its slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Routing, antenna and DRC markers of the routed logic | at most 0 |  | markers |  |  |  | not measured |
-| Worst error over 10,000 cycles of random codes, on the model | at most 0.49 |  | mV |  |  |  | not measured (stretch) |
-| Calibration comparator input noise, rms, estimated from .noise | at most 0.1 | 0.10094 | mV | fast | 0.079887 | 0.10094 | missed on the schematic (stretch) |
-| Mean of Vrefp at the sampling instants under random codes against the idle cycles before them | at least -0.02, at most 0.02 | -0.22233 | mV | fast | -0.22233 | -0.19078 | missed on the schematic |
-| Mean of Vrefn at the sampling instants under random codes against the idle cycles before them | at least -0.02, at most 0.02 | -0.27375 | mV | fast | -0.27375 | -0.19489 | missed on the schematic |
+| Worst setup slack of the routed logic at its slow and fast corners | at least 0 | 5.346 | ns | typ | 5.346 | 5.346 | met |
+| Worst hold slack of the routed logic at its slow and fast corners | at least 0 | 0.0958 | ns | typ | 0.0958 | 0.0958 | met |
+| Routing, antenna and DRC markers of the routed logic | at most 0 | 0 | markers | typ | 0 | 0 | met |
+| Worst error over 10,000 cycles of random codes, on the model | at most 0.49 | 0.24639 | mV | fast | 0.09911 | 0.24639 | met on the schematic (stretch) |
+| Calibration comparator input noise, rms, estimated from .noise | at most 0.1 | 0.089512 | mV | fast | 0.072259 | 0.089512 | met on the schematic (stretch) |
+| Mean of Vrefp at the sampling instants under random codes against the idle cycles before them | at least -0.02, at most 0.02 | -0.21811 | mV | fast | -0.21811 | -0.18438 | missed on the schematic |
+| Mean of Vrefn at the sampling instants under random codes against the idle cycles before them | at least -0.02, at most 0.02 | -0.2708 | mV | fast | -0.2708 | -0.19053 | missed on the schematic |
 | Vrefn after calibration on mismatch seed 20, in trim steps at the applied code | at most 1 | 0.24 | steps | typ | 0.24 | 0.24 | met on the schematic |
-| Largest gap between VREFN - VRN at a strobe of the Vrefn searches and its settled value at the same codes | at most 0.25 | 0.2251 | steps | typ | 0.2251 | 0.2251 | met on the schematic |
+| Largest gap between VREFN - VRN at a strobe of the Vrefn searches and its settled value at the same codes | at most 0.25 | 0.2397 | steps | typ | 0.2397 | 0.2397 | met on the schematic |
 | VTOP - VRN, the uncalibrated part of the difference (op-amp A, R1, R3), sigma of 30 mismatch samples | at most 0.15 | 0.14208 | mV | typ, sigma of 30 samples | 0.14208 | 0.14208 | met on the schematic |
 | Vrefp trim, largest carry error of the 15 thermometer carries against the local mean step, 30 mismatch samples | at most 1 | 1.0683 | steps | typ, 3sigma of 30 samples | 0.00081142 | 1.0683 | missed on the schematic |
 | Vrefn trim, largest carry error of the 15 thermometer carries against the local mean step, 30 mismatch samples | at most 1 | 0.95785 | steps | typ, 3sigma of 30 samples | -0.0047216 | 0.95785 | met on the schematic |
 | Trim drift: calibrated at -40 C and read at 85 C with frozen codes, and the reverse, on three sigma of forced offset, at each corner's process and supply | at most 0.49 | 2.3109 | mV | fast | 2.2776 | 2.3109 | missed on the schematic |
+| Vrefp output follower current, from the model's block run at mid code | at least 3.8, at most 4.2 | 4.0266 | mA | typ | 4.0266 | 4.0266 | met on the schematic |
 
 The plot below is Vrefp - Vrefn around the first sampling instants of the first load part and at all 16 of its instants, drawn by `python3 -m refdrive.plot` from the typical top run of the same CI run.
 
 ![Vrefp - Vrefn at the sampling instants, typical corner](doc/top_typ.png)
 
-From the same run, top took 16.5 to 16.7 minutes per corner, cal 13.6 to 14.0, cal_seed 17.4, trim 2.1 to 2.5 and trim_drift 1.1 (scripts/wall_times.py in CI), and the whole CI run about 28 minutes. top also printed the largest kicks (-39.5 and 44.6 mV at fast) and the residues at the sampling instants (-0.41 and -0.39 mV at fast), and drew 14.58 mA at typ. cal landed within 0.41 step (Vrefp) and 0.07 step (Vrefn) at every corner.
+From the same run, top took 13.9 to 14.4 minutes per corner, cal 11.9 to 13.0, cal_seed 14.4, trim 1.8 to 2.0, trim_drift 1.4, model 1.0 to 1.3 and model_long 1.6 to 1.7, logic_flow 2.1 (scripts/wall_times.py in CI), and the whole CI run about 24 minutes on 8 cores. top also printed the largest kicks (-39.7 and 44.7 mV at fast) and the residues at the sampling instants (-0.40 and -0.39 mV at fast), and drew 14.58 mA at typ. cal landed within 0.41 step (Vrefp) and 0.07 step (Vrefn) at every corner, at fast on codes 126.5 (Vrefp) and 127.5 (Vrefn) from 128. `make cal CORNER=fast`, run by hand on 6046d6e (the same buffers, the comparator before its noise change), printed the same codes and READY at 2.136 us after reset release, in 11 minutes.
 
-The calibration logic goes through the stock OpenROAD flow on sg13g2_stdcell (`make logic_flow`, Design notes, section 5). In `signoff sim signoff/refdrive.toml logic_flow` on the files of 55d2e9e it routed 480 cells in a 110 um core with no DRC, antenna or final-report marker, with a worst setup slack of 5.346 ns (slow) and a worst hold slack of 0.096 ns (fast) under the 5 % derate, so the three logic rows are met there. The flow took 1.7 minutes on two cores. IHP's filler for SG13G2 then fills the final GDS, and the platform's KLayout deck, the kit's density deck and its fill tables give no marker on the filled block, so the global density and coverage rules count among the violations (signoff sim of 1039089). The planted logic fault, the half bit dropped from the average, is caught by logic_failures (300 failures) in `signoff run signoff/refdrive.toml --only faults -j 2` on 95745f8.
+The Verilog-A buffer model (model/refbuf.va) takes every parameter from block runs of each buffer at the corner, inside its bench, and agrees with the transistors within 0.099 mV (typ), 0.108 mV (slow) and 0.103 mV (fast) on 16 cycles of the same forced codes (0.15 mV allowed). Alone over 10,000 cycles under a behavioural load it gives 0.099 to 0.246 mV (Design notes, section 6).
 
-The Verilog-A buffer model came after that CI run. Its bench takes every parameter from block runs of each buffer at the corner and runs model and transistors on 16 cycles of the same forced codes. `signoff sim` of the model bench gave agree_mv of 0.101 mV (typ), 0.104 mV (slow) and 0.104 mV (fast) against 0.15 mV, in about a minute per corner, and model_long, the model alone over 10,000 cycles, gave 0.099, 0.132 and 0.247 mV against the 0.49 mV stretch row in about two minutes (doc/design_notes.rst, section 6).
+The calibration logic goes through the stock OpenROAD flow on sg13g2_stdcell (`make logic_flow`, Design notes, section 5): 480 cells in a 110 um core, filled by IHP's filler, with no routing, antenna, final-report, DRC or density marker, a worst setup slack of 5.346 ns (slow) and a worst hold slack of 0.096 ns (fast) under the 5 % derate. The planted faults are the op-amp A Miller cap drawn at 2 pF (caught by pm_opamp_a), the half bit dropped from the logic's average (logic_failures), the Vrefp sink mirror at half its ratio (follower_current_p, from the model's block run) and a replica cell left out of the drawn core (LVS of refbuf_core).
 
-Open in signoff/pending, each with its attempts in doc/design_notes.rst: the Vrefp trim range at slow and the Vrefn step at fast (both buffers give a span at slow of about 62 times the step at fast, where the rows ask for 64), the Vrefp carry error on 30 mismatch samples (1.07 steps against 1), the drift of the calibrated trim from -40 C to 85 C (2.3 mV against 0.49, which needs the temperature-flat coarse trim of the architecture), and the loaded-against-idle shift of each output (about -0.2 mV against 0.02, which both outputs share).
+Open in signoff/pending, each with its attempts in doc/design_notes.rst: the Vrefp trim range at slow and the Vrefn step at fast (both buffers give a span at slow of about 62 times the step at fast, where the rows ask for 64), the Vrefp carry error on 30 mismatch samples (1.07 steps against 1), the drift of the calibrated trim from -40 C to 85 C (2.3 mV against 0.49, which needs the temperature-flat coarse trim of the architecture), the loaded-against-idle shift of each output (about -0.2 mV against 0.02, which both outputs share), and the project's trim settling figure (1.4 to 1.7 steps 30 ns after four units switch, against a quarter step).
 
 ## 3 Tools
 
