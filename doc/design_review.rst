@@ -54,7 +54,7 @@ The plan was reviewed before design work. A second review of the plan added five
      - serious
      - CPU time was planned for the top bench alone.
      - cal without the MDAC load; model on 16 forced cycles; faults on short benches.
-     - The whole CI run took about 24 minutes on 8 cores (CI run of e741fc4), with top at 13.9 to 14.4 minutes a corner, cal_seed at 14.4 and cal at 11.9 to 13.0, against the 20-minute limit of a bench run. scripts/wall_times.py prints every bench's wall time per corner after it. The trim transfer comes from DC sweeps (2 minutes a corner instead of 13), the load cycles run at trtol 25, the calibration runs stop where READY rises, and the benches that are not on the longest path run at nice 10. The model bench takes about 1 minute a corner and model_long under 2 (design notes, sections 1 and 6).
+     - The whole CI run took about 24 minutes on 8 cores (CI run of e741fc4), with top at 13.9 to 14.4 minutes a corner, cal_seed at 14.4 and cal at 11.9 to 13.0, against the 20-minute limit of a bench run. The same work took about 29 minutes in the CI run of 0de8e5f (top 17.6 to 18.1 minutes, cal 15.8 to 16.8, cal_seed 16.2), which leaves the whole-circuit runs about 2 minutes of margin on a slower machine. scripts/wall_times.py prints every bench's wall time per corner after it. The trim transfer comes from DC sweeps (2 minutes a corner instead of 13), the load cycles run at trtol 25, the calibration runs stop where READY rises, and the benches that are not on the longest path run at nice 10. The model bench takes about 1 minute a corner and model_long under 2 (design notes, sections 1 and 6).
    * - DR9
      - moderate
      - A 0.3 mA preamp has 65 uV of noise, three sigma 0.2 mV.

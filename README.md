@@ -78,7 +78,7 @@ The plot below is Vrefp - Vrefn around the first sampling instants of the first 
 
 ![Vrefp - Vrefn at the sampling instants, typical corner](doc/top_typ.png)
 
-From the same run, top took 13.9 to 14.4 minutes per corner, cal 11.9 to 13.0, cal_seed 14.4, trim 1.8 to 2.0, trim_drift 1.4, model 1.0 to 1.3 and model_long 1.6 to 1.7, logic_flow 2.1 (scripts/wall_times.py in CI), and the whole CI run about 24 minutes on 8 cores. top also printed the largest kicks (-39.7 and 44.7 mV at fast) and the residues at the sampling instants (-0.40 and -0.39 mV at fast), and drew 14.58 mA at typ. cal landed within 0.41 step (Vrefp) and 0.07 step (Vrefn) at every corner, at fast on codes 126.5 (Vrefp) and 127.5 (Vrefn) from 128. `make cal CORNER=fast`, run by hand on 6046d6e (the same buffers, the comparator before its noise change), printed the same codes and READY at 2.136 us after reset release, in 11 minutes.
+From the same run, top took 13.9 to 14.4 minutes per corner, cal 11.9 to 13.0, cal_seed 14.4, trim 1.8 to 2.0, trim_drift 1.4, model 1.0 to 1.3 and model_long 1.6 to 1.7, logic_flow 2.1 (scripts/wall_times.py in CI), and the whole CI run about 24 minutes on 8 cores. CI on a clean clone of 0de8e5f, which differs only in documents, gave the same table, SIGNOFF OPEN and exit 0, but took about 29 minutes, with top at 17.6 to 18.1 minutes a corner, cal at 15.8 to 16.8 and cal_seed at 16.2, so the machine's own speed moves the longest runs by about a quarter against their 20-minute limit. top also printed the largest kicks (-39.7 and 44.7 mV at fast) and the residues at the sampling instants (-0.40 and -0.39 mV at fast), and drew 14.58 mA at typ. cal landed within 0.41 step (Vrefp) and 0.07 step (Vrefn) at every corner, at fast on codes 126.5 (Vrefp) and 127.5 (Vrefn) from 128. `make cal CORNER=fast`, run by hand on 6046d6e (the same buffers, the comparator before its noise change), printed the same codes and READY at 2.136 us after reset release, in 11 minutes.
 
 The Verilog-A buffer model (model/refbuf.va) takes every parameter from block runs of each buffer at the corner, inside its bench, and agrees with the transistors within 0.099 mV (typ), 0.108 mV (slow) and 0.103 mV (fast) on 16 cycles of the same forced codes (0.15 mV allowed). Alone over 10,000 cycles under a behavioural load it gives 0.099 to 0.246 mV (Design notes, section 6).
 
