@@ -17,9 +17,13 @@ def corners():
     return {entry["name"]: entry for entry in tomllib.loads(LIMITS.read_text())["corner"]}
 
 
+def spice():
+    """The [spice] section that signoff applies, so that own runs use the same."""
+    return tomllib.loads(CONFIG.read_text())["spice"]
+
+
 def options():
-    """The simulator options that signoff applies, so that own runs use the same."""
-    return tomllib.loads(CONFIG.read_text())["spice"]["options"]
+    return spice()["options"]
 
 
 def header(name, seed=None):
@@ -50,7 +54,7 @@ def environment():
 def spiceinit(folder):
     """ngspice start-up file in a run folder: the kit's OSDI models and one thread."""
     osdi = sorted((PDK / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))
-    osdi += [ROOT / path for path in tomllib.loads(CONFIG.read_text())["spice"].get("osdi", [])]
+    osdi += [ROOT / path for path in spice().get("osdi", [])]
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10", *(f"osdi {path}" for path in osdi)]
     Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
 
