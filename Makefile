@@ -7,13 +7,21 @@ RUN     ?= build/signoff/refdrive
 CURVES  ?=
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim osdi sizing gds extracted sim cal test check layout logic_flow crossings model datasheet clean
+.PHONY: all packages cosim osdi sizing gds extracted sim cal test check layout logic_flow crossings model datasheet clean
 
 all: cosim
 
 # ----------------------------------------------------------------------------
 # Build
 # ----------------------------------------------------------------------------
+
+# Python packages, installed again whenever requirements.txt changes
+packages: build/packages.stamp
+
+build/packages.stamp: requirements.txt
+	$(PYTHON) -m pip install -r requirements.txt
+	@mkdir -p build
+	@touch $@
 
 cosim: build/cosim/refdrive_cal.so
 
@@ -26,10 +34,10 @@ build/model/refbuf.osdi: model/refbuf.va
 	@mkdir -p build/model
 	openvaf model/refbuf.va -o $@
 
-sizing:
+sizing: packages
 	$(PYTHON) scripts/sizing.py --corner $(CORNER)
 
-gds:
+gds: packages
 	$(PYTHON) scripts/layout_refbuf_core.py --out build/layout/refbuf_core.gds
 
 # Magic's netlist of the drawn core, then its fingers merged for the benches
@@ -41,23 +49,23 @@ extracted: gds
 # Simulation
 # ----------------------------------------------------------------------------
 
-sim: cosim osdi extracted
+sim: packages cosim osdi extracted
 	$(PYTHON) -m refdrive.top --corner $(CORNER) --plot build/run/top/$(CORNER)/sampling.png
 	@echo "plot: build/run/top/$(CORNER)/sampling.png"
 
-cal: cosim osdi extracted
+cal: packages cosim osdi extracted
 	$(PYTHON) -m refdrive.cal --corner $(CORNER)
 
 # ----------------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------------
 
-test:
+test: packages
 	$(PYTHON) -m pytest -q
 
 # A failed run ends by repeating its misses that signoff/pending does not hold, so
 # that they stand in the last lines of the log.
-check: cosim osdi extracted test
+check: packages cosim osdi extracted test
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 	  log=build/$$(basename $$config .toml).signoff.log; \
@@ -77,15 +85,15 @@ layout: gds
 	signoff run signoff/refbuf_core.toml
 
 # Calibration logic through the stock OpenROAD flow, in build/logic_flow
-logic_flow:
+logic_flow: packages
 	$(PYTHON) scripts/logic_flow.py
 
 # Short benches at the crossings of the ranges, once, outside CI
-crossings: cosim osdi extracted
+crossings: packages cosim osdi extracted
 	bash scripts/crossings.sh
 
 # Verilog-A buffer model, its parameters from block runs at CORNER
-model: osdi extracted
+model: packages osdi extracted
 	$(PYTHON) -m refdrive.model --corner $(CORNER)
 
 # ----------------------------------------------------------------------------
@@ -94,7 +102,7 @@ model: osdi extracted
 
 # From a finished sign-off run (RUN). CURVES names other runs for the trim and
 # loop curves where RUN's benches did not write them.
-datasheet:
+datasheet: packages
 	$(PYTHON) scripts/datasheet.py --run $(RUN) $(if $(CURVES),--curves $(CURVES))
 
 clean:

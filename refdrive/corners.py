@@ -60,7 +60,7 @@ def spiceinit(folder):
 
 
 def ngspice(deck, folder):
-    """Run a deck in batch mode in its folder. Returns the log text; raises on any error line."""
+    """Run a deck in batch mode in its folder. Returns the log text; raises on any error line or a transient operating point."""
     folder = Path(folder)
     if not (folder / ".spiceinit").exists() and "SPICE_USERINIT_DIR" not in os.environ:
         spiceinit(folder)
@@ -70,6 +70,12 @@ def ngspice(deck, folder):
     (folder / (Path(deck).stem + ".log")).write_text(log)
     bad = [line for line in log.splitlines()
            if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower() or "simulation(s) aborted" in line.lower()]
+
+    # A transient operating point is rejected. ngspice takes it only after Newton,
+    # gmin and source stepping have failed, and it leaves latches metastable.
+    if "transient op started" in log.lower():
+        bad.append("the operating point did not converge, and ngspice fell back to a transient operating point")
+
     if done.returncode or bad:
         raise RuntimeError(f"ngspice failed on {deck}: {(bad or ['exit code %d' % done.returncode])[0]}")
     return log

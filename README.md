@@ -23,8 +23,8 @@ The IP has the ports below. Digital ports are at the VDDD level.
 | VDDD | supply | 1.2 V (1.08 to 1.32 V) | logic and level-shifter inputs |
 | VREF_IN | in | 1.2 V | bandgap reference, 1 kOhm source |
 | IBIAS | in | 10 uA into the pin | bias of every amplifier and sink |
-| CLK, RST_N | in | 100 MHz, active-low reset | calibration clock and start |
-| READY | out | high after calibration | the ADC may close its MDAC reference switches only while READY is high; its MDAC clocks may run before, with every reference switch open |
+| CLK, RST_N | in | 100 MHz, active-low reset | calibration clock and start. The ADC must open its reference switches before RST_N falls, because a reset while running returns both codes to 128, a step of up to about 4.5 mV at the outputs. |
+| READY | out | high after calibration | the ADC may close its MDAC reference switches only while READY is high. Its MDAC clocks may run before, with every reference switch open. The next stage must sample before phase 2 starts to fall, where the top testbench reads the references, because the reference switches of the load push their own channel charge back into VREFP and VREFN during the edge. |
 | VREFP, VREFN | out | 1.5 V, 0.5 V | MDAC references, 20 pF cap_cmim each |
 | VC1P, VCM, VC1N | out | 1.125, 1.0, 0.875 V | 1.5-bit comparator and CMFB levels (R3) |
 | VL3[5:0] | out | 0.625, 0.75, 0.875, 1.125, 1.25, 1.375 V | 3-bit stage levels (R2) |
@@ -88,7 +88,7 @@ Open in signoff/pending, each with its attempts in doc/design_notes.rst: the Vre
 
 ## 3 Tools
 
-The project needs ngspice with the IHP SG13G2 kit under $PDK_ROOT, Verilator and Icarus Verilog, KLayout, Magic and netgen for the drawn core, OpenVAF for the Verilog-A model, OpenROAD-flow-scripts in $FLOW_HOME with its ihp-sg13g2 platform for the logic, Python 3 with spicelib, numpy, matplotlib, gdstk and pytest, and `signoff`, the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice with the IHP SG13G2 kit under $PDK_ROOT, Verilator and Icarus Verilog, KLayout, Magic and netgen for the drawn core, OpenVAF for the Verilog-A model, OpenROAD-flow-scripts in $FLOW_HOME with its ihp-sg13g2 platform for the logic, Python 3 with the packages of requirements.txt, which every make target that runs Python installs first, and `signoff`, the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## 4 Commands
 
@@ -97,7 +97,7 @@ The two commands below set up a fresh machine and do the job.
 | Command | What it does |
 |---|---|
 | `make sim` | the whole circuit at CORNER=typ with the drawn core: calibration from reset, then 64 cycles under the MDAC load, with a PNG of Vrefp - Vrefn around the sampling instants |
-| `make check` | builds the d_cosim library and the Verilog-A model, draws and extracts the buffer core, runs pytest, then `signoff run` on every configuration in signoff/, then prints the wall times and signoff/pending |
+| `make check` | installs the Python packages, builds the d_cosim library and the Verilog-A model, draws and extracts the buffer core, runs pytest, then `signoff run` on every configuration in signoff/, then prints the wall times and signoff/pending |
 
 Further targets are listed below.
 
