@@ -12,6 +12,7 @@ Untrimmed buffer offsets at code 128
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ_mismatch
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../circuits/bias.sp
+.include ../circuits/k_lock.sp
 .include ../circuits/opamp_a.sp
 .include ../circuits/divider_r1.sp
 .include ../circuits/divider_r2.sp

@@ -11,6 +11,7 @@ R2 taps under the 3-bit stage load
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 
 .include ../circuits/bias.sp
+.include ../circuits/k_lock.sp
 .include ../circuits/opamp_a.sp
 .include ../circuits/divider_r1.sp
 .include ../circuits/divider_r2.sp
@@ -29,7 +30,7 @@ RREF    vref_src vref_in 1k
 * ----------------------------------------------------------------------------
 * Reference chain
 * ----------------------------------------------------------------------------
-XBIAS   vdda 0 ibias ib_opa ib_refp ib_refn ib_cmp bias
+XBIAS   vdda 0 ibias ib_opa ib_refp ib_refn ib_cmp ib_lock bias
 XOPA    vdda 0 ib_opa vref_in fb vtop opamp_a
 XR1     vtop fb 0 divider_r1
 XR2     vtop 0 vl3_0 vl3_1 vl3_2 vl3_3 vl3_4 vl3_5 divider_r2
@@ -39,6 +40,11 @@ XR3     vtop 0 vc1p vcm vc1n vrn divider_r3
 XPREFP  ib_refp ib_refp vdda vdda sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XPREFN  ib_refn ib_refn vdda vdda sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XPCMP   ib_cmp  ib_cmp  vdda vdda sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* k-locked sink bias on VTOP, its outputs into the buffers' sink diodes
+Xlock   vdda 0 ib_lock vtop lockg lockg lockn lockn isp isn k_lock
+XNsp    isp isp 0 0 sg13_hv_nmos w=20u l=4u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XNsn    isn isn 0 0 sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
 * VTOP loads
 * Vrefp error amplifier gate and a connected comparator input, estimated

@@ -12,6 +12,7 @@ Trim transfer of both buffers and bit settling through the level shifters
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../circuits/bias.sp
+.include ../circuits/k_lock.sp
 .include ../circuits/opamp_a.sp
 .include ../circuits/divider_r1.sp
 .include ../circuits/divider_r2.sp
@@ -156,7 +157,7 @@ Rbiasdc  vdda ibiasdc 10meg
 Vcodedc  codedc 0 128
 Vhalfdc  halfdc 0 0
 
-Xbiasdc  vdda 0 ibiasdc ibopadc ibrefpdc ibrefndc ibcmpdc bias
+Xbiasdc  vdda 0 ibiasdc ibopadc ibrefpdc ibrefndc ibcmpdc iblockdc bias
 Xopadc   vdda 0 ibopadc vrefdc fbdc vtopdc opamp_a
 Xr1dc    vtopdc fbdc 0 divider_r1
 Xr2dc    vtopdc 0 l30dc l31dc l32dc l33dc l34dc l35dc divider_r2
@@ -165,9 +166,10 @@ XPcmpdc  ibcmpdc ibcmpdc vdda vdda sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p
 
 XLpdc    codedc halfdc tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 bp0 bp1 bp2 bp3 hp trim_lines
 XLndc    codedc halfdc tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14 bn0 bn1 bn2 bn3 hn trim_lines
-Xrefpdc  vdda 0 ibrefpdc vtopdc reppdc reppdc vrefpdc
+Xlockdc  vdda 0 iblockdc vtopdc lockgdc lockgdc lockndc lockndc ispdc isndc k_lock
+Xrefpdc  vdda 0 ibrefpdc ispdc vtopdc reppdc reppdc vrefpdc
 + tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 bp0 bp1 bp2 bp3 hp refbuf_p
-Xrefndc  vdda 0 ibrefndc vrndc repndc repndc vrefndc
+Xrefndc  vdda 0 ibrefndc isndc vrndc repndc repndc vrefndc
 + tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14 bn0 bn1 bn2 bn3 hn refbuf_n
 
 .control

@@ -10,6 +10,7 @@ Trim carries of both buffers under mismatch
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ_mismatch
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ_mismatch
 .include ../circuits/bias.sp
+.include ../circuits/k_lock.sp
 .include ../circuits/opamp_a.sp
 .include ../circuits/divider_r1.sp
 .include ../circuits/divider_r2.sp
@@ -34,16 +35,17 @@ Rbias   vdda ibias       10meg
 * ----------------------------------------------------------------------------
 * Reference chain and buffers
 * ----------------------------------------------------------------------------
-Xbias   vdda 0 ibias ib_opa ib_refp ib_refn ib_cmp bias
+Xbias   vdda 0 ibias ib_opa ib_refp ib_refn ib_cmp ib_lock bias
 Xopa    vdda 0 ib_opa vref_in fb vtop opamp_a
 Xr1     vtop fb 0 divider_r1
 Xr2     vtop 0 vl3_0 vl3_1 vl3_2 vl3_3 vl3_4 vl3_5 divider_r2
 Xr3     vtop 0 vc1p vcm vc1n vrn divider_r3
 XPcmp   ib_cmp ib_cmp vdda vdda sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-Xrefbuf_p vdda 0 ib_refp vtop repp repp vrefp
+Xlock   vdda 0 ib_lock vtop lockg lockg lockn lockn isp isn k_lock
+Xrefbuf_p vdda 0 ib_refp isp vtop repp repp vrefp
 + tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 bp0 bp1 bp2 bp3 hp refbuf_p
-Xrefbuf_n vdda 0 ib_refn vrn repn repn vrefn
+Xrefbuf_n vdda 0 ib_refn isn vrn repn repn vrefn
 + tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14 bn0 bn1 bn2 bn3 hn refbuf_n
 
 * ----------------------------------------------------------------------------

@@ -11,6 +11,7 @@ Vrefn buffer loop gain
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 
 .include ../circuits/bias.sp
+.include ../circuits/k_lock.sp
 .include ../circuits/opamp_a.sp
 .include ../circuits/divider_r1.sp
 .include ../circuits/divider_r2.sp
@@ -33,7 +34,7 @@ RREF    vref_src vref_in  1k
 * ----------------------------------------------------------------------------
 * Reference chain
 * ----------------------------------------------------------------------------
-XBIAS   vdda 0 ibias ib_opa ib_refp ib_refn ib_cmp bias
+XBIAS   vdda 0 ibias ib_opa ib_refp ib_refn ib_cmp ib_lock bias
 XOPA    vdda 0 ib_opa vref_in fb_a vtop opamp_a
 XR1     vtop fb_a 0 divider_r1
 XR2     vtop 0 vl3_0 vl3_1 vl3_2 vl3_3 vl3_4 vl3_5 divider_r2
@@ -42,6 +43,10 @@ XR3     vtop 0 vc1p vcm vc1n vrn divider_r3
 * other bias consumers
 XPREFP  ib_refp ib_refp vdda vdda sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XPCMP   ib_cmp  ib_cmp  vdda vdda sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* k-locked sink bias, its Vrefp output into that buffer's sink diode
+Xlock   vdda 0 ib_lock vtop lockg lockg lockn lockn isp isn k_lock
+XNsp    isp isp 0 0 sg13_hv_nmos w=20u l=4u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
 * VTOP loads, Vrefp error amplifier and comparator input, estimated
 XCEA    vtop 0 cap_cmim w=36.5u l=36.5u
@@ -55,7 +60,7 @@ XCWN    vrn  0 cparasitic c=80f
 * ----------------------------------------------------------------------------
 * Vrefn buffer at code 128
 * ----------------------------------------------------------------------------
-XBUF    vdda_n 0 ib_refn vrn fb rep out
+XBUF    vdda_n 0 ib_refn isn vrn fb rep out
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 h refbuf_n
 
 * trim lines, level-shifter outputs

@@ -11,6 +11,7 @@ Vrefp buffer loop
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 
 .include ../circuits/bias.sp
+.include ../circuits/k_lock.sp
 .include ../circuits/opamp_a.sp
 .include ../circuits/divider_r1.sp
 .include ../circuits/divider_r2.sp
@@ -32,7 +33,7 @@ RREF    vref_src vref_in 1k
 *-----------------------------------------------------------------------
 * Reference chain
 *-----------------------------------------------------------------------
-XBIAS   vdda 0 ibias ib_opa ib_refp ib_refn ib_cmp bias
+XBIAS   vdda 0 ibias ib_opa ib_refp ib_refn ib_cmp ib_lock bias
 XOPA    vdda 0 ib_opa vref_in inn_a vtop opamp_a
 XR1     vtop inn_a 0 divider_r1
 XR2     vtop 0 vl3_0 vl3_1 vl3_2 vl3_3 vl3_4 vl3_5 divider_r2
@@ -41,6 +42,10 @@ XR3     vtop 0 vc1p vcm vc1n vrn divider_r3
 * Other bias consumers
 XPREFN  ib_refn ib_refn vdda vdda sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XPCMP   ib_cmp  ib_cmp  vdda vdda sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* k-locked sink bias, its Vrefn output into that buffer's sink diode
+Xlock   vdda 0 ib_lock vtop lockg lockg lockn lockn isp isn k_lock
+XNsn    isn isn 0 0 sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
 * VTOP and VRN loads besides the buffer, estimated
 * Comparator input on VTOP, Vrefn error amplifier gate and comparator input on VRN
@@ -52,7 +57,7 @@ XCCMPN  vrn  0 cap_cmim w=25.8u l=25.8u
 *-----------------------------------------------------------------------
 * Buffer at code 128
 *-----------------------------------------------------------------------
-XBUF    vdda_buf 0 ib_refp vtop fb rep vrefp
+XBUF    vdda_buf 0 ib_refp isp vtop fb rep vrefp
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 h refbuf_p
 XCWP    vrefp 0 cparasitic c=200f
 

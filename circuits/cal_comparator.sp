@@ -77,11 +77,14 @@ XMN_park_inn INN   PD    VSS   VSS   sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.1
 * ----------------------------------------------------------------------------
 * Preamp
 * ----------------------------------------------------------------------------
-* bias mirror, 10 uA in, 1 mA tail
+* bias mirror, 10 uA in, 0.5 mA tail
+* The tail was 1 mA until the calibration had to fit 15 mA with the k-locked
+* bias. The pair carries a tenth of the input noise, so halving it costs
+* little, and the loads double to keep the output common mode.
 XMP_ibsw    IB    PD    BIASP VDDA  sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMP_diode   BIASP BIASP VDDA  VDDA  sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMP_bpoff   BIASP PDB   VDDA  VDDA  sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMP_tail    TAIL  BIASP VDDA  VDDA  sg13_hv_pmos w=400u l=1u ng=100 as=77.2p ad=76p ps=446.6u pd=438u
+XMP_tail    TAIL  BIASP VDDA  VDDA  sg13_hv_pmos w=200u l=1u ng=50 as=39.2p ad=38p ps=227.6u pd=219u
 
 * input caps
 * 0.5 pF on each gate bounds the noise that the switches leave there and takes
@@ -95,12 +98,12 @@ XMP_inp     PREN  INP   TAIL  TAIL  sg13_hv_pmos w=320u l=0.4u ng=16 as=61.2p ad
 XMP_inn     PREP  INN   TAIL  TAIL  sg13_hv_pmos w=320u l=0.4u ng=16 as=61.2p ad=54.4p ps=366.1u pd=325.4u
 
 * loads and band limit
-* 14 um of rppd (1.9 kOhm) lifts the output common mode to 0.95 V (1.02 V at
-* slow), which gives the StrongARM's NMOS inputs their drive. The cap is cut to
-* match, so the bandwidth stays near 39 MHz and noise_mv below its 12 um value.
-XR_loadp    PREP  VSS   VSS   rppd w=2u l=14u
-XR_loadn    PREN  VSS   VSS   rppd w=2u l=14u
-XC_band     PREP  PREN  cap_cmim w=17.2u l=17.2u
+* 28.5 um of rppd (3.8 kOhm) lifts the output common mode to 0.95 V, which
+* gives the StrongARM's NMOS inputs their drive. The cap is cut to match, so
+* the bandwidth stays near 37 MHz at typ.
+XR_loadp    PREP  VSS   VSS   rppd w=2u l=28.5u
+XR_loadn    PREN  VSS   VSS   rppd w=2u l=28.5u
+XC_band     PREP  PREN  cap_cmim w=12.2u l=12.2u
 
 * ----------------------------------------------------------------------------
 * StrongARM latch

@@ -1,7 +1,7 @@
 * ============================================================================
 * refbuf_n.sp -- Vrefn buffer around the shared replica core
 * ============================================================================
-.subckt refbuf_n VDDA VSS IB VIN FB REP OUT
+.subckt refbuf_n VDDA VSS IB BS VIN FB REP OUT
 + T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 B0 B1 B2 B3 H
 
 * ----------------------------------------------------------------------------
@@ -10,12 +10,9 @@
 * PMOS diode on the bias block's 10 uA sink
 XMB     IB    IB    VDDA  VDDA  sg13_hv_pmos w=4u    l=2u   ng=1   as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* sink gate line
-* The diode is two fingers of the sink unit, fed 6.5 units (65 uA) for about
-* 5.2 mA in the follower. The Vrefn follower runs 30 % above the Vrefp one,
-* because it settles its kick more slowly at the same density and holds the
-* smaller trim range.
-XMsf    BS    IB    VDDA  VDDA  sg13_hv_pmos w=26u   l=2u   ng=5   as=5.62p ad=5.62p ps=32.4u pd=32.4u
+* Sink diode
+* Two fingers of the sink unit on the k-locked current into BS, so that the
+* follower runs at 80 times it, as in the Vrefp buffer.
 XMsd    BS    BS    VSS   VSS   sg13_hv_nmos w=20u   l=2u   ng=2   as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
 * ----------------------------------------------------------------------------
@@ -24,11 +21,13 @@ XMsd    BS    BS    VSS   VSS   sg13_hv_nmos w=20u   l=2u   ng=2   as=6.8p ad=3.
 * FB on the inverting input: a higher EAOUT lifts VG and REP.
 XEA     VDDA  VSS   IB    VIN   FB    EAOUT ea_vrefn
 
-* dominant pole, 3.3 pF and 5 pF
+* dominant pole, 3.3 pF and 10 pF
 * The second capacitor holds EAOUT against the kick that the driver's Cgs
-* brings back from the follower gate.
+* brings back from the follower gate. At 5 pF the Vrefn residue at the fast
+* corner was a fifth larger once the k-locked bias had lowered the follower
+* current there.
 XCc     EAOUT VSS   cap_cmim w=46.9u l=46.9u
-XCe     EAOUT VSS   cap_cmim w=57.7u l=57.7u
+XCe     EAOUT VSS   cap_cmim w=81.6u l=81.6u
 
 * ----------------------------------------------------------------------------
 * Gate driver
@@ -39,11 +38,12 @@ XCe     EAOUT VSS   cap_cmim w=57.7u l=57.7u
 * 0.15 V.
 XMdrv   VSS   EAOUT VG    VG    sg13_hv_pmos w=1000u l=0.4u ng=100 as=193p ad=190p ps=1059u pd=1038u
 
-* source, 100 units for 1 mA
+* source, 150 units for 1.5 mA
 * The gate has no capacitor of its own, so that the Cgs charge of each kick
-* returns within the phase. Runs of 1 to 2.5 mA here left the Vrefn error at
-* the sampling instant unchanged, so the current went to the follower.
-XMdb    VG    IB    VDDA  VDDA  sg13_hv_pmos w=400u  l=2u   ng=100 as=77.2p ad=76p ps=446.6u pd=438u
+* returns within the phase. Under the k-locked bias the follower runs at about
+* 3.5 mA at the fast corner, and there the gate's undershoot after each kick
+* set the Vrefn residue: 1.5 mA halved it against 1 mA (short load runs).
+XMdb    VG    IB    VDDA  VDDA  sg13_hv_pmos w=600u  l=2u   ng=150 as=115.2p ad=114p ps=665.6u pd=657u
 
 * ----------------------------------------------------------------------------
 * Core

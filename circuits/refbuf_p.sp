@@ -1,7 +1,7 @@
 * ============================================================================
 * refbuf_p.sp -- Vrefp buffer with replica loop
 * ============================================================================
-.subckt refbuf_p VDDA VSS IB VIN FB REP OUT
+.subckt refbuf_p VDDA VSS IB NB VIN FB REP OUT
 + T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 B0 B1 B2 B3 H
 
 * ----------------------------------------------------------------------------
@@ -11,12 +11,12 @@
 * holds its current with the 0.43 V that the slow corner leaves above VG.
 XMB     IB    IB    VDDA  VDDA  sg13_hv_pmos w=20u   l=1u ng=4   as=5.3p    ad=3.8p    ps=32.12u pd=21.52u
 
-* The sink mirror is 4.8 times the bias, for about 4.0 mA in the follower. The
-* bias block's sink, this mirror and the sinks all sit at a higher Vds than
-* their diodes, which adds about 4 %. The Vrefp follower runs below the Vrefn
-* one, because its code-0 step at fast is the one near the trim row.
-XMBS    NB    IB    VDDA  VDDA  sg13_hv_pmos w=96u   l=1u ng=20  as=19.7p   ad=18.2p   ps=114.2u pd=103.6u
+* error amplifier bias
 XMBE    IBEA  IB    VDDA  VDDA  sg13_hv_pmos w=40u   l=1u ng=8   as=9.1p    ad=7.6p    ps=53.64u pd=43.04u
+
+* Sink diode, one finger of the sink unit on the k-locked current into NB, so
+* that the follower runs at 80 times it. The sinks sit at a higher Vds than
+* the diode, which adds about 4 %.
 XMNB    NB    NB    VSS   VSS   sg13_hv_nmos w=20u   l=4u ng=1   as=6.8p    ad=6.8p    ps=40.68u pd=40.68u
 
 * ----------------------------------------------------------------------------

@@ -10,19 +10,21 @@
 + PRE SEL SWAP STB PD CMP
 
 * bias and reference chain
-Xbias     VDDA VSS IBIAS IB_OPA IB_REFP IB_REFN IB_CMP bias
+Xbias     VDDA VSS IBIAS IB_OPA IB_REFP IB_REFN IB_CMP IB_LOCK bias
 Xopamp_a  VDDA VSS IB_OPA VREF_IN FB VTOP opamp_a
 Xr1       VTOP FB VSS divider_r1
 Xr2       VTOP VSS VL3_0 VL3_1 VL3_2 VL3_3 VL3_4 VL3_5 divider_r2
 Xr3       VTOP VSS VC1P VCM VC1N VRN divider_r3
 
-* buffers
+* buffers and their k-locked sink bias
+Xlock     VDDA VSS IB_LOCK VTOP LOCKG LOCKG LOCKN LOCKN ISP ISN k_lock
+
 * The replica feedback leaves each buffer and returns on FB, so that the loop
 * benches can open it. Here it is a wire.
-Xrefbuf_p VDDA VSS IB_REFP VTOP REPP REPP VREFP
+Xrefbuf_p VDDA VSS IB_REFP ISP VTOP REPP REPP VREFP
 + TRIMBP0 TRIMBP1 TRIMBP2 TRIMBP3 TRIMBP4 TRIMBP5 TRIMBP6 TRIMBP7 TRIMBP8 TRIMBP9
 + TRIMBP10 TRIMBP11 TRIMBP12 TRIMBP13 TRIMBP14 TRIMBP15 TRIMBP16 TRIMBP17 TRIMBP18 TRIMBP19 refbuf_p
-Xrefbuf_n VDDA VSS IB_REFN VRN REPN REPN VREFN
+Xrefbuf_n VDDA VSS IB_REFN ISN VRN REPN REPN VREFN
 + TRIMBN0 TRIMBN1 TRIMBN2 TRIMBN3 TRIMBN4 TRIMBN5 TRIMBN6 TRIMBN7 TRIMBN8 TRIMBN9
 + TRIMBN10 TRIMBN11 TRIMBN12 TRIMBN13 TRIMBN14 TRIMBN15 TRIMBN16 TRIMBN17 TRIMBN18 TRIMBN19 refbuf_n
 

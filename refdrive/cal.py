@@ -13,7 +13,8 @@ from refdrive import bench, measure
 # where READY rises.
 STOP = bench.RESET_RELEASE + 2.6e-6
 CHUNKS = 3                                  # decks of settled points run side by side
-SAVED = ["v(vrefp)", "v(vrefn)", "v(xdut.vtop)", "v(xdut.vrn)", "v(stb)", "v(sel)", "v(ready)"] + [f"v({line})" for line in bench.TRIMS]
+SAVED = (["v(vrefp)", "v(vrefn)", "v(xdut.vtop)", "v(xdut.vrn)", "v(stb)", "v(sel)", "v(ready)", "i(vvdda)"]
+         + [f"v({line})" for line in bench.TRIMS])
 
 
 def transient(setting, seed=None):
@@ -99,6 +100,10 @@ def main():
     if not len(ready):
         raise measure.MeasureError("READY never rose")
     end = time[-1:]
+
+    # supply with the comparator on, from reset release to READY
+    searching = (time >= bench.RESET_RELEASE) & (time <= ready[0])
+    idd = -np.trapezoid(waves["i(vvdda)"][searching], time[searching]) / (time[searching][-1] - time[searching][0])
     final = {name: int(measure.sample(time, waves[f"v({name})"], end)[0] > half) for name in bench.TRIMS}
     codes = {side: bench.code_of(side, final) for side in "pn"}
 
@@ -128,6 +133,7 @@ def main():
 
     print(f"ready_us = {(ready[0] - bench.RESET_RELEASE) * 1e6:.4f}")
     print(f"strobes = {len(strobes)}")
+    print(f"idd_ma = {idd * 1e3:.4f}")
     for index, side in enumerate("pn"):
         code, half_bit = codes[side]
         print(f"code_{side} before = 128 after = {code} half = {half_bit}")

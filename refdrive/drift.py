@@ -76,17 +76,18 @@ def deck(setting, polarity):
 {setting.netlist()}
 {bench.supplies(setting)}
 * reference chain
-Xbias     vdda 0 ibias ib_opa ib_refp ib_refn ib_cmp bias
+Xbias     vdda 0 ibias ib_opa ib_refp ib_refn ib_cmp ib_lock bias
 Xopamp_a  vdda 0 ib_opa vref_in fb vtop opamp_a
 Xr1       vtop fb 0 divider_r1
 Xr2       vtop 0 vl3_0 vl3_1 vl3_2 vl3_3 vl3_4 vl3_5 divider_r2
 Xr3       vtop 0 vc1p vcm vc1n vrn divider_r3
 
-* buffers behind their forced input offsets
+* buffers behind their forced input offsets, on the k-locked sink bias
+Xlock     vdda 0 ib_lock vtop lockg lockg lockn lockn isp isn k_lock
 Voffset_p vinp vtop {offset_p:.6g}
 Voffset_n vinn vrn {offset_n:.6g}
-Xrefbuf_p vdda 0 ib_refp vinp repp repp vrefp {trims['p']} refbuf_p
-Xrefbuf_n vdda 0 ib_refn vinn repn repn vrefn {trims['n']} refbuf_n
+Xrefbuf_p vdda 0 ib_refp isp vinp repp repp vrefp {trims['p']} refbuf_p
+Xrefbuf_n vdda 0 ib_refn isn vinn repn repn vrefn {trims['n']} refbuf_n
 
 * trim lines
 {trim_sources(setting, "p")}

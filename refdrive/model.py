@@ -32,6 +32,9 @@ INPUTS = {"p": ("vtop", 1.5, 100.0), "n": ("vrn", 0.5, 1.5e3)}     # node, level
 SINKS = {"p": [f"xmso{k}" for k in range(8)], "n": ["xmso"]}
 SUBCIRCUITS = {"p": "refbuf_p", "n": "refbuf_n"}
 BIAS_PINS = {"p": "ib_refp", "n": "ib_refn"}
+SINK_PINS = {"p": "isp", "n": "isn"}
+SINK_DIODES = {"p": "sg13_hv_nmos w=20u l=4u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u",
+               "n": "sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u"}
 
 # Block run stimuli
 PROBE = 50e-6                     # DC load step at the output, for gm + gmb
@@ -76,11 +79,19 @@ def inputs(sides="pn"):
 
 
 def bias_block(used):
-    """The bias block, with each branch that no buffer here takes ending in a PMOS diode."""
-    lines = ["* bias block", "Xbias vdda 0 ibias ib_opa ib_refp ib_refn ib_cmp bias"]
+    """The bias block and the k-locked sink bias on VTOP, with each branch that no buffer here
+    takes ending in a diode of its own kind."""
+    lines = ["* bias block", "Xbias vdda 0 ibias ib_opa ib_refp ib_refn ib_cmp ib_lock bias"]
     for pin in ("ib_opa", "ib_refp", "ib_refn", "ib_cmp"):
         if pin not in used:
             lines.append(f"XPd_{pin} {pin} {pin} vdda vdda sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u")
+    # The lock's string would draw 14 uA through the 100 Ohm of the VTOP source, 1.4 mV that the
+    # model's input does not see, so the lock takes a VTOP of its own.
+    lines += ["* k-locked sink bias", "Vtop_lock vtop_lock_src 0 1.5", "Rtop_lock vtop_lock_src vtop_lock 100",
+              "Xlock vdda 0 ib_lock vtop_lock lockg lockg lockn lockn isp isn k_lock"]
+    for side, pin in SINK_PINS.items():
+        if BIAS_PINS[side] not in used:
+            lines.append(f"XNd_{pin} {pin} {pin} 0 0 {SINK_DIODES[side]}")
     return "\n".join(lines) + "\n"
 
 
@@ -152,7 +163,7 @@ def block_deck(setting, side):
 {bias_block([BIAS_PINS[side]])}
 {inputs(side)}
 * buffer at mid code, its feedback wire opened by the injection sources
-Xbuf vdda 0 {BIAS_PINS[side]} {node} fb rep out {' '.join(lines_of(side))} {SUBCIRCUITS[side]}
+Xbuf vdda 0 {BIAS_PINS[side]} {SINK_PINS[side]} {node} fb rep out {' '.join(lines_of(side))} {SUBCIRCUITS[side]}
 XCw_out out 0 cparasitic c=200f
 Vinj fb rep dc 0 ac 0
 Iinj 0 rep dc 0 ac 0
@@ -406,7 +417,7 @@ def transistors(setting):
     buffers = [setting.netlist(), f".include {TRIM_LINES}", supplies(setting), bias_block(["ib_refp", "ib_refn"])]
     for side in "pn":
         node = INPUTS[side][0]
-        buffers.append(f"X{SUBCIRCUITS[side]} vdda 0 {BIAS_PINS[side]} {node} rep{side} rep{side} vref{side} "
+        buffers.append(f"X{SUBCIRCUITS[side]} vdda 0 {BIAS_PINS[side]} {SINK_PINS[side]} {node} rep{side} rep{side} vref{side} "
                        f"{' '.join(lines_of(side))} {SUBCIRCUITS[side]}")
         buffers.append(f"XCw_vref{side} vref{side} 0 cparasitic c=200f")
         buffers.append(trim_lines(side, *CODES[side]))
