@@ -7,7 +7,7 @@ RUN     ?= build/signoff/refdrive
 CURVES  ?=
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all packages cosim osdi sizing gds extracted sim cal test check layout logic_flow crossings model datasheet clean
+.PHONY: all packages cosim osdi sizing lock_sweep gds extracted sim cal test check layout logic_flow crossings model datasheet clean
 
 all: cosim
 
@@ -36,6 +36,10 @@ build/model/refbuf.osdi: model/refbuf.va
 
 sizing: packages
 	$(PYTHON) scripts/sizing.py --corner $(CORNER)
+
+# Kit DC sweep of the lock pair and the follower, the source of the lock's tap ratio
+lock_sweep: packages
+	$(PYTHON) scripts/lock_sweep.py
 
 gds: packages
 	$(PYTHON) scripts/layout_refbuf_core.py --out build/layout/refbuf_core.gds

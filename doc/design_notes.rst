@@ -203,6 +203,27 @@ Each failure met on the way is listed below with its cause and fix. Where a bloc
    * - Trim settling, attempt 3: attempt 2 with 3.3 pF straight on the Vrefp EAOUT (from 10 pF) and the Vrefn EAOUT on its 5 pF alone (the 3.3 pF beside it removed). Unity-gain crossing at typ 14.3 MHz (Vrefp, from 7.0) and 15.7 MHz (Vrefn, from 9.9). The trim bench left 0.19 and 0.34 steps at typ, 0.31 and 0.36 at slow and 0.29 and 0.31 at fast.
      - The residue of attempt 2 is a short impulse into the loop, and its tail 30 ns later falls with a faster crossing. The caps were sized with the slower loop, and they now over-compensate the turn-on of four units, which leaves the worst figure at typ and slow (Vrefn 0.051 and 0.046 mV). The Vrefp turn-off at fast gives 0.046 mV. Only Vrefp at typ reaches a quarter step.
      - Not kept. top at typ gave an error of 0.365 mV (0.49 allowed, 0.27 to 0.30 mV before), supply 14.58 mA, idle shifts -0.167 and -0.245 mV (-0.19 and -0.19 before). The trim-line caps act only while a line switches, so the rise is most likely the smaller EAOUT caps passing more of each kick from the gate, which no run has yet separated. Top at slow and fast was not run on this attempt. Phase margin 75.8, 77.8 and 79.6 degrees (Vrefp at fast, typ and slow) and 74.2, 75.0 and 75.4 degrees (Vrefn). Trim range at slow 14.79 mV (Vrefp) and 16.09 mV (Vrefn), Vrefn step 0.2596 mV at fast, as before. The caps were not re-sized for the faster loop. With the reference error at fast already the row nearest its limit (0.369 mV, 0.544 mV once before), a rise of 0.07 to 0.1 mV at typ is not worth a figure of the project's own, so the error-amplifier caps went back to 10 pF (Vrefp) and 3.3 plus 5 pF (Vrefn).
+   * - The Vrefn follower's extra 30 % of current was cut (5.2 to 4.0 mA) ahead of the k-locked bias, to pay for the lock. top at typ then drew 13.24 mA and gave 0.340 mV, and top at fast 0.456 mV against 0.369 mV before (signoff sim).
+     - The Vrefn follower settles its kick more slowly than the Vrefp one at the same current, and its residue at fast rose from -0.39 to -0.53 mV.
+     - Kept as the named cut, with the Vrefn gate driver raised once the lock had landed (below).
+   * - The trim bench with the k-locked bias first gave an untrimmed Vrefn 78 mV off and steps of up to 5.5 mV.
+     - The buffers' new sink-current port was a net of its own, so neither sink diode received the lock's current and the sinks ran from their junction leakage.
+     - The port is the sink diode's own net (NB in refbuf_p, BS in refbuf_n).
+   * - Lock, first cut with NMOS pairs in the current loop: its operating point at slow converged only through the transient fallback.
+     - A large current pulls the pair sources low enough to turn both NMOS pairs of the current loop off, which leaves a second state with the current at the rail.
+     - PMOS pairs on a PMOS tail, which stay on when SA and SB fall, and a second stage at the load's density. The operating point converges at every corner, and the start-up bench ramps VDDA from zero.
+   * - The model bench with the lock gave agree_mv of 1.43 mV at typ.
+     - The lock's reference string drew 14 uA through the 100 Ohm of the block runs' ideal VTOP source, 1.4 mV that the model's input does not see. In the analog top op-amp A drives VTOP.
+     - The lock takes a VTOP source of its own in the model bench: agree_mv 0.055 mV at typ.
+   * - top at fast with the first cut of the lock (both followers at the lock's current, about 3.5 mA at fast, gate drivers of 1.25 and 1.0 mA, pair of 30 and 60 fingers): 0.582 mV against 0.49, and 14.69 mA at typ (signoff sim).
+     - Under the lock k is flat, so gm + gmb at the fast corner falls with the current. The Vrefn gate overshoots by about 15 mV at each kick and then undershoots by about 3 mV, and the output is still in that undershoot at the sampling instant (residue -0.61 mV).
+     - Attempts on scratch load runs at fast (the buffers with the lock under the MDAC load, and top's first two load parts rerun with the changed circuits, which gave 0.582 mV on the landed circuits): Vrefn follower 25 % higher (residues -0.35 and -0.43 mV on the short run), a 5 pF gate capacitor (-0.56 and -0.69, worse), the driver at 500 um (worse) and 2000 um (-0.30 and -0.36) with 10 pF on EAOUT, 10 pF on EAOUT alone (-0.35 and -0.42), the driver at 1.5 mA with it (-0.20 and -0.22, top parts 0.349 mV) and at 2 mA (-0.14). Kept: 1.5 mA and 10 pF. Vrefp driver currents of 1.0 and 0.75 mA moved the Vrefp residue from -0.28 to -0.05 and +0.47 mV, and the worst difference rose to 0.49 and 0.69 mV, so the Vrefp driver stays at 1.25 mA.
+   * - With the Vrefn driver at 1.5 mA the calibration would draw about 15.7 mA at typ (top at typ 14.69 mA plus the comparator).
+     - The lock adds its pair and its currents rise at typ, while the preamp takes 1 mA during the searches.
+     - The Vrefp copy of the lock current is 15 % smaller (k near 102 mV, range 17.0 mV), the pair shrinks to 18 and 36 fingers on three sink fingers each, and the preamp tail halves to 0.5 mA with its loads doubled (noise_mv 0.0857 mV at fast against 0.0895). top at typ 14.24 mA and 0.223 mV, top at fast 0.385 mV, cal at typ 14.79 mA (signoff sim).
+   * - cal_seed after the lock: cal_seed_strobe_n 0.79 step against 0.25, and Vrefp 0.21 mV (2.2 steps of its local step) off its target.
+     - The lock's devices changed the mismatch draws of seed 20. Its comparator offset is now 4.3 mV, so both searches of each buffer pass through 64-code moves, and the strobe after such a move sees the trim settling of trim_settle. The swapped searches cancel an offset only as far as the trim is linear, and across plus and minus 4 mV the ln W law is not. A DC run of the preamp on 30 seeds gives an offset sigma of 2.7 mV (3.1 mV with the comparator of the last landing), where the plan assumed 0.5 mV.
+     - Open (cal_seed_strobe_n in signoff/pending). The calibration yield work takes the comparator offset and a settle cycle more for thermometer bits.
 
 2 Layout of the buffer core
 ---------------------------
@@ -280,36 +301,32 @@ Magic extracts one device for every finger, because each gate stripe between two
 3 Trim drift over temperature
 -----------------------------
 
-A part calibrates at start-up and then holds its codes over the whole temperature range. The trim_drift bench calibrates both buffers at -40 C by operating points, freezes the codes, and reads the differential error at 85 C, and then runs the reverse order. A forced offset in series with each buffer input stands for a part at three sigma on the difference (2.1 sigma on each buffer, of opposite sign, so +2.58 mV on Vrefp and -3.13 mV on Vrefn from the offset sigmas of 1.23 and 1.49 mV), and the mirrored polarity runs as well. The table below gives its figures for the present circuits with the drawn core, from ``signoff sim`` of commit a5a5d3f at each corner's process and supply.
+A part calibrates at start-up and then holds its codes over the whole temperature range. The trim_drift bench calibrates both buffers at -40 C by operating points, freezes the codes, and reads the differential error at 85 C, and then runs the reverse order. A forced offset in series with each buffer input stands for a part at three sigma on the difference (2.1 sigma on each buffer, of opposite sign, so +2.73 mV on Vrefp and -2.39 mV on Vrefn from the offset sigmas of 1.30 and 1.14 mV of signoff sim of a403f49), and the mirrored polarity runs as well.
+
+The width trim is worth k = I/(gm + gmb) of the output follower per unit of ln W. At a fixed current k grew 1.40 times from -40 C to 85 C, so a correction made cold was 40 % wrong hot, and the row gave 2.28 to 2.31 mV against 0.49 mV with the core of the last landing (CI run of e741fc4). The k-locked bias of section 7 holds k flat instead, so the correction made at one end holds at the other. The table below gives the worst drift of the difference at each corner's process and supply, from signoff sim of commit 58c-lock (the committed lock with the offset sigmas above).
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 21 21 21 21
+   :widths: 25 25 25 25
 
    * - Corner
-     - Cold to hot, forced (mV)
-     - Cold to hot, mirrored (mV)
-     - Hot to cold, forced (mV)
-     - Hot to cold, mirrored (mV)
+     - Cold to hot, worst (mV)
+     - Hot to cold, worst (mV)
+     - Row figure (mV)
    * - typ
-     - -2.28
-     - 2.25
-     - 1.65
-     - -1.58
+     - -0.022
+     - -0.029
+     - 0.029
    * - slow
-     - -2.29
-     - 2.07
-     - 1.67
-     - -1.59
+     - -0.075
+     - 0.069
+     - 0.075
    * - fast
-     - -2.31
-     - 2.21
-     - 1.66
-     - -1.52
+     - 0.027
+     - -0.121
+     - 0.121
 
-The width trim's weight follows I/(gm + gmb), which at a fixed current grows 1.40 times from -40 C to 85 C, so a correction C calibrated cold leaves 0.40 C at 85 C and one calibrated hot leaves 0.29 C at -40 C. The corrections of the two buffers add on the difference, so the row holds only if 0.40 times three sigma of the difference stays below 0.49 mV. That is an untrimmed sigma of about 0.29 mV per buffer, against the 1.08 and 0.95 mV that the replica and follower of refbuf_core give alone. Their area would have to grow more than tenfold, and a longer follower rings at each kick (section 1).
-
-A smaller untrimmed offset cannot meet the row. The three attempts of section 1 took it from 4.45 to 4.13 mV at typ on the schematic core of the last landing, whose finger-count offset added to the correction. With the single-finger core and the drawn core in the benches it is 2.28 mV at typ, 2.29 mV at slow and 2.31 mV at fast. The way on is the temperature-flat coarse trim of the architecture. An rppd tap at each error-amplifier input, chosen by the same search, takes the bulk of the correction as a resistor ratio, which does not drift, and the width matrix takes only the remainder. With a coarse step of 0.5 mV the width matrix corrects at most 0.25 mV per buffer, which drifts by 0.1 mV.
+What remains is the half-step quantization of each search and the small change of k with the lock's own offsets, which do not drift. The coarse trim by rppd taps, planned for a drift of this kind, is not needed.
 
 4 Crossings
 -----------
@@ -519,4 +536,4 @@ Benches share no results, so model_long repeats the block runs of its corner. It
      - 114, 118
      - 117, 122
 
-The planted fault sink_mirror (tests/faults/sink_mirror.patch) draws the Vrefp sink mirror 48 um wide instead of 96 um. The block run then reads a sink current of 2.08 mA, and the own row follower_current_p (3.8 to 4.2 mA at typ, on the model bench's sink_p_ma) fails, while the model still agrees with the transistors (agree_mv 0.079 mV), as it takes its parameters from the faulty circuit. The figures come from ``signoff sim`` of the model bench at typ on a patched copy.
+The planted fault sink_mirror (tests/faults/sink_mirror.patch) draws the Vrefp sink diode 40 um wide instead of 20 um, which halves the ratio of the sink mirror that copies the k-locked current. The own row follower_current_p (3.58 to 3.95 mA at typ, 5 % either side of the 3.76 mA of signoff sim of a403f49, on the model bench's sink_p_ma) must fail. With the first cut of the mirror (48 um instead of 96 um of the PMOS mirror that the lock replaced) the block run read 2.08 mA and the model still agreed with the transistors (agree_mv 0.079 mV), as it takes its parameters from the faulty circuit.

@@ -10,8 +10,8 @@ from refdrive import bench, measure
 # samples at typ, signoff sim of the offset bench). 2.1 sigma on each buffer, of
 # opposite sign, gives three sigma on the difference, since the two offsets are
 # independent. Both constants must follow every change of the buffers.
-SIGMA_P  = 1.23e-3
-SIGMA_N  = 1.49e-3
+SIGMA_P  = 1.30e-3
+SIGMA_N  = 1.14e-3
 FORCED   = 2.1
 OFFSETS  = {"forced": (FORCED * SIGMA_P, -FORCED * SIGMA_N), "mirrored": (-FORCED * SIGMA_P, FORCED * SIGMA_N)}
 

@@ -38,14 +38,15 @@ TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", 
 VALUES_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 STATUS = re.compile(r"(met|missed|not measured)(?: on the (?:schematic|extracted layout|layout|model))?( \(stretch\))?")
 LIMIT = re.compile(r"(?:at least ([^\s,]+))?(?:, )?(?:at most ([^\s,]+))?")
+WHERE = re.compile(r"(?P<corner>\w+)(?P<changes>(?: [A-Za-z_]\w*=\S+)*)(?: sample (?P<sample>\d+))?(?:, (?P<statistic>.+))?")
 
 # Netlist of each bench. Every bench that holds refbuf_core simulates its
 # extraction in both buffers, except offset, which keeps the schematic core.
 VIEWS = {
-    "extracted core": ["top", "cal", "cal_seed", "trim", "trim_carry", "trim_drift", "vrefp_loop", "vrefn_loop"],
+    "extracted core": ["top", "cal", "cal_seed", "trim", "trim_carry", "trim_drift", "supply", "vrefp_loop", "vrefn_loop"],
     "model and extracted core": ["model"],
     "model": ["model_long"],
-    "schematic": ["offset", "chain", "r2_taps", "opamp_a_loop", "comparator_noise"],
+    "schematic": ["offset", "chain", "r2_taps", "opamp_a_loop", "comparator_noise", "k_lock", "k_lock_loop"],
     "RTL": ["logic_sim"],
     "routed logic": ["logic_flow"],
 }
@@ -57,6 +58,9 @@ DRIFT_NAMES = [
     "drift_hot_to_cold_forced_mv", "drift_hot_to_cold_mirrored_mv",
     "drift_error_mv",
 ]
+SHIFT_NAMES = ["shift_p_mv", "shift_n_mv", "shift_difference_mv"]
+SHIFT_ROWS = ["idle_shift_p", "idle_shift_n"]
+SUPPLY_KINDS = {"load": "over the load cycles", "cal": "during calibration", "held": "at code 128 with the comparator off"}
 LOOPS = [("opamp_a_loop", "Op-amp A around R1"), ("vrefp_loop", "Vrefp buffer"), ("vrefn_loop", "Vrefn buffer")]
 
 
@@ -94,6 +98,36 @@ def number(text, what):
     return value
 
 
+def place(where, source="values.csv"):
+    """Corner, temperature and the rest of a Where such as 'typ', 'typ temp=-40' or 'typ, sigma of 30 samples'."""
+    match = WHERE.fullmatch(where)
+    if not match or match["corner"] not in CORNERS:
+        raise DatasheetError(f"{source}: {where!r} is no corner of {', '.join(CORNERS)} with its conditions")
+    changes = {}
+    for change in match["changes"].split():
+        name, _, value = change.partition("=")
+        changes[name] = number(value, f"{source}, {where!r}")
+    return SimpleNamespace(corner=match["corner"], temp=changes.pop("temp", None), changes=changes,
+                           sample=match["sample"], statistic=match["statistic"])
+
+
+def conditions(spot):
+    """The conditions of a place beyond its corner, as the text gives them."""
+    parts = [f"{spot.temp:g} C"] if spot.temp is not None else []
+    parts += [f"{name}={value:g}" for name, value in spot.changes.items()]
+    if spot.sample is not None:
+        parts.append(f"sample {spot.sample}")
+    return ", ".join(parts)
+
+
+def where_text(where):
+    if not where:
+        return ""
+    spot = place(where)
+    extra = conditions(spot)
+    return spot.corner + (f" at {extra}" if extra else "") + (f", {spot.statistic}" if spot.statistic else "")
+
+
 def parse_table(text, source="table.md"):
     """Rows of signoff's spec/table.md as dicts of its columns, with Worst, Least and Greatest as floats or None."""
     lines = [line for line in text.splitlines() if line.strip()]
@@ -124,9 +158,7 @@ def parse_table(text, source="table.md"):
         match = LIMIT.fullmatch(row["Limit"])
         if not row["Limit"] or not match or not any(match.groups()):
             raise DatasheetError(f"{where}: limit {row['Limit']!r} is not 'at least' or 'at most'")
-        for bound in match.groups():
-            if bound is not None:
-                number(bound, where)
+        row["min"], row["max"] = (number(bound, where) if bound is not None else None for bound in match.groups())
         status = STATUS.fullmatch(row["Status"])
         if not status:
             raise DatasheetError(f"{where}: status {row['Status']!r} is not one that signoff writes")
@@ -136,6 +168,8 @@ def parse_table(text, source="table.md"):
         measured = row["result"] != "not measured"
         if measured != (row["Worst"] is not None) or measured != bool(row["Where"]):
             raise DatasheetError(f"{where}: status {row['Status']!r} does not fit its figure and corner")
+        if measured:
+            place(row["Where"], where)
         rows.append(row)
     return rows
 
@@ -150,6 +184,7 @@ def parse_values(text, source="values.csv"):
     for index, cells in enumerate(reader, start=2):
         if len(cells) != len(VALUES_COLUMNS) or not all(cells[:4]):
             raise DatasheetError(f"{source}, line {index}: {cells} is not a whole line")
+        place(cells[1], f"{source}, line {index}")
         values.append((cells[0], cells[1], number(cells[2], f"{source}, line {index}"), cells[3]))
     if not values:
         raise DatasheetError(f"{source} holds no figures")
@@ -422,30 +457,56 @@ def listed(run):
     return {row["name"] for row in run.rows if any(fnmatch.fnmatch(row["name"], item) for item in items)}
 
 
+def margin(row, value):
+    """Distance of a figure from the nearer limit of its row, negative beyond it."""
+    below = value - row["min"] if row["min"] is not None else np.inf
+    above = row["max"] - value if row["max"] is not None else np.inf
+    return min(below, above)
+
+
+def worst_of(row, found):
+    """The (value, place) of found that lies nearest a limit of the row or furthest beyond it."""
+    return min(found, key=lambda item: margin(row, item[0]))
+
+
 def rows_table(run):
     pending = listed(run)
     body = []
     for row in run.rows:
         status = row["result"] + (" (stretch)" if row["stretch"] else "") + (", listed" if row["name"] in pending else "")
         figure = figure_text(row["Worst"]) if row["Worst"] is not None else "none"
-        body.append([row["name"], row["Row"], row["Limit"], figure, row["Unit"], row["Where"] or "none", row["view"], status])
+        body.append([row["name"], row["Row"], row["Limit"], figure, row["Unit"], where_text(row["Where"]) or "none",
+                     row["view"], status])
     return list_table(["Name", "Row", "Limit", "Figure", "Unit", "Corner", "View", "Status"], body,
                       [14, 34, 10, 8, 6, 10, 9, 9])
 
 
-def corner_table(run):
+def corner_figures(run):
+    """{row: {corner: [(value, place)]}} of every figure that is no sample statistic."""
     names = {row["name"] for row in run.rows}
     found = {}
-    for name, where, value, unit in run.values:
+    for name, where, value, _ in run.values:
         if name not in names:
             raise DatasheetError(f"values.csv names a row {name} that the table does not hold")
-        if where in CORNERS:
-            found.setdefault(name, {})[where] = (value, unit)
+        spot = place(where)
+        if spot.sample is None and spot.statistic is None:
+            found.setdefault(name, {}).setdefault(spot.corner, []).append((value, spot))
+    return found
+
+
+def corner_table(run):
+    found = corner_figures(run)
     body = []
     for row in run.rows:
         figures = found.get(row["name"], {})
-        if set(figures) == set(CORNERS):
-            body.append([row["name"]] + [figure_text(figures[corner][0]) for corner in CORNERS] + [row["Unit"]])
+        if set(figures) != set(CORNERS):
+            continue
+        cells = []
+        for corner in CORNERS:
+            value, spot = worst_of(row, figures[corner])
+            extra = conditions(spot)
+            cells.append(figure_text(value) + (f" at {extra}" if extra else ""))
+        body.append([row["name"]] + cells + [row["Unit"]])
     if not body:
         raise DatasheetError("values.csv holds no row at all three corners")
     return list_table(["Name"] + list(CORNERS) + ["Unit"], body, [30, 16, 16, 16, 12])
@@ -460,23 +521,144 @@ def corners_table(run):
     return list_table(["Corner", "MOS", "VDDA", "VDDD", "Temperature", "Passives"], body, [12, 10, 12, 12, 16, 38])
 
 
+def bench_log(run, bench, corner, names):
+    """The figures that a command bench printed at a corner, every one of names among them."""
+    source = need(run.bench(bench, corner) / "command.log", f"the {bench} log at {corner}")
+    printed = printed_figures(source.read_text(), source)
+    missing = [name for name in names if name not in printed]
+    if missing:
+        raise DatasheetError(f"{source} does not print {', '.join(missing)}")
+    return printed
+
+
+def value_at(run, name, corner, temp=None):
+    """The worst figure of a row at a corner, or at one temperature of its at-row."""
+    row = next((row for row in run.rows if row["name"] == name), None)
+    if row is None:
+        raise DatasheetError(f"the run's table holds no row {name}")
+    found = [(value, spot) for value, spot in corner_figures(run).get(name, {}).get(corner, []) if spot.temp == temp]
+    if not found:
+        at = f" at {temp:g} C" if temp is not None else ""
+        raise DatasheetError(f"values.csv holds no figure of row {name} at {corner}{at}")
+    return worst_of(row, found)[0]
+
+
+def temperatures(run, name):
+    spec = next((spec for spec in run.config.specs if spec["name"] == name), None)
+    temps = (spec or {}).get("at", {}).get("temp")
+    if not temps:
+        raise DatasheetError(f"the configuration gives row {name} no temperatures to run at")
+    return [float(temp) for temp in temps]
+
+
 def drift_figures(run):
-    figures = {}
-    for corner in CORNERS:
-        source = need(run.bench("trim_drift", corner) / "command.log", "the trim_drift log")
-        printed = printed_figures(source.read_text(), source)
-        missing = [name for name in DRIFT_NAMES if name not in printed]
-        if missing:
-            raise DatasheetError(f"{source} does not print {', '.join(missing)}")
-        figures[corner] = printed
-    return figures
+    return {corner: bench_log(run, "trim_drift", corner, DRIFT_NAMES) for corner in CORNERS}
 
 
 def drift_table(figures):
-    body = [[corner] + [f"{figures[corner][name]:.2f}" for name in DRIFT_NAMES[2:]] for corner in CORNERS]
+    body = [[corner] + [f"{figures[corner][name]:.3f}" for name in DRIFT_NAMES[2:]] for corner in CORNERS]
     return list_table(["Corner", "Cold to hot, forced (mV)", "Cold to hot, mirrored (mV)", "Hot to cold, forced (mV)",
                        "Hot to cold, mirrored (mV)", "Row figure (mV)"], body, [12, 18, 18, 18, 18, 16])
 
+
+def drift_text(run, figures):
+    corner = max(CORNERS, key=lambda name: abs(figures[name]["drift_error_mv"]))
+    worst = abs(figures[corner]["drift_error_mv"])
+    limit = limit_of(run, "trim_drift", "max")
+    text = f"The worst error at the far temperature is {worst:.3f} mV, at {corner}, against the {limit:g} mV of row trim_drift"
+    if worst <= limit:
+        return text + (", so on the three-sigma offsets of the bench a correction made at one temperature end holds at "
+                       "the other within that figure.")
+    return text + (", which it exceeds. An application that needs the full accuracy over temperature must calibrate "
+                   "again after the die temperature has moved.")
+
+
+# ----------------------------------------------------------------------------
+# Supply and idle shift
+# ----------------------------------------------------------------------------
+
+def supply_figures(run):
+    """(kind, corner, temperature, mA) of the top bench at every corner, the calibration at typ and the supply bench at its temperatures."""
+    temps = temperatures(run, "supply_temp")
+    found = []
+    for corner in CORNERS:
+        own = float(run.config.corners[corner]["temp"])
+        found.append(("load", corner, own, bench_log(run, "top", corner, ["idd_ma"])["idd_ma"]))
+        if corner == "typ":
+            found.append(("cal", corner, own, value_at(run, "cal_supply", corner)))
+        found += [("held", corner, temp, value_at(run, "supply_temp", corner, temp)) for temp in temps]
+    return found
+
+
+def supply_table(run, figures):
+    temps = temperatures(run, "supply_temp")
+    header = ["Corner", "Load cycles (mA)", "Calibration (mA)"] + [f"Code 128 at {temp:g} C (mA)" for temp in temps]
+    body = []
+    for corner in CORNERS:
+        own = {kind: value for kind, name, _, value in figures if name == corner and kind != "held"}
+        held = {temp: value for kind, name, temp, value in figures if name == corner and kind == "held"}
+        body.append([f"{corner} ({run.config.corners[corner]['temp']} C)", f"{own['load']:.2f}",
+                     f"{own['cal']:.2f}" if "cal" in own else "not judged"] + [f"{held[temp]:.2f}" for temp in temps])
+    return list_table(header, body, [16, 18, 18] + [24] * len(temps))
+
+
+def supply_text(run, figures):
+    kind, corner, temp, value = max(figures, key=lambda figure: figure[3])
+    setting = run.config.corners[corner]
+    text = (f"The largest current in the table is {value:.2f} mA, drawn {SUPPLY_KINDS[kind]} at the {corner} corner "
+            f"({setting['process']} MOS, {setting['vdd']} V) and {temp:g} C.")
+    cold, hot = min(temperatures(run, "supply_temp")), max(temperatures(run, "supply_temp"))
+    held = {(name, temp): value for kind, name, temp, value in figures if kind == "held"}
+    if all(held[corner, cold] > held[corner, hot] for corner in CORNERS):
+        text += (f" At every corner the current at {cold:g} C exceeds that at {hot:g} C, because the lock raises the "
+                 f"follower currents when cold.")
+    return text
+
+
+def supply_temp_text(run):
+    ends = " and ".join(f"{temp:g} C" for temp in temperatures(run, "supply_temp"))
+    spec = next(spec for spec in run.config.specs if spec["name"] == "supply_temp")
+    if spec.get("stretch"):
+        return f"Row supply_temp prints the supply bench at {ends} as a stretch row, which gates nothing."
+    return f"Row supply_temp holds the supply bench at {ends} to at most {limit_of(run, 'supply_temp', 'max'):g} mA."
+
+
+def shift_figures(run):
+    return {corner: bench_log(run, "top", corner, SHIFT_NAMES) for corner in CORNERS}
+
+
+def shift_table(figures):
+    body = [[corner] + [f"{figures[corner][name]:+.3f}" for name in SHIFT_NAMES] for corner in CORNERS]
+    return list_table(["Corner", "Vrefp (mV)", "Vrefn (mV)", "Vrefp - Vrefn (mV)"], body, [16, 28, 28, 28])
+
+
+def shift_text(run, figures):
+    outputs = [figures[corner][name] for corner in CORNERS for name in SHIFT_NAMES[:2]]
+    difference = max(abs(figures[corner]["shift_difference_mv"]) for corner in CORNERS)
+    text = f"Here each output moves by {min(outputs):+.3f} to {max(outputs):+.3f} mV"
+    if difference <= 0.25 * min(abs(value) for value in outputs):
+        text += f", and the difference by far less, at most {difference:.3f} mV."
+    else:
+        text += f", and the difference by up to {difference:.3f} mV."
+
+    by_name = {row["name"]: row for row in run.rows}
+    specs = {spec["name"]: spec for spec in run.config.specs}
+    missing = [name for name in SHIFT_ROWS if name not in by_name or name not in specs]
+    if missing:
+        raise DatasheetError(f"the run holds no row {', '.join(missing)}")
+    rows = [by_name[name] for name in SHIFT_ROWS]
+    if all(row["result"] == "met" for row in rows):
+        return text + f" Rows {' and '.join(SHIFT_ROWS)} hold each output to its limit ({rows[0]['Limit']} mV)."
+    if all(specs[name].get("out_of_reach") for name in SHIFT_ROWS):
+        return text + (f" Rows {' and '.join(SHIFT_ROWS)} hold each output by itself to {rows[0]['Limit']} mV, which "
+                       f"this arrangement does not reach, and the configuration records both as out of reach.")
+    return text + (f" Rows {' and '.join(SHIFT_ROWS)} hold each output by itself to {rows[0]['Limit']} mV, and their "
+                   f"status stands in the table of rows above.")
+
+
+# ----------------------------------------------------------------------------
+# Misses, layout and notes
+# ----------------------------------------------------------------------------
 
 def misses_table(run):
     by_name = {row["name"]: row for row in run.rows}
@@ -484,7 +666,7 @@ def misses_table(run):
     for check, item, reason in run.pending:
         row = by_name.get(item) if check == "spec" else None
         if row and row["Worst"] is not None:
-            figure = f"{figure_text(row['Worst'])} {row['Unit']} at {row['Where']} ({row['Limit']})"
+            figure = f"{figure_text(row['Worst'])} {row['Unit']} at {where_text(row['Where'])} ({row['Limit']})"
         elif row:
             figure = f"not measured ({row['Limit']} {row['Unit']})"
         else:
@@ -551,22 +733,11 @@ def values_for_text(run, drift):
     by_name = {row["name"]: row for row in run.rows}
 
     def worst(name):
-        row = by_name[name]
-        if row["Worst"] is None:
+        row = by_name.get(name)
+        if row is None or row["Worst"] is None:
             raise DatasheetError(f"row {name} has no figure, which the text needs")
         return row["Worst"]
 
-    worst_drift = max(abs(figures["drift_error_mv"]) for figures in drift.values())
-    limit = limit_of(run, "ref_error", "max")
-    margin = limit - worst("ref_error")
-    span = abs(float(run.config.corners["fast"]["temp"]) - float(run.config.corners["slow"]["temp"]))
-    if margin > 0:
-        margin_text = (f"With the worst calibrated error of ref_error ({worst('ref_error'):.2f} mV), {margin:.2f} mV of "
-                       f"the {limit:g} mV remain, which a three-sigma part uses up after about "
-                       f"{span * margin / worst_drift:.0f} K of change if the drift is taken as proportional to the "
-                       f"temperature change (an estimate, not a simulated figure).")
-    else:
-        margin_text = f"The worst calibrated error of ref_error ({worst('ref_error'):.2f} mV) leaves no margin for drift."
     offsets = drift[CORNERS[0]]
     return {
         "run": run.named(),
@@ -575,11 +746,16 @@ def values_for_text(run, drift):
         "curves_run": run.named(curves=True),
         "curves_note": curves_note(run),
         "ready_us": f"{worst('cal_ready'):.2f}",
+        "lock_start_us": f"{worst('lock_start'):.2f}",
+        "lock_start_where": where_text(by_name["lock_start"]["Where"]),
+        "follower_p_ma": f"{worst('follower_current_p'):.2f}",
+        "follower_p_where": where_text(by_name["follower_current_p"]["Where"]),
+        "supply_limit": f"{limit_of(run, 'supply_current', 'max'):g}",
+        "cal_supply_limit": f"{limit_of(run, 'cal_supply', 'max'):g}",
+        "supply_temp_text": supply_temp_text(run),
         "forced_p": f"{offsets['offset_p_forced_mv']:+.2f}",
         "forced_n": f"{offsets['offset_n_forced_mv']:+.2f}",
-        "drift_worst": f"{worst_drift:.2f}",
-        "drift_sigma": f"{worst_drift / 3:.2f}",
-        "margin_text": margin_text,
+        "drift_text": drift_text(run, drift),
     }
 
 
@@ -608,27 +784,37 @@ def build(run, out):
     return out / "datasheet.rst"
 
 
-def write(run, out):
-    pictures = {"sampling": sampling_curves, "trim": trim_curves, "loops": loop_curves, "layout": layout_picture}
-    for name, draw in pictures.items():
-        draw(run, out / f"{name}.png")
-
+def page(run):
+    """The template filled from the run."""
     drift = drift_figures(run)
+    supply = supply_figures(run)
+    shift = shift_figures(run)
     fields = values_for_text(run, drift)
     fields.update(
         generated=generated(run),
         corners_table=corners_table(run),
         rows_table=rows_table(run),
         corner_table=corner_table(run),
+        supply_table=supply_table(run, supply),
+        supply_text=supply_text(run, supply),
+        shift_table=shift_table(shift),
+        shift_text=shift_text(run, shift),
         drift_table=drift_table(drift),
         misses_table=misses_table(run),
         layout_table=layout_table(run),
     )
     try:
-        text = string.Template(TEMPLATE.read_text()).substitute(fields)
+        return string.Template(TEMPLATE.read_text()).substitute(fields)
     except (KeyError, ValueError) as error:
         raise DatasheetError(f"{TEMPLATE.name}: no value for {error}") from None
-    (out / "datasheet.rst").write_text(text)
+
+
+def write(run, out):
+    pictures = {"sampling": sampling_curves, "trim": trim_curves, "loops": loop_curves, "layout": layout_picture}
+    for name, draw in pictures.items():
+        draw(run, out / f"{name}.png")
+
+    (out / "datasheet.rst").write_text(page(run))
     return [out / f"{name}.png" for name in pictures] + [out / "datasheet.rst"]
 
 
