@@ -19,8 +19,9 @@ XMNB    BN    BN    VSS   VSS   sg13_hv_nmos w=4u   l=4u   ng=1  as=1.36p ad=1.3
 * Reference string
 * ----------------------------------------------------------------------------
 * 20 units of 5.2 kOhm, 14 uA from VTOP. VTOP - VT2 is VTOP/20 = 75 mV, the
-* pair difference at which a kit DC sweep puts the output follower's
-* I/(gm + gmb) at mid code near 108 mV at every corner and temperature.
+* pair difference at which the kit DC sweep of make lock_sweep puts I/(gm + gmb)
+* of a follower at this density with its source at VTOP near 108 mV at every
+* corner and temperature, and the Vrefn follower near 105 mV.
 XRS1    S1    VSS   VSS   rppd w=2u l=40u
 XRS2    S2    S1    VSS   rppd w=2u l=40u
 XRS3    S3    S2    VSS   rppd w=2u l=40u
@@ -105,7 +106,7 @@ XCC     CZ    NOUT  cap_cmim w=36.5u l=36.5u
 * ----------------------------------------------------------------------------
 * One sink finger into a PMOS diode, copied to each buffer's sink diode. The
 * Vrefn follower runs at 80 fingers' current, as the pair's density asks. The
-* Vrefp copy is 15 % smaller: that follower's k sits near 103 mV, where its
+* Vrefp copy is 15 % smaller: that follower's k sits near 102 mV, where its
 * range keeps 6 % of margin, and the current it saves pays for the Vrefn gate
 * driver.
 XMO     PD    NGATE VSS   VSS   sg13_hv_nmos w=20u  l=4u   ng=1  as=6.8p  ad=6.8p  ps=40.68u pd=40.68u

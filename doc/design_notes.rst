@@ -303,7 +303,7 @@ Magic extracts one device for every finger, because each gate stripe between two
 
 A part calibrates at start-up and then holds its codes over the whole temperature range. The trim_drift bench calibrates both buffers at -40 C by operating points, freezes the codes, and reads the differential error at 85 C, and then runs the reverse order. A forced offset in series with each buffer input stands for a part at three sigma on the difference (2.1 sigma on each buffer, of opposite sign, so +2.73 mV on Vrefp and -2.39 mV on Vrefn from the offset sigmas of 1.30 and 1.14 mV of signoff sim of a403f49), and the mirrored polarity runs as well.
 
-The width trim is worth k = I/(gm + gmb) of the output follower per unit of ln W. At a fixed current k grew 1.40 times from -40 C to 85 C, so a correction made cold was 40 % wrong hot, and the row gave 2.28 to 2.31 mV against 0.49 mV with the core of the last landing (CI run of e741fc4). The k-locked bias of section 7 holds k flat instead, so the correction made at one end holds at the other. The table below gives the worst drift of the difference at each corner's process and supply, from signoff sim of commit 58c-lock (the committed lock with the offset sigmas above).
+The width trim is worth k = I/(gm + gmb) of the output follower per unit of ln W. At a fixed current k grew 1.40 times from -40 C to 85 C, so a correction made cold was 40 % wrong hot, and the row gave 2.28 to 2.31 mV against 0.49 mV with the core of the last landing (CI run of e741fc4). The k-locked bias of section 7 holds k flat instead, so the correction made at one end holds at the other. The table below gives the worst drift of the difference at each corner's process and supply, from signoff sim of commit 79a651a (the committed lock with the offset sigmas above).
 
 .. list-table::
    :header-rows: 1

@@ -4,7 +4,7 @@ Design review
 1 Cases and their coverage
 --------------------------
 
-The plan was reviewed before design work. A second review of the plan added five cases (SR1 to SR5), and a review of the changed plan added DR11 to DR13. The review of the drawn core and of the rows added with it, by reading its changes and the runs named below, added RV1 to RV6. The table below gives each failing case, its severity, the fix and the test or run that covers it. Where that test is not built yet the table says so, and signoff/pending lists it.
+The plan was reviewed before design work. A second review of the plan added five cases (SR1 to SR5), and a review of the changed plan added DR11 to DR13. The review of the drawn core and of the rows added with it, by reading its changes and the runs named below, added RV1 to RV6. A third round, a review of the landed design (LR1 to LR9) and of the plan past the specification (DR14 to DR21), follows them. The table below gives each failing case, its severity, the fix and the test or run that covers it. Where that test is not built yet the table says so, and signoff/pending lists it.
 
 .. list-table::
    :header-rows: 1
@@ -135,3 +135,88 @@ The plan was reviewed before design work. A second review of the plan added five
      - At fast the reference error has under 0.15 mV of margin, and one step of calibration landing decides the row: error-amplifier changes of the drift attempts gave 0.544 mV there.
      - Those changes were taken back.
      - top at every corner (CI run of 57bb395).
+   * - LR1
+     - serious
+     - The calibration trims each buffer to its own target, so VTOP - VRN (op-amp A offset, R1 and R3 ratios) is never corrected: a chain sigma of 0.142 mV, three sigma 0.43 mV, beside a nominal error of 0.369 mV at fast.
+     - The product figure becomes the worst nominal error plus three sigma of the chain; op-amp A's offset is cut by area or chopping and the strings are drawn in common centroid.
+     - chain prints the sigma of VTOP - VRN on 30 samples (chain_sigma, 0.124 mV in signoff sim of a403f49). The product figure, the cut and the drawn chain are not built yet.
+   * - LR2
+     - serious
+     - The corners tie ss to -40 C and ff to 85 C, while the trim step is largest at ss and 85 C and the span smallest at ff and -40 C: on the landed design steps of 0.251 and 0.273 mV at ss, 3.135 V and 85 C, ranges of 14.17 and 15.47 mV at ff, 3.465 V and -40 C.
+     - Trim rows also at both temperature ends of each corner's process and supply; the k-locked bias holds the trim weight flat.
+     - The own rows trim_range_p_temp, trim_step_p_temp, trim_range_n_temp and trim_step_n_temp run the trim bench at -40 and 85 C of every corner (signoff sim of 79a651a: ranges of at least 16.94 mV (Vrefp) and 17.43 mV (Vrefn), steps of at most 0.207 and 0.213 mV).
+   * - LR3
+     - serious
+     - The ADC's clocks may run before READY with only the reference switches open, so comparator, CMFB and flash caps switch on the taps during the searches and move VTOP by about a trim step, which no calibration bench simulates.
+     - The calibration benches run with those loads switching, or the port table requires the clocks stopped.
+     - Not built yet. cal, cal_seed and top's calibration still run with the MDAC clocks stopped.
+   * - LR4
+     - serious
+     - top runs its 64 cycles as four parts of 16, each from an operating point, while VTOP's wander under the tap loads decays through op-amp A with about 200 ns, and model_long drives VTOP and VRN from ideal sources.
+     - Each part starts after three time constants of running tap loads, or one long run shows that the parts agree; model_long gains op-amp A, the strings and their loads.
+     - Not built yet.
+   * - LR5
+     - serious
+     - The MDAC load has an ideal virtual ground, so all of Cs (Vref - Vin) arrives within about 40 ps, while a flip-around amplifier draws about half of it during its own settling, about 1.4 to 1.75 times the residue at the sampling instant.
+     - A load variant with a behavioural amplifier per stage, judged by an own row at every corner; the locked row keeps the specification's load.
+     - Not built yet.
+   * - LR6
+     - moderate
+     - READY is never simulated under load: the last Vrefn code lands 40 ns before READY while the trim needs more than 30 ns to settle, and top assumes idle cycles after READY that the port table does not promise.
+     - READY after the trim settles, and top's first reference phase right after READY.
+     - Not built yet (trim_settle in signoff/pending gives the settling).
+   * - LR7
+     - moderate
+     - The supply row is taken after READY with the comparator off, while the preamp adds about 1 mA during the 2.1 us of calibration, near 15.6 mA at typ.
+     - The calibration's supply is held to the same 15 mA: the Vrefp copy of the lock current 15 % smaller, the lock pair at 18 and 36 fingers and the preamp tail at 0.5 mA.
+     - cal prints its mean VDDA current from reset release to READY, judged by the own row cal_supply at typ (14.79 mA in signoff sim of a403f49).
+   * - LR8
+     - moderate
+     - The own runs flagged only error, fatal, time-step and aborted lines, so an operating point that fell back to a transient passed silently.
+     - Own runs fail on ngspice's transient-operating-point line.
+     - refdrive.corners.ngspice raises on it, and tests/cases/test_ngspice.py runs a deck that forces the fallback and one that converges.
+   * - LR9
+     - moderate
+     - A reset while the ADC samples returns both codes to 128, a step of up to about 4.5 mV; reading where phase 2 starts to fall holds only if the next stage samples there; a clipped search reports nothing.
+     - The port table states both timing requirements; a status output reports a clipped search.
+     - The README's port table states that the reference switches open before RST_N falls and that the next stage samples before phase 2 starts to fall. The clipped-search status is not built yet.
+   * - DR14
+     - serious
+     - With a mid-code k the step at code 0 and the span are taken at other densities: a base of 270 steps at 62 mV of k gives a code-0 step of 0.26 to 0.27 mV.
+     - The landed core stays (base 544) with k locked near 108 mV.
+     - The kit DC sweep of make lock_sweep gives 108.3 mV of k and an 82-fold ratio of span to code-0 step at every corner and temperature for the Vrefn-level follower. The trim rows at every corner and both temperature ends (LR2) hold with the Vrefn follower near 105 mV and the Vrefp one near 102 mV (trim, signoff sim of 79a651a).
+   * - DR15
+     - serious
+     - A wider, lower-k follower has 8 to 10 pF of Cgs, where the L 1.2 um and L 1.8 um attempts rang at each kick.
+     - No widening; the landed core stays, and top at fast runs first.
+     - top at fast with the lock: 0.582 mV on the first cut, 0.385 mV once the Vrefn gate driver runs at 1.5 mA with 10 pF on its EAOUT (signoff sim; Design notes, section 1).
+   * - DR16
+     - serious
+     - A lock pair at the mid-code density and half of it gives the integral of k over that range, 13 to 17 % below k ln 2, so k locks that much high.
+     - The pair is centred on the mid-code density (sqrt(2) and 1/sqrt(2) of it), and the tap ratio comes from a kit DC sweep of the pair.
+     - make lock_sweep puts the pair difference at k ln 2 within 0.1 % and the locked k within 0.1 mV from -40 to 85 C. trim_drift gives at most 0.121 mV (signoff sim of 79a651a, 2.3 mV before). k_lock prints the locked difference against its tap (lock_error) and the planted fault lock_pair_equal, the pair at equal densities, must fail it.
+   * - DR17
+     - serious
+     - The plan's supply figures were 12.5 to 12.9 mA while top draws 14.58 mA, and a lock pair plus the higher Vrefp current would pass 15 mA.
+     - One lock for both buffers, the Vrefn follower's extra current cut and shown by top before the lock lands.
+     - top at typ with the cut and before the lock: 13.24 mA and 0.340 mV (signoff sim). With the lock: 14.24 mA at typ (supply_current) and 14.79 mA during calibration (cal_supply), signoff sim of a403f49; the supply bench gives the static current at both temperature ends of every corner, largest at ff and -40 C (19.97 mA).
+   * - DR18
+     - serious
+     - A yield run on DC transfers, static offset and noise cannot see the strobe lag after multi-unit moves, so the worst sample it picks is not the worst part.
+     - The Icarus comparator of the yield run decides on v(new) + r (v(old) - v(new)), with r from the trim bench's transient.
+     - Not built yet. cal_seed now shows that lag on seed 20 (cal_seed_strobe_n, 0.79 step, listed).
+   * - DR19
+     - moderate
+     - A low-power mode that halves the follower current must re-target the lock near 79 mV, which shrinks the range at slow to about 13 mV.
+     - The mode switch re-targets the lock, forces a recalibration, and the datasheet states its range.
+     - When the mode is built.
+   * - DR20
+     - moderate
+     - Aggressor edges at every clock edge coincide with the sampling edge, while real logic draws its current 0.2 to 2 ns after the edge.
+     - Seeded delays of 0 to 5 ns, plus one edge whose bounce ends 0.5 to 1 ns before the sampling instant.
+     - Not built yet.
+   * - DR21
+     - moderate
+     - top already takes 14 to 18 minutes a corner against its 20-minute limit, and the lock, the extracted chain and the yield run add CPU.
+     - Each change measures top's wall time on a clean clone, keeps every bench run under 15 minutes here, and buys back what it adds.
+     - make check prints the wall times of every bench run (scripts/wall_times.py); the README gives top's wall time in the CI run of this landing.

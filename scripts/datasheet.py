@@ -115,8 +115,6 @@ def conditions(spot):
     """The conditions of a place beyond its corner, as the text gives them."""
     parts = [f"{spot.temp:g} C"] if spot.temp is not None else []
     parts += [f"{name}={value:g}" for name, value in spot.changes.items()]
-    if spot.sample is not None:
-        parts.append(f"sample {spot.sample}")
     return ", ".join(parts)
 
 
@@ -125,7 +123,8 @@ def where_text(where):
         return ""
     spot = place(where)
     extra = conditions(spot)
-    return spot.corner + (f" at {extra}" if extra else "") + (f", {spot.statistic}" if spot.statistic else "")
+    return (spot.corner + (f" at {extra}" if extra else "") + (f", sample {spot.sample}" if spot.sample else "")
+            + (f", {spot.statistic}" if spot.statistic else ""))
 
 
 def parse_table(text, source="table.md"):
@@ -452,6 +451,11 @@ def figure_text(value):
     return f"{value:.5g}"
 
 
+def fixed(value, places):
+    """A figure to a fixed number of places, with no minus sign on a rounded zero."""
+    return f"{round(value, places) + 0.0:.{places}f}"
+
+
 def listed(run):
     items = [item for check, item, _ in run.pending if check == "spec"]
     return {row["name"] for row in run.rows if any(fnmatch.fnmatch(row["name"], item) for item in items)}
@@ -556,7 +560,7 @@ def drift_figures(run):
 
 
 def drift_table(figures):
-    body = [[corner] + [f"{figures[corner][name]:.3f}" for name in DRIFT_NAMES[2:]] for corner in CORNERS]
+    body = [[corner] + [fixed(figures[corner][name], 3) for name in DRIFT_NAMES[2:]] for corner in CORNERS]
     return list_table(["Corner", "Cold to hot, forced (mV)", "Cold to hot, mirrored (mV)", "Hot to cold, forced (mV)",
                        "Hot to cold, mirrored (mV)", "Row figure (mV)"], body, [12, 18, 18, 18, 18, 16])
 
@@ -578,7 +582,7 @@ def drift_text(run, figures):
 # ----------------------------------------------------------------------------
 
 def supply_figures(run):
-    """(kind, corner, temperature, mA) of the top bench at every corner, the calibration at typ and the supply bench at its temperatures."""
+    """(kind, corner, temperature, mA) of the load cycles and the supply bench at every corner, and of the calibration at typ."""
     temps = temperatures(run, "supply_temp")
     found = []
     for corner in CORNERS:
@@ -628,14 +632,21 @@ def shift_figures(run):
 
 
 def shift_table(figures):
-    body = [[corner] + [f"{figures[corner][name]:+.3f}" for name in SHIFT_NAMES] for corner in CORNERS]
+    body = [[corner] + [fixed(figures[corner][name], 3) for name in SHIFT_NAMES] for corner in CORNERS]
     return list_table(["Corner", "Vrefp (mV)", "Vrefn (mV)", "Vrefp - Vrefn (mV)"], body, [16, 28, 28, 28])
+
+
+def limit_words(row):
+    low, high = row["min"], row["max"]
+    if low is not None and high is not None:
+        return f"within {high:g} {row['Unit']}" if low == -high else f"between {low:g} and {high:g} {row['Unit']}"
+    return f"at most {high:g} {row['Unit']}" if high is not None else f"at least {low:g} {row['Unit']}"
 
 
 def shift_text(run, figures):
     outputs = [figures[corner][name] for corner in CORNERS for name in SHIFT_NAMES[:2]]
     difference = max(abs(figures[corner]["shift_difference_mv"]) for corner in CORNERS)
-    text = f"Here each output moves by {min(outputs):+.3f} to {max(outputs):+.3f} mV"
+    text = f"Here each output moves by {fixed(min(outputs), 3)} to {fixed(max(outputs), 3)} mV"
     if difference <= 0.25 * min(abs(value) for value in outputs):
         text += f", and the difference by far less, at most {difference:.3f} mV."
     else:
@@ -647,13 +658,12 @@ def shift_text(run, figures):
     if missing:
         raise DatasheetError(f"the run holds no row {', '.join(missing)}")
     rows = [by_name[name] for name in SHIFT_ROWS]
+    held = f"Rows {' and '.join(SHIFT_ROWS)} hold each output by itself {limit_words(rows[0])}"
     if all(row["result"] == "met" for row in rows):
-        return text + f" Rows {' and '.join(SHIFT_ROWS)} hold each output to its limit ({rows[0]['Limit']} mV)."
+        return text + f" {held}, and the run meets both."
     if all(specs[name].get("out_of_reach") for name in SHIFT_ROWS):
-        return text + (f" Rows {' and '.join(SHIFT_ROWS)} hold each output by itself to {rows[0]['Limit']} mV, which "
-                       f"this arrangement does not reach, and the configuration records both as out of reach.")
-    return text + (f" Rows {' and '.join(SHIFT_ROWS)} hold each output by itself to {rows[0]['Limit']} mV, and their "
-                   f"status stands in the table of rows above.")
+        return text + f" {held}, and the configuration records both as out of reach."
+    return text + f" {held}, and their status stands in the table of rows above."
 
 
 # ----------------------------------------------------------------------------

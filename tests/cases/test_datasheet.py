@@ -2,6 +2,8 @@
 # test_datasheet.py -- run files that the datasheet reads
 # ============================================================================
 import json
+import tempfile
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
@@ -145,6 +147,7 @@ def test_at_rows_read_with_their_temperature():
     assert (spot.corner, spot.temp, spot.statistic) == ("fast", 85, None)
     assert datasheet.where_text("typ temp=-40") == "typ at -40 C"
     assert datasheet.where_text("typ, sigma of 30 samples") == "typ, sigma of 30 samples"
+    assert datasheet.where_text("slow temp=85 sample 3") == "slow at 85 C, sample 3"
 
 
 @pytest.mark.parametrize("where", ["warm temp=-40", "typ temp=cold", "typ temp-40", "typ temp=nan"])
@@ -200,7 +203,7 @@ VALUES = {
 }
 TOP = {"typ": (13.24, -0.18142, -0.15965, -0.02177), "slow": (12.61, -0.2011, -0.1874, -0.0137),
        "fast": (13.34, -0.2183, -0.2292, 0.0109)}
-DRIFT = {"typ": (0.0085, -0.0032, -0.0001, 0.0035), "slow": (0.012, 0.004, -0.011, 0.002),
+DRIFT = {"typ": (0.0086, -0.0032, -0.0001, 0.0034), "slow": (0.012, 0.004, -0.011, 0.002),
          "fast": (0.081, -0.02, 0.03, -0.05)}
 
 
@@ -236,11 +239,11 @@ def write_log(folder, figures):
 
 @pytest.fixture
 def synthetic(tmp_path):
-    """A clone with a finished run of known figures. Change specs, values, top or drift, then call it."""
+    """A clone holding a finished run of known figures, made from the specs, values and logs given."""
 
     def make(specs=SPECS, values=VALUES, top=TOP, drift=DRIFT):
-        clone = tmp_path / "clone"
-        (clone / "signoff").mkdir(parents=True)
+        clone = Path(tempfile.mkdtemp(dir=tmp_path))
+        (clone / "signoff").mkdir()
         corners = "".join(f"\n[[corner]]\nname = \"{name}\"\nprocess = \"{process}\"\nvdd = {vdd}\ntemp = {temp}\n"
                           f"params = {{vddd = {vddd}}}\n" for name, (process, vdd, temp, vddd) in CORNERS.items())
         (clone / "signoff" / "refdrive.limits.toml").write_text("kind = \"models\"\n" + corners)
@@ -400,18 +403,22 @@ def test_shift_table_holds_each_output_and_the_difference(synthetic):
         ["Corner", "Vrefp (mV)", "Vrefn (mV)", "Vrefp - Vrefn (mV)"],
         ["typ", "-0.181", "-0.160", "-0.022"],
         ["slow", "-0.201", "-0.187", "-0.014"],
-        ["fast", "-0.218", "-0.229", "+0.011"],
+        ["fast", "-0.218", "-0.229", "0.011"],
     ]
     text = datasheet.shift_text(run, figures)
     assert text.startswith("Here each output moves by -0.229 to -0.160 mV, and the difference by far less, at most 0.022 mV.")
-    assert text.endswith("and their status stands in the table of rows above.")
+    assert text.endswith("Rows idle_shift_p and idle_shift_n hold each output by itself within 0.02 mV, and their "
+                         "status stands in the table of rows above.")
 
 
 def test_shift_text_says_out_of_reach_only_from_the_configuration(synthetic):
     specs = [dict(spec, out_of_reach=["one", "two", "three"]) if spec["name"].startswith("idle_shift") else spec for spec in SPECS]
     run = synthetic(specs=specs)
     text = datasheet.shift_text(run, datasheet.shift_figures(run))
-    assert text.endswith("which this arrangement does not reach, and the configuration records both as out of reach.")
+    assert text.endswith("within 0.02 mV, and the configuration records both as out of reach.")
+    run = synthetic(specs=specs, values=dict(VALUES, idle_shift_p=[("typ", -0.01), ("fast", 0.02)],
+                                             idle_shift_n=[("typ", 0.0), ("fast", -0.02)]))
+    assert datasheet.shift_text(run, datasheet.shift_figures(run)).endswith("within 0.02 mV, and the run meets both.")
 
 
 def test_shift_text_claims_no_small_difference_that_the_run_lacks(synthetic):
@@ -439,7 +446,7 @@ def test_drift_table_and_text(synthetic):
     run = synthetic()
     figures = datasheet.drift_figures(run)
     assert cells(datasheet.drift_table(figures))[1:] == [
-        ["typ", "0.009", "-0.003", "-0.000", "0.003", "0.009"],
+        ["typ", "0.009", "-0.003", "0.000", "0.003", "0.009"],
         ["slow", "0.012", "0.004", "-0.011", "0.002", "0.012"],
         ["fast", "0.081", "-0.020", "0.030", "-0.050", "0.081"],
     ]
@@ -470,7 +477,7 @@ def test_page_fills_every_field_from_the_run(synthetic):
     text = datasheet.page(synthetic())
     assert "$" not in text
     assert "puts the Vrefp follower at 3.76 mA at typ" in text
-    assert "at most 6.02 us after VDDA reaches 90 % (worst at slow)" in text
+    assert "no later than 6.02 us after VDDA reaches 90 % (worst at slow)" in text
     assert "at most 15 mA over the load cycles (row supply_current)" in text
     assert "holds the calibration at typ to at most 14 mA" in text
     for old in ("5.2 mA", "4.0 mA", "1.25 mA", "proportional", "three sigma part uses up"):
