@@ -536,4 +536,83 @@ Benches share no results, so model_long repeats the block runs of its corner. It
      - 114, 118
      - 117, 122
 
-The planted fault sink_mirror (tests/faults/sink_mirror.patch) draws the Vrefp sink diode 40 um wide instead of 20 um, which halves the ratio of the sink mirror that copies the k-locked current. The own row follower_current_p (3.58 to 3.95 mA at typ, 5 % either side of the 3.76 mA of signoff sim of a403f49, on the model bench's sink_p_ma) must fail. With the first cut of the mirror (48 um instead of 96 um of the PMOS mirror that the lock replaced) the block run read 2.08 mA and the model still agreed with the transistors (agree_mv 0.079 mV), as it takes its parameters from the faulty circuit.
+The planted fault sink_mirror (tests/faults/sink_mirror.patch) draws the Vrefp sink diode 40 um wide instead of 20 um, which halves the ratio of the sink mirror that copies the k-locked current. The block run then reads a sink current of 1.89 mA, and the own row follower_current_p (3.58 to 3.95 mA at typ, 5 % either side of the 3.76 mA of signoff sim of a403f49, on the model bench's sink_p_ma) fails, while the model agrees with the transistors within 0.031 mV (signoff sim of the model bench at typ on a patched copy of bf74009). With the first cut of the mirror (48 um instead of 96 um of the PMOS mirror that the lock replaced) the block run read 2.08 mA and the model still agreed with the transistors (agree_mv 0.079 mV), as it takes its parameters from the faulty circuit.
+
+7 k-locked sink bias
+--------------------
+
+The width trim is worth k = I/(gm + gmb) of the output follower per unit of ln W, and at a fixed current k rose 1.4 times from -40 C to 85 C and from ss to ff. That one dependence caused the Vrefp range miss at slow, the Vrefn step miss at fast and the drift after calibration. The k-locked bias (circuits/k_lock.sp) holds k flat by the follower current instead, on the landed core.
+
+Two copies of the follower finger (1.5 um by 0.9 um), 18 and 36 of them on one gate, each run on three fingers of the buffers' sink unit, so their densities are sqrt(2) and 1/sqrt(2) of the Vrefn follower's density at code 128 on its 80 sink fingers. Their source difference is then k ln 2 at the mid-code density. A five-transistor OTA drives the pair's gate so that the wider device's source sits at VTOP, the follower's source level. A two-stage amplifier with two PMOS pairs on one load compares SA - SB with VTOP - VT2, a tap of an unloaded 20-unit rppd string on VTOP, and sets the pair's sink gate. One more sink finger feeds a PMOS diode whose copies drive the sink diodes of both buffers, the Vrefp copy 15 % smaller. Both loops leave the block between their amplifier and the gates that it drives, so that k_lock_loop can open them.
+
+The tap ratio comes from the kit DC sweep of make lock_sweep (scripts/lock_sweep.py): the follower copies at the trim's widths on a gate that a replica at one eighth holds at the source level, and the pair on a gate of its own, swept in follower current. At 4 mA the follower's k is 86.1, 104.3 and 120.6 mV at typ and -40, 27 and 85 C, and 84.1 to 123.4 mV over the three processes, and the pair's difference over ln 2 matches it within 0.1 mV everywhere. With the pair held at 75 mV (VTOP/20) the sweep gives the figures below for the follower with its source at 1.5 V, and 105.2 to 106.1 mV of k with it at 0.5 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 18 18 18 18
+
+   * - Process
+     - Temperature
+     - Locked current (mA)
+     - k at mid code (mV)
+     - Smaller span (mV)
+     - Code-0 step (mV)
+   * - tt
+     - -40, 27, 85 C
+     - 6.56, 4.34, 3.14
+     - 108.3
+     - 18.00 to 18.06
+     - 0.2182 to 0.2195
+   * - ss
+     - -40, 27, 85 C
+     - 6.22, 4.13, 2.99
+     - 108.3
+     - 18.00 to 18.06
+     - 0.2183 to 0.2197
+   * - ff
+     - -40, 27, 85 C
+     - 6.92, 4.58, 3.31
+     - 108.2 to 108.3
+     - 18.00 to 18.05
+     - 0.2182 to 0.2194
+
+The ratio of span to code-0 step is 82 at every point, against the 64 that the two trim rows ask, so k may sit anywhere from about 96 to 123 mV. The Vrefp copy is 15 % smaller to pay for the Vrefn gate driver (section 1), which puts that follower near 102 mV. In the trim bench with the extracted core the Vrefp range is at least 16.94 mV and its step at most 0.207 mV, the Vrefn range at least 17.43 mV and its step at most 0.213 mV, at every corner and at both temperature ends of each (signoff sim of 79a651a).
+
+The table below gives the lock's own figures from signoff sim of 79a651a. start_us is the time from VDDA at 90 % of a 1 us ramp from zero until the Vrefp output current stays within 1 %. The current overshoots to about 2.7 times its final value during the start, because the gate loop slews its 2 pF while the current loop already drives up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+   * - SA - SB against the tap, lock_error (mV)
+     - 0.003
+     - 0.002
+     - 0.004
+   * - Start-up, lock_start (us)
+     - 4.23
+     - 4.35
+     - 4.07
+   * - Output currents ISP and ISN (uA)
+     - 46.9, 55.1
+     - 66.8, 78.5
+     - 35.9, 42.2
+   * - Current loop: gain, crossing, phase margin
+     - 88.6 dB, 0.35 MHz, 82.5 deg
+     - 90.3 dB, 0.36 MHz, 83.8 deg
+     - 86.4 dB, 0.35 MHz, 81.1 deg
+   * - Gate loop: gain, crossing, phase margin
+     - 45.3 dB, 3.55 MHz, 87.1 deg
+     - 44.2 dB, 3.49 MHz, 87.6 deg
+     - 45.6 dB, 3.65 MHz, 86.6 deg
+   * - Static VDDA current at -40 and 85 C, supply bench (mA)
+     - 19.07, 11.62
+     - 18.24, 11.22
+     - 19.97, 12.06
+
+The pair's offset and the amplifier's offset over the 75 mV give a gain error of the trim that does not drift: 24 um2 and 49 um2 of pair give a sigma of about 1.7 mV on the difference (2.3 %), which the 6 % range margin of Vrefp covers at two and a half sigma. The planted fault lock_pair_equal draws the wide device with 18 fingers. Both then run at one density, their difference stays near zero, the current loop drives to the rail (762 uA into the Vrefp sink diode at typ), and lock_error reads -75 mV.
+
+The follower current now follows temperature, so the supply is largest cold. The specification bounds it at typ alone, where top draws 14.24 mA and the calibration 14.79 mA. Before the lock, with the Vrefn follower cut from 5.2 to 4.0 mA, top at typ drew 13.24 mA (signoff sim).

@@ -12,7 +12,7 @@ from refdrive import bench, measure
 # Past the 2.5 us that READY is allowed, so that a late READY is still measured. The run stops
 # where READY rises.
 STOP = bench.RESET_RELEASE + 2.6e-6
-CHUNKS = 3                                  # decks of settled points run side by side
+CHUNKS = 6                                  # decks of settled points run side by side
 SAVED = (["v(vrefp)", "v(vrefn)", "v(xdut.vtop)", "v(xdut.vrn)", "v(stb)", "v(sel)", "v(ready)", "i(vvdda)"]
          + [f"v({line})" for line in bench.TRIMS])
 

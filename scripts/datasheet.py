@@ -43,7 +43,7 @@ WHERE = re.compile(r"(?P<corner>\w+)(?P<changes>(?: [A-Za-z_]\w*=\S+)*)(?: sampl
 # Netlist of each bench. Every bench that holds refbuf_core simulates its
 # extraction in both buffers, except offset, which keeps the schematic core.
 VIEWS = {
-    "extracted core": ["top", "cal", "cal_seed", "trim", "trim_carry", "trim_drift", "supply", "vrefp_loop", "vrefn_loop"],
+    "extracted core": ["top", "cal", "cal_seed", "trim", "trim_settle", "trim_carry", "trim_drift", "supply", "vrefp_loop", "vrefn_loop"],
     "model and extracted core": ["model"],
     "model": ["model_long"],
     "schematic": ["offset", "chain", "r2_taps", "opamp_a_loop", "comparator_noise", "k_lock", "k_lock_loop"],

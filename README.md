@@ -1,6 +1,6 @@
 # miyra-refdrive
 
-miyra-refdrive is the reference driver of a 12-bit, 100 MS/s pipelined ADC on IHP SG13G2 (sg13_hv MOS). It holds Vrefp - Vrefn within 0.49 mV of 1.000 V at every MDAC sampling instant after a start-up calibration. Op-amp A forces a tap of the rppd divider R1 to the 1.2 V bandgap input, so VTOP sits at 1.5 V. R2 gives the six levels of the 3-bit last stage, R3 the comparator and common-mode levels, and a separate unloaded string gives VRN (0.5 V). Each of the Vrefp and Vrefn buffers closes an error-amplifier loop around a replica NMOS follower at one eighth of the current. A PMOS follower (1.25 mA in the Vrefp buffer, 1 mA in the Vrefn one) drives the gate that the replica shares with the output follower, which sits outside the loop with an 8-bit trim of its width plus a half cell. The gate carries no capacitor, so that the charge that each MDAC kick pushes through the follower's Cgs returns within the phase. A start-up search trims each output against its target through a preamp and StrongARM comparator, twice with swapped inputs, and applies the average. The top four trim bits drive 15 equal thermometer units. The buffer core, replica and output follower with their trim cells, is drawn in common centroid, and its extracted netlist stands in both buffers of every bench but the offset bench.
+miyra-refdrive is the reference driver of a 12-bit, 100 MS/s pipelined ADC on IHP SG13G2 (sg13_hv MOS). It holds Vrefp - Vrefn within 0.49 mV of 1.000 V at every MDAC sampling instant after a start-up calibration. Op-amp A forces a tap of the rppd divider R1 to the 1.2 V bandgap input, so VTOP sits at 1.5 V. R2 gives the six levels of the 3-bit last stage, R3 the comparator and common-mode levels, and a separate unloaded string gives VRN (0.5 V). Each of the Vrefp and Vrefn buffers closes an error-amplifier loop around a replica NMOS follower at one eighth of the current. A PMOS follower (1.25 mA in the Vrefp buffer, 1.5 mA in the Vrefn one) drives the gate that the replica shares with the output follower, which sits outside the loop with an 8-bit trim of its width plus a half cell. The gate carries no capacitor, so that the charge that each MDAC kick pushes through the follower's Cgs returns within the phase. The trim is worth k = I/(gm + gmb) of the output follower per unit of ln W, so a k-locked bias sets both followers' sinks: a pair of follower fingers at sqrt(2) and 1/sqrt(2) of the mid-code density is held at a source difference of VTOP/20, which holds k flat over process, supply and temperature (near 105 mV for the Vrefn follower and 102 mV for the Vrefp one, whose copy of the lock current is 15 % smaller). A start-up search trims each output against its target through a preamp and StrongARM comparator, twice with swapped inputs, and applies the average. The top four trim bits drive 15 equal thermometer units. The buffer core, replica and output follower with their trim cells, is drawn in common centroid, and its extracted netlist stands in both buffers of every bench but the offset bench.
 
 ```
  VREF_IN 1.2V ->[A]-> VTOP 1.5V --+--[R1: tap 4/5 -> A(-)]
@@ -10,6 +10,7 @@ miyra-refdrive is the reference driver of a 12-bit, 100 MS/s pipelined ADC on IH
                                        +--output follower, 15 + 4 + half trim --> VREFP, 20 pF
    VRN  -> [EA_N]->[PMOS driver]--VGN--+--replica 1/8 --> EA_N(-)
                                        +--output follower, 15 + 4 + half trim --> VREFN, 20 pF
+   VTOP -> [k lock: pair 18 + 36 fingers, tap VTOP/20]--> sink currents of both buffers
    VREFP/VTOP or VREFN/VRN -> precharge, mux, swap -> preamp -> StrongARM -> cal logic -> level shifters -> trim
 ```
 
@@ -110,6 +111,7 @@ Further targets are listed below.
 | `make logic_flow` | the calibration logic through the stock OpenROAD flow on sg13g2_stdcell into build/logic_flow, then its setup and hold slack at the slow and fast Liberty corners with a 5 % derate and its routing, antenna, design-rule and KLayout markers, the last on the GDS filled by IHP's filler (the logic_flow bench) |
 | `make crossings` | the short benches at the crossings of the ranges, once, into build/crossings/summary.txt |
 | `make sizing CORNER=slow` | gm/ID tables of sg13_hv and sized device cards under build/sizing/ |
+| `make lock_sweep` | the kit DC sweep of the lock pair and the follower that sets the lock's tap, into build/lock_sweep/table.txt |
 | `make datasheet` | doc/datasheet/datasheet.rst and its PNGs from the finished sign-off run in RUN (default build/signoff/refdrive, so right after `make check`); CURVES names other runs for the trim and loop curves |
 | `make model CORNER=fast` | compiles model/refbuf.va with OpenVAF into build/model/refbuf.osdi, then runs the model bench at CORNER: block runs for the parameters, then model against transistors |
 
