@@ -224,6 +224,9 @@ Each failure met on the way is listed below with its cause and fix. Where a bloc
    * - cal_seed after the lock: cal_seed_strobe_n 0.79 step against 0.25, and Vrefp 0.21 mV (2.2 steps of its local step) off its target.
      - The lock's devices changed the mismatch draws of seed 20. Its comparator offset is now 4.3 mV, so both searches of each buffer pass through 64-code moves, and the strobe after such a move sees the trim settling of trim_settle. The swapped searches cancel an offset only as far as the trim is linear, and across plus and minus 4 mV the ln W law is not. A DC run of the preamp on 30 seeds gives an offset sigma of 2.7 mV (3.1 mV with the comparator of the last landing), where the plan assumed 0.5 mV.
      - Open (cal_seed_strobe_n in signoff/pending). The calibration yield work takes the comparator offset and a settle cycle more for thermometer bits.
+   * - CI on a clean clone of bf74009, the first with the lock: top took 15.0 to 16.0 minutes a corner and cal_seed 16.7 against the 15 minutes that every bench run must keep, the whole run 29.3 minutes.
+     - The trim rows at both temperature ends ran the whole trim deck, about 3 minutes each with its transient through the level shifters, six times more, beside the calibration runs.
+     - The trim bench takes the DC transfer alone (17 s for a corner and both its temperature ends), and a bench of its own, trim_settle, runs the bit settling at the three corners, with the settled step taken from code 128 to 192 instead of the span above mid code. cal_seed's settled points run as six decks side by side instead of three.
 
 2 Layout of the buffer core
 ---------------------------

@@ -20,8 +20,7 @@ SAVED = (["v(vrefp)", "v(vrefn)", "v(xdut.vtop)", "v(xdut.vrn)", "v(stb)", "v(se
 def transient(setting, seed=None):
     vectors = " ".join(SAVED)
     return f"""* cal bench at {setting.corner}
-{setting.netlist(seed)}
-{bench.supplies(setting)}
+{setting.netlist(seed)}{bench.SOLVER}{bench.supplies(setting)}
 {bench.dut()}
 .control
 save {vectors}
@@ -40,7 +39,7 @@ def alters(setting, side, code, half):
 
 def operating_points(setting, codes, seed=None):
     """The analog top alone at the final codes, then one step up on each buffer."""
-    lines = [f"* cal operating points at {setting.corner}", setting.netlist(seed), bench.supplies(setting), bench.held(setting, codes)]
+    lines = [f"* cal operating points at {setting.corner}", setting.netlist(seed) + bench.SOLVER, bench.supplies(setting), bench.held(setting, codes)]
     control = ["op", "print v(vrefp)-v(xdut.vtop) v(vrefn)-v(xdut.vrn)"]
 
     # one step up on each buffer in turn, the half bit kept
@@ -62,7 +61,7 @@ def settled(setting, trials, seed):
     chunks = [list(range(len(points)))[start::CHUNKS] for start in range(CHUNKS)]
 
     def deck(indices):
-        lines = [f"* cal settled points at {setting.corner}", setting.netlist(seed), bench.supplies(setting),
+        lines = [f"* cal settled points at {setting.corner}", setting.netlist(seed) + bench.SOLVER, bench.supplies(setting),
                  bench.held(setting, {"p": (128, 0), "n": (128, 0)})]
         control = []
         for index in indices:

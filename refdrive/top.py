@@ -34,8 +34,7 @@ def calibration(setting):
     of the run time."""
     vectors = " ".join(CALIBRATED)
     return f"""* top bench calibration at {setting.corner}
-{setting.netlist()}
-{bench.supplies(setting)}
+{setting.netlist()}{bench.SOLVER}{bench.supplies(setting)}
 {bench.dut()}
 .control
 save {vectors}
@@ -53,8 +52,7 @@ def loaded(setting, codes, part):
     load, _ = bench.mdac_load(setting, WARMUP * bench.PERIOD, CYCLES // PARTS, SEED + part)
     stop = (WARMUP + CYCLES // PARTS + 0.5) * bench.PERIOD
     return f"""* top bench load, part {part} at {setting.corner}
-{setting.netlist()}
-{bench.supplies(setting)}
+{setting.netlist()}{bench.SOLVER}{bench.supplies(setting)}
 {bench.held(setting, codes)}
 {load}
 .control
