@@ -226,7 +226,7 @@ Each failure met on the way is listed below with its cause and fix. Where a bloc
      - Open (cal_seed_strobe_n in signoff/pending). The calibration yield work takes the comparator offset and a settle cycle more for thermometer bits.
    * - CI on a clean clone of bf74009, the first with the lock: top took 15.0 to 16.0 minutes a corner and cal_seed 16.7 against the 15 minutes that every bench run must keep, the whole run 29.3 minutes.
      - The trim rows at both temperature ends ran the whole trim deck, about 3 minutes each with its transient through the level shifters, six times more, beside the calibration runs.
-     - The trim bench takes the DC transfer alone (17 s for a corner and both its temperature ends), and a bench of its own, trim_settle, runs the bit settling at the three corners, with the settled step taken from code 128 to 192 instead of the span above mid code. cal_seed's settled points run as six decks side by side instead of three.
+     - The trim bench takes the DC transfer alone (17 s for a corner and both its temperature ends), and a bench of its own, trim_settle, runs the bit settling at the three corners, with the settled step taken from code 128 to 192 instead of the span above mid code. cal_seed's settled points run as six decks side by side instead of three. CI on a clean clone of 99de5f3 then took 25.3 minutes, but top still took 16.2 to 16.8 minutes a corner (11 to 12 of them in its calibration run) and cal at slow 15.0, so the whole-circuit decks now use KLU, which took 8.6 minutes against 9.7 on top's calibration run at typ and 108 s against 122 s on one load part, with the same codes and errors equal within 1e-8 mV (scratch runs of the CI decks, one at a time).
 
 2 Layout of the buffer core
 ---------------------------
