@@ -24,7 +24,7 @@ The IP has the ports below. Digital ports are at the VDDD level.
 | VDDD | supply | 1.2 V (1.08 to 1.32 V) | logic and level-shifter inputs |
 | VREF_IN | in | 1.2 V | bandgap reference, 1 kOhm source |
 | IBIAS | in | 10 uA into the pin | bias of every amplifier and sink |
-| CLK, RST_N | in | 100 MHz, active-low reset | calibration clock and start. The ADC must open its reference switches before RST_N falls, because a reset while running returns both codes to 128, a step of up to about 4.5 mV at the outputs. |
+| CLK, RST_N | in | 100 MHz, active-low reset | calibration clock and start. The ADC must open its reference switches before RST_N falls, because a reset while running returns both codes to 128, a step of up to about 4.5 mV at the outputs. After power-up RST_N must stay low for 10 us once VDDA has settled, so that the k-locked bias has started (4.35 us at worst in the k_lock bench). |
 | READY | out | high after calibration | the ADC may close its MDAC reference switches only while READY is high. Its MDAC clocks may run before, with every reference switch open. The next stage must sample before phase 2 starts to fall, where the top testbench reads the references, because the reference switches of the load push their own channel charge back into VREFP and VREFN during the edge. |
 | VREFP, VREFN | out | 1.5 V, 0.5 V | MDAC references, 20 pF cap_cmim each |
 | VC1P, VCM, VC1N | out | 1.125, 1.0, 0.875 V | 1.5-bit comparator and CMFB levels (R3) |
@@ -32,60 +32,74 @@ The IP has the ports below. Digital ports are at the VDDD level.
 
 ## 2 Status and results
 
-The datasheet, [doc/datasheet/datasheet.rst](doc/datasheet/datasheet.rst), gives the design, its ports and operation, every row with its figure, corner and view, the drift after calibration, the listed misses, and the typical curves and layout. `make datasheet` builds it from a finished sign-off run, and CI builds it after `make check`; the committed copy comes from the CI run of e741fc4 named below.
+The datasheet, [doc/datasheet/datasheet.rst](doc/datasheet/datasheet.rst), gives the design, its ports and operation, every row with its figure, corner and view, the supply at every corner and temperature end, the loaded-against-idle shifts, the drift after calibration, the listed misses, and the typical curves and layout. `make datasheet` builds it from a finished sign-off run, and CI builds it after `make check`; the committed copy comes from the CI run of 4922b41 named below.
 
-The whole circuit runs at transistor level and does its job at all three corners: the reference chain, both buffers, 45 level shifters, the calibration comparator, the calibration logic through d_cosim and the MDAC load. The buffer core is drawn (doc/refbuf_core_layout.png), passes KLayout DRC and netgen LVS in `signoff run signoff/refbuf_core.toml`, and its extraction stands in both buffers. After calibration Vrefp - Vrefn stays within 0.272 mV (typ), 0.168 mV (slow) and 0.369 mV (fast) of 1.000 V at all 64 sampling instants (0.49 mV allowed). The references are read where phase 2 starts to fall, because the reference switches of the load push their own channel charge back into VREFP and VREFN during the edge.
+The whole circuit runs at transistor level and does its job at all three corners: the reference chain, the k-locked sink bias, both buffers, 45 level shifters, the calibration comparator, the calibration logic through d_cosim and the MDAC load. The buffer core is drawn (doc/refbuf_core_layout.png), passes KLayout DRC and netgen LVS in `signoff run signoff/refbuf_core.toml`, and its extraction stands in both buffers. After calibration Vrefp - Vrefn stays within 0.224 mV (typ), 0.156 mV (slow) and 0.386 mV (fast) of 1.000 V at all 64 sampling instants (0.49 mV allowed). The references are read where phase 2 starts to fall, because the reference switches of the load push their own channel charge back into VREFP and VREFN during the edge.
 
-The table below is spec/table.md of `signoff run signoff/refdrive.toml` in CI on a clean clone of commit e741fc4, which ended in SIGNOFF OPEN with every failure on the pending list (refbuf_core: SIGNOFF PASS; faults: 3 of 3 caught). The commits after it change only documents.
+The k-locked bias holds the trim weight flat, so every trim row holds at every corner and at both temperature ends of each: the Vrefp range is at least 16.94 mV and its step at most 0.207 mV, the Vrefn range at least 17.43 mV and its step at most 0.213 mV. A part calibrated at -40 C and read at 85 C, or the reverse, with three sigma of offset on the difference, is at most 0.121 mV off (trim_drift, 2.3 mV before the lock). The supply is 14.24 mA at typ after READY and 14.79 mA during calibration. Before the lock landed, top at typ drew 13.24 mA with the Vrefn follower cut from 5.2 to 4.0 mA (signoff sim of the cut alone). The follower current now follows temperature, and the static current is largest at ff and -40 C (19.97 mA).
 
-The rows of top, cal, cal_seed, trim, trim_carry, trim_drift, model, model_long, vrefp_loop and vrefn_loop simulate the extracted refbuf_core in both buffers (Magic's netlist with its parallel fingers merged, which the same run checks against the schematic by LVS) and every other block from its schematic; the two model rows and follower_current_p come from the Verilog-A model and its block runs. signoff's status column says "on the schematic" for every row, because every bench holds schematic blocks. The offset rows stay on the schematic core, as the specification asks, and chain, r2_taps, opamp_a_loop and comparator_noise hold no core.
+The table below is spec/table.md of `signoff run signoff/refdrive.toml` in CI on a clean clone of commit 4922b41, which ended in SIGNOFF OPEN with every failure on the pending list (refbuf_core: SIGNOFF PASS; faults: 4 of 4 caught, and the layout fault of refbuf_core). The commits after it change only documents.
+
+The rows of top, cal, cal_seed, trim, trim_settle, trim_carry, trim_drift, supply, model, model_long, vrefp_loop and vrefn_loop simulate the extracted refbuf_core in both buffers (Magic's netlist with its parallel fingers merged, which the same run checks against the schematic by LVS) and every other block from its schematic; the two model rows and follower_current_p come from the Verilog-A model and its block runs. signoff's status column says "on the schematic" for every row, because every bench holds schematic blocks. The offset rows stay on the schematic core, as the specification asks, and chain, r2_taps, opamp_a_loop, comparator_noise, k_lock and k_lock_loop hold no core.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit at typical: worst \|Vrefp - Vrefn - 1.000 V\| at the sampling instants after calibration | at most 0.49 | 0.27231 | mV | typ | 0.27231 | 0.27231 | met on the schematic |
-| Differential reference error after calibration, every sampling instant over 64 cycles of random codes | at most 0.49 | 0.36857 | mV | fast | 0.16759 | 0.36857 | met on the schematic |
-| Untrimmed Vrefp buffer offset, sigma of 30 mismatch samples at typical | at most 3 | 1.2281 | mV | typ, sigma of 30 samples | 1.2281 | 1.2281 | met on the schematic |
-| Untrimmed Vrefn buffer offset, sigma of 30 mismatch samples at typical | at most 3 | 1.489 | mV | typ, sigma of 30 samples | 1.489 | 1.489 | met on the schematic |
-| Vrefp trim range, the smaller of the spans above and below mid code | at least 16 | 14.788 | mV | slow | 14.788 | 19.789 | missed on the schematic |
-| Vrefp trim step, the largest of the 255 steps | at most 0.25 | 0.23996 | mV | fast | 0.18016 | 0.23996 | met on the schematic |
-| Vrefn trim range, the smaller of the spans above and below mid code | at least 16 | 16.095 | mV | slow | 16.095 | 21.494 | met on the schematic |
-| Vrefn trim step, the largest of the 255 steps | at most 0.25 | 0.25958 | mV | fast | 0.19571 | 0.25958 | missed on the schematic |
-| R2 tap error, worst of the six taps against their ideal levels, under the last-stage load | at most 10 | 2.6835 | mV | slow | 2.1546 | 2.6835 | met on the schematic |
-| Phase margin of op-amp A around R1 | at least 60 | 65.242 | deg | fast | 65.242 | 74.903 | met on the schematic |
-| Phase margin of the Vrefp buffer loop | at least 60 | 81.284 | deg | fast | 81.284 | 82.842 | met on the schematic |
-| Phase margin of the Vrefn buffer loop | at least 60 | 79.591 | deg | fast | 79.591 | 80.184 | met on the schematic |
+| Whole circuit at typical: worst \|Vrefp - Vrefn - 1.000 V\| at the sampling instants after calibration | at most 0.49 | 0.22403 | mV | typ | 0.22403 | 0.22403 | met on the schematic |
+| Differential reference error after calibration, every sampling instant over 64 cycles of random codes | at most 0.49 | 0.38555 | mV | fast | 0.15596 | 0.38555 | met on the schematic |
+| Untrimmed Vrefp buffer offset, sigma of 30 mismatch samples at typical | at most 3 | 1.3049 | mV | typ, sigma of 30 samples | 1.3049 | 1.3049 | met on the schematic |
+| Untrimmed Vrefn buffer offset, sigma of 30 mismatch samples at typical | at most 3 | 1.1393 | mV | typ, sigma of 30 samples | 1.1393 | 1.1393 | met on the schematic |
+| Vrefp trim range, the smaller of the spans above and below mid code | at least 16 | 16.955 | mV | slow | 16.955 | 17.067 | met on the schematic |
+| Vrefp trim step, the largest of the 255 steps | at most 0.25 | 0.20727 | mV | slow | 0.20609 | 0.20727 | met on the schematic |
+| Vrefn trim range, the smaller of the spans above and below mid code | at least 16 | 17.431 | mV | slow | 17.431 | 17.596 | met on the schematic |
+| Vrefn trim step, the largest of the 255 steps | at most 0.25 | 0.21227 | mV | slow | 0.21176 | 0.21227 | met on the schematic |
+| R2 tap error, worst of the six taps against their ideal levels, under the last-stage load | at most 10 | 2.6833 | mV | slow | 2.154 | 2.6833 | met on the schematic |
+| Phase margin of op-amp A around R1 | at least 60 | 65.104 | deg | fast | 65.104 | 74.806 | met on the schematic |
+| Phase margin of the Vrefp buffer loop | at least 60 | 81.682 | deg | fast | 81.682 | 83.518 | met on the schematic |
+| Phase margin of the Vrefn buffer loop | at least 60 | 83.182 | deg | fast | 83.182 | 83.463 | met on the schematic |
 | Time from reset release to ready | at most 2.5 | 2.1362 | us | typ | 2.1362 | 2.1362 | met on the schematic |
-| Vrefp after calibration against its target, in trim steps at the applied code | at most 1 | 0.4146 | steps | slow | 0.0206 | 0.4146 | met on the schematic |
-| Vrefn after calibration against its target, in trim steps at the applied code | at most 1 | 0.0672 | steps | slow | 0.0262 | 0.0672 | met on the schematic |
-| VDDA supply current, mean over the 64 load cycles | at most 15 | 14.575 | mA | typ | 14.575 | 14.575 | met on the schematic |
-| Settled error at the sampling instant, model against transistors, worst instant | at most 0.15 | 0.10836 | mV | slow | 0.09874 | 0.10836 | met on the schematic |
+| Vrefp after calibration against its target, in trim steps at the applied code | at most 1 | 0.505 | steps | fast | 0.2432 | 0.505 | met on the schematic |
+| Vrefn after calibration against its target, in trim steps at the applied code | at most 1 | 0.134 | steps | fast | 0.0342 | 0.134 | met on the schematic |
+| VDDA supply current, mean over the 64 load cycles | at most 15 | 14.242 | mA | typ | 14.242 | 14.242 | met on the schematic |
+| Settled error at the sampling instant, model against transistors, worst instant | at most 0.15 | 0.06109 | mV | fast | 0.04826 | 0.06109 | met on the schematic |
 | Failed checks of the self-checking bench around the model, and unknown outputs after reset | at most 0 | 0 | checks | typ | 0 | 0 | met |
 | Worst setup slack of the routed logic at its slow and fast corners | at least 0 | 5.346 | ns | typ | 5.346 | 5.346 | met |
 | Worst hold slack of the routed logic at its slow and fast corners | at least 0 | 0.0958 | ns | typ | 0.0958 | 0.0958 | met |
 | Routing, antenna and DRC markers of the routed logic | at most 0 | 0 | markers | typ | 0 | 0 | met |
-| Worst error over 10,000 cycles of random codes, on the model | at most 0.49 | 0.24639 | mV | fast | 0.09911 | 0.24639 | met on the schematic (stretch) |
-| Calibration comparator input noise, rms, estimated from .noise | at most 0.1 | 0.089512 | mV | fast | 0.072259 | 0.089512 | met on the schematic (stretch) |
-| Mean of Vrefp at the sampling instants under random codes against the idle cycles before them | at least -0.02, at most 0.02 | -0.21811 | mV | fast | -0.21811 | -0.18438 | missed on the schematic |
-| Mean of Vrefn at the sampling instants under random codes against the idle cycles before them | at least -0.02, at most 0.02 | -0.2708 | mV | fast | -0.2708 | -0.19053 | missed on the schematic |
-| Vrefn after calibration on mismatch seed 20, in trim steps at the applied code | at most 1 | 0.24 | steps | typ | 0.24 | 0.24 | met on the schematic |
-| Largest gap between VREFN - VRN at a strobe of the Vrefn searches and its settled value at the same codes | at most 0.25 | 0.2397 | steps | typ | 0.2397 | 0.2397 | met on the schematic |
-| VTOP - VRN, the uncalibrated part of the difference (op-amp A, R1, R3), sigma of 30 mismatch samples | at most 0.15 | 0.14208 | mV | typ, sigma of 30 samples | 0.14208 | 0.14208 | met on the schematic |
-| Vrefp trim, largest carry error of the 15 thermometer carries against the local mean step, 30 mismatch samples | at most 1 | 1.0683 | steps | typ, 3sigma of 30 samples | 0.00081142 | 1.0683 | missed on the schematic |
-| Vrefn trim, largest carry error of the 15 thermometer carries against the local mean step, 30 mismatch samples | at most 1 | 0.95785 | steps | typ, 3sigma of 30 samples | -0.0047216 | 0.95785 | met on the schematic |
-| Trim drift: calibrated at -40 C and read at 85 C with frozen codes, and the reverse, on three sigma of forced offset, at each corner's process and supply | at most 0.49 | 2.3109 | mV | fast | 2.2776 | 2.3109 | missed on the schematic |
-| Vrefp output follower current, from the model's block run at mid code | at least 3.8, at most 4.2 | 4.0266 | mA | typ | 4.0266 | 4.0266 | met on the schematic |
+| Worst error over 10,000 cycles of random codes, on the model | at most 0.49 | 0.14048 | mV | fast | 0.02666 | 0.14048 | met on the schematic (stretch) |
+| Calibration comparator input noise, rms, estimated from .noise | at most 0.1 | 0.085731 | mV | fast | 0.068503 | 0.085731 | met on the schematic (stretch) |
+| Mean of Vrefp at the sampling instants under random codes against the idle cycles before them | at least -0.02, at most 0.02 | -0.20959 | mV | fast | -0.20959 | -0.18142 | missed on the schematic |
+| Mean of Vrefn at the sampling instants under random codes against the idle cycles before them | at least -0.02, at most 0.02 | -0.23254 | mV | fast | -0.23254 | -0.16028 | missed on the schematic |
+| Vrefn after calibration on mismatch seed 20, in trim steps at the applied code | at most 1 | 0.9611 | steps | typ | 0.9611 | 0.9611 | met on the schematic |
+| Largest gap between VREFN - VRN at a strobe of the Vrefn searches and its settled value at the same codes | at most 0.25 | 0.7896 | steps | typ | 0.7896 | 0.7896 | missed on the schematic |
+| VTOP - VRN, the uncalibrated part of the difference (op-amp A, R1, R3), sigma of 30 mismatch samples | at most 0.15 | 0.12381 | mV | typ, sigma of 30 samples | 0.12381 | 0.12381 | met on the schematic |
+| Vrefp trim, largest carry error of the 15 thermometer carries against the local mean step, 30 mismatch samples | at most 1 | 1.1201 | steps | typ, 3sigma of 30 samples | -0.036126 | 1.1201 | missed on the schematic |
+| Vrefn trim, largest carry error of the 15 thermometer carries against the local mean step, 30 mismatch samples | at most 1 | 0.91276 | steps | typ, 3sigma of 30 samples | 0.12115 | 0.91276 | met on the schematic |
+| Trim drift: calibrated at -40 C and read at 85 C with frozen codes, and the reverse, on three sigma of forced offset, at each corner's process and supply | at most 0.49 | 0.12106 | mV | fast | 0.02939 | 0.12106 | met on the schematic |
+| Vrefp output follower current, from the model's block run at mid code | at least 3.58, at most 3.95 | 3.7644 | mA | typ | 3.7644 | 3.7644 | met on the schematic |
+| Lock pair source difference against its VTOP tap, after start-up from a supply ramp | at least -0.5, at most 0.5 | 0.004162 | mV | fast | 0.0017268 | 0.004162 | met on the schematic |
+| Start-up of the k-locked sink bias: VDDA at 90 % until its output current stays within 1 % | at most 10 | 4.3468 | us | slow | 4.0667 | 4.3468 | met on the schematic |
+| Phase margin of the lock's current loop | at least 60 | 81.1 | deg | fast | 81.1 | 83.802 | met on the schematic |
+| Phase margin of the lock's gate loop | at least 60 | 86.635 | deg | fast | 86.635 | 87.57 | met on the schematic |
+| Vrefp trim range at both temperature ends of each corner's process and supply | at least 16 | 16.943 | mV | typ temp=-40 | 16.943 | 17.067 | met on the schematic |
+| Vrefp trim step at both temperature ends of each corner's process and supply | at most 0.25 | 0.20727 | mV | slow temp=-40 | 0.206 | 0.20727 | met on the schematic |
+| Vrefn trim range at both temperature ends of each corner's process and supply | at least 16 | 17.431 | mV | slow temp=-40 | 17.431 | 17.596 | met on the schematic |
+| Vrefn trim step at both temperature ends of each corner's process and supply | at most 0.25 | 0.21337 | mV | fast temp=-40 | 0.21044 | 0.21337 | met on the schematic |
+| Vrefp trim settling, error 30 ns after the largest code moves of the search against the settled value, in mean steps from code 128 to 192 | at most 0.25 | 1.9625 | steps | fast | 1.167 | 1.9625 | missed on the schematic (stretch) |
+| Vrefn trim settling, error 30 ns after the largest code moves of the search against the settled value, in mean steps from code 128 to 192 | at most 0.25 | 2.4972 | steps | fast | 1.3275 | 2.4972 | missed on the schematic (stretch) |
+| VDDA supply current during calibration, comparator on, mean from reset release to READY | at most 15 | 14.79 | mA | typ | 14.79 | 14.79 | met on the schematic |
+| VDDA current at code 128 with the comparator off, at both temperature ends (printed; the supply row holds at typical) | at most 15 | 19.965 | mA | fast temp=-40 | 11.223 | 19.965 | missed on the schematic (stretch) |
 
 The plot below is Vrefp - Vrefn around the first sampling instants of the first load part and at all 16 of its instants, drawn by `python3 -m refdrive.plot` from the typical top run of the same CI run.
 
 ![Vrefp - Vrefn at the sampling instants, typical corner](doc/top_typ.png)
 
-From the same run, top took 13.9 to 14.4 minutes per corner, cal 11.9 to 13.0, cal_seed 14.4, trim 1.8 to 2.0, trim_drift 1.4, model 1.0 to 1.3 and model_long 1.6 to 1.7, logic_flow 2.1 (scripts/wall_times.py in CI), and the whole CI run about 24 minutes on 8 cores. CI on a clean clone of 0de8e5f, which differs only in documents, gave the same table, SIGNOFF OPEN and exit 0, but took about 29 minutes, with top at 17.6 to 18.1 minutes a corner, cal at 15.8 to 16.8 and cal_seed at 16.2, so the machine's own speed moves the longest runs by about a quarter against their 20-minute limit. top also printed the largest kicks (-39.7 and 44.7 mV at fast) and the residues at the sampling instants (-0.40 and -0.39 mV at fast), and drew 14.58 mA at typ. cal landed within 0.41 step (Vrefp) and 0.07 step (Vrefn) at every corner, at fast on codes 126.5 (Vrefp) and 127.5 (Vrefn) from 128. `make cal CORNER=fast`, run by hand on 6046d6e (the same buffers, the comparator before its noise change), printed the same codes and READY at 2.136 us after reset release, in 11 minutes.
+From the same run, top took 13.7 to 14.4 minutes per corner, cal 12.4 to 12.9, cal_seed 13.2, trim 0.1 to 0.2 per corner and temperature end, trim_settle 1.1 to 1.2, trim_drift 2.3 to 2.5, model 1.8 to 2.0 and model_long 1.9 to 2.0, logic_flow 2.8 (scripts/wall_times.py in CI), and the whole CI run 22.8 minutes on 8 cores. CI on a clean clone of d02e209, with the same circuits and benches, gave the same table in 21.4 minutes, with top at 12.1 to 13.3 minutes. The first CI run with the lock (bf74009) took 29.3 minutes, with top at 15.0 to 16.0 minutes a corner and cal_seed at 16.7, against the 15 minutes that every bench run must keep. The trim bench then took only its DC transfer, so that its rows at both temperature ends cost seconds, and the bit settling moved to trim_settle (99de5f3: 25.3 minutes, top still 16.2 to 16.8); the whole-circuit decks then took KLU, 11 % faster on the same codes and errors. top also printed the largest kicks (-40.5 and 45.7 mV at fast) and the residues at the sampling instants (-0.40 and -0.32 mV at fast). cal landed within 0.51 step (Vrefp) and 0.13 step (Vrefn) at every corner, at fast on codes 126.5 (Vrefp) and 127.5 (Vrefn) from 128.
 
-The Verilog-A buffer model (model/refbuf.va) takes every parameter from block runs of each buffer at the corner, inside its bench, and agrees with the transistors within 0.099 mV (typ), 0.108 mV (slow) and 0.103 mV (fast) on 16 cycles of the same forced codes (0.15 mV allowed). Alone over 10,000 cycles under a behavioural load it gives 0.099 to 0.246 mV (Design notes, section 6).
+The Verilog-A buffer model (model/refbuf.va) takes every parameter from block runs of each buffer at the corner, inside its bench, and agrees with the transistors within 0.055 mV (typ), 0.048 mV (slow) and 0.061 mV (fast) on 16 cycles of the same forced codes (0.15 mV allowed). Alone over 10,000 cycles under a behavioural load it gives 0.027 to 0.140 mV (Design notes, section 6).
 
-The calibration logic goes through the stock OpenROAD flow on sg13g2_stdcell (`make logic_flow`, Design notes, section 5): 480 cells in a 110 um core, filled by IHP's filler, with no routing, antenna, final-report, DRC or density marker, a worst setup slack of 5.346 ns (slow) and a worst hold slack of 0.096 ns (fast) under the 5 % derate. The planted faults are the op-amp A Miller cap drawn at 2 pF (caught by pm_opamp_a), the half bit dropped from the logic's average (logic_failures), the Vrefp sink mirror at half its ratio (follower_current_p, from the model's block run) and a replica cell left out of the drawn core (LVS of refbuf_core).
+The calibration logic goes through the stock OpenROAD flow on sg13g2_stdcell (`make logic_flow`, Design notes, section 5): 480 cells in a 110 um core, filled by IHP's filler, with no routing, antenna, final-report, DRC or density marker, a worst setup slack of 5.346 ns (slow) and a worst hold slack of 0.096 ns (fast) under the 5 % derate. The planted faults are the op-amp A Miller cap drawn at 2 pF (caught by pm_opamp_a), the half bit dropped from the logic's average (logic_failures), the Vrefp sink diode drawn at twice its width (follower_current_p, from the model's block run), the lock pair drawn at equal densities (lock_error) and a replica cell left out of the drawn core (LVS of refbuf_core).
 
-Open in signoff/pending, each with its attempts in doc/design_notes.rst: the Vrefp trim range at slow and the Vrefn step at fast (both buffers give a span at slow of about 62 times the step at fast, where the rows ask for 64), the Vrefp carry error on 30 mismatch samples (1.07 steps against 1), the drift of the calibrated trim from -40 C to 85 C (2.3 mV against 0.49, which needs the temperature-flat coarse trim of the architecture), the loaded-against-idle shift of each output (about -0.2 mV against 0.02, which both outputs share), and the project's trim settling figure (1.4 to 1.7 steps 30 ns after four units switch, against a quarter step).
+Open in signoff/pending, each with its attempts in doc/design_notes.rst: the Vrefp carry error on 30 mismatch samples (1.12 steps against 1, out of reach within the supply with the landed core), the loaded-against-idle shift of each output (-0.16 to -0.23 mV against 0.02, out of reach by design), the Vrefn strobe gap of cal_seed (0.79 step against 0.25, since the lock's devices changed seed 20's draws to a die with 4.3 mV of comparator offset), and the project's trim settling figure (1.2 to 2.5 steps 30 ns after four units switch, against a quarter step).
 
 ## 3 Tools
 
