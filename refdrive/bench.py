@@ -18,12 +18,12 @@ COSIM = ROOT / "build" / "cosim" / "refdrive_cal.so"
 EXTRACTED = ROOT / "build" / "extracted" / "refbuf_core_merged.spice"
 PARENTS = [ROOT / "circuits" / f"{name}.sp" for name in ("refbuf_p", "refbuf_n", "refdrive_analog")]
 SIDES = [16.3e-6, 11.5e-6] + [8.1e-6] * 7          # 0.4, 0.2, then 0.1 pF per side
+SWITCHES = [(20e-6, 40e-6), (10e-6, 20e-6)] + [(6e-6, 12e-6)] * 7
 
 # KLU in the whole-circuit decks: 11 % less time than the default sparse solver on
 # top's calibration and load runs, with the same codes and errors to 1e-8 mV. It
 # stays out of the shared options, because it breaks .noise.
 SOLVER = ".option klu\n"
-SWITCHES = [(20e-6, 40e-6), (10e-6, 20e-6)] + [(6e-6, 12e-6)] * 7
 
 
 class Setting:

@@ -137,7 +137,7 @@ def report(ready, codes, parts):
             unit = 3 if figure == "kick" else 5
             print(f"{figure}_{name}_mv = {value * 1e3:.{unit}f}")
 
-    # Each output moves with the mean load current by itself, and the difference by far less.
+    # The shift of the difference, part by part, beside the worst shift of each output
     difference, _ = measure.worst([part["shift_p"] - part["shift_n"] for part in parts])
     print(f"shift_difference_mv = {difference * 1e3:.5f}")
 
