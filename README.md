@@ -32,13 +32,13 @@ The IP has the ports below. Digital ports are at the VDDD level.
 
 ## 2 Status and results
 
-The datasheet, [doc/datasheet/datasheet.rst](doc/datasheet/datasheet.rst), gives the design, its ports and operation, every row with its figure, corner and view, the supply at every corner and temperature end, the loaded-against-idle shifts, the drift after calibration, the listed misses, and the typical curves and layout. `make datasheet` builds it from a finished sign-off run, and CI builds it after `make check`; the committed copy comes from the CI run of 4922b41 named below.
+The datasheet, [doc/datasheet/datasheet.rst](doc/datasheet/datasheet.rst), gives the design, its ports and operation, every row with its figure, corner and view, the supply at every corner and temperature end, the loaded-against-idle shifts, the drift after calibration, the listed misses, and the typical curves and layout. `make datasheet` builds it from a finished sign-off run, and CI builds it after `make check`; the committed copy comes from the CI run of df84292 named below.
 
 The whole circuit runs at transistor level and does its job at all three corners: the reference chain, the k-locked sink bias, both buffers, 45 level shifters, the calibration comparator, the calibration logic through d_cosim and the MDAC load. The buffer core is drawn (doc/refbuf_core_layout.png), passes KLayout DRC and netgen LVS in `signoff run signoff/refbuf_core.toml`, and its extraction stands in both buffers. After calibration Vrefp - Vrefn stays within 0.224 mV (typ), 0.156 mV (slow) and 0.386 mV (fast) of 1.000 V at all 64 sampling instants (0.49 mV allowed). The references are read where phase 2 starts to fall, because the reference switches of the load push their own channel charge back into VREFP and VREFN during the edge.
 
 The k-locked bias holds the trim weight flat, so every trim row holds at every corner and at both temperature ends of each: the Vrefp range is at least 16.94 mV and its step at most 0.207 mV, the Vrefn range at least 17.43 mV and its step at most 0.213 mV. A part calibrated at -40 C and read at 85 C, or the reverse, with three sigma of offset on the difference, is at most 0.121 mV off (trim_drift, 2.3 mV before the lock). The supply is 14.24 mA at typ after READY and 14.79 mA during calibration. Before the lock landed, top at typ drew 13.24 mA with the Vrefn follower cut from 5.2 to 4.0 mA (signoff sim of the cut alone). The follower current now follows temperature, and the static current is largest at ff and -40 C (19.97 mA).
 
-The table below is spec/table.md of `signoff run signoff/refdrive.toml` in CI on a clean clone of commit 4922b41, which ended in SIGNOFF OPEN with every failure on the pending list (refbuf_core: SIGNOFF PASS; faults: 4 of 4 caught, and the layout fault of refbuf_core). The commits after it change only documents.
+The table below is spec/table.md of `signoff run signoff/refdrive.toml` in CI on a clean clone of commit df84292 beside the shared folder, which ended in SIGNOFF OPEN with every failure on the pending list (lock check passed; refbuf_core: SIGNOFF PASS; faults: 4 of 4 caught, and the layout fault of refbuf_core). The commits after it change only documents.
 
 The rows of top, cal, cal_seed, trim, trim_settle, trim_carry, trim_drift, supply, model, model_long, vrefp_loop and vrefn_loop simulate the extracted refbuf_core in both buffers (Magic's netlist with its parallel fingers merged, which the same run checks against the schematic by LVS) and every other block from its schematic; the two model rows and follower_current_p come from the Verilog-A model and its block runs. signoff's status column says "on the schematic" for every row, because every bench holds schematic blocks. The offset rows stay on the schematic core, as the specification asks, and chain, r2_taps, opamp_a_loop, comparator_noise, k_lock and k_lock_loop hold no core.
 
@@ -93,7 +93,7 @@ The plot below is Vrefp - Vrefn around the first sampling instants of the first 
 
 ![Vrefp - Vrefn at the sampling instants, typical corner](doc/top_typ.png)
 
-From the same run, top took 13.7 to 14.4 minutes per corner, cal 12.4 to 12.9, cal_seed 13.2, trim 0.1 to 0.2 per corner and temperature end, trim_settle 1.1 to 1.2, trim_drift 2.3 to 2.5, model 1.8 to 2.0 and model_long 1.9 to 2.0, logic_flow 2.8 (scripts/wall_times.py in CI), and the whole CI run 22.8 minutes on 8 cores. CI on a clean clone of d02e209, with the same circuits and benches, gave the same table in 21.4 minutes, with top at 12.1 to 13.3 minutes. The first CI run with the lock (bf74009) took 29.3 minutes, with top at 15.0 to 16.0 minutes a corner and cal_seed at 16.7, against the 15 minutes that every bench run must keep. The trim bench then took only its DC transfer, so that its rows at both temperature ends cost seconds, and the bit settling moved to trim_settle (99de5f3: 25.3 minutes, top still 16.2 to 16.8); the whole-circuit decks then took KLU, 11 % faster on the same codes and errors. top also printed the largest kicks (-40.5 and 45.7 mV at fast) and the residues at the sampling instants (-0.40 and -0.32 mV at fast). cal landed within 0.51 step (Vrefp) and 0.13 step (Vrefn) at every corner, at fast on codes 126.5 (Vrefp) and 127.5 (Vrefn) from 128.
+From the same run, top took 13.6 to 14.2 minutes per corner, cal 11.2 to 13.0, cal_seed 12.8, trim 0.1 to 0.2 per corner and temperature end, trim_settle 1.1, trim_drift 2.1 to 2.5, model 1.4 to 1.8 and model_long 1.9 to 2.1, logic_flow 2.6 (scripts/wall_times.py in CI), and the whole CI run 22.2 minutes on 8 cores. CI on clean clones of 4922b41 and d02e209, with the same circuits and benches, gave the same table in 22.8 and 21.4 minutes, with top at 13.7 to 14.4 and 12.1 to 13.3 minutes. The first CI run with the lock (bf74009) took 29.3 minutes, with top at 15.0 to 16.0 minutes a corner and cal_seed at 16.7, against the 15 minutes that every bench run must keep. The trim bench then took only its DC transfer, so that its rows at both temperature ends cost seconds, and the bit settling moved to trim_settle (99de5f3: 25.3 minutes, top still 16.2 to 16.8); the whole-circuit decks then took KLU, 11 % faster on the same codes and errors. top also printed the largest kicks (-40.5 and 45.7 mV at fast) and the residues at the sampling instants (-0.40 and -0.32 mV at fast). cal landed within 0.51 step (Vrefp) and 0.13 step (Vrefn) at every corner, at fast on codes 126.5 (Vrefp) and 127.5 (Vrefn) from 128.
 
 The Verilog-A buffer model (model/refbuf.va) takes every parameter from block runs of each buffer at the corner, inside its bench, and agrees with the transistors within 0.055 mV (typ), 0.048 mV (slow) and 0.061 mV (fast) on 16 cycles of the same forced codes (0.15 mV allowed). Alone over 10,000 cycles under a behavioural load it gives 0.027 to 0.140 mV (Design notes, section 6).
 
