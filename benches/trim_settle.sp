@@ -46,8 +46,8 @@ Rbias  vdda ibias 10meg
 * codes, so a step of one code moves exactly the lines that differ. Both
 * buffers take the same code. The lines stand for the logic's outputs at VDDD
 * levels and drive the level shifters through 200 Ohm.
-Vcode  code 0 pwl(0 128)
-Vhalf  half 0 pwl(0 0)
+Vcode  code 0 pwl(0 128 200n 128 200.01n 192 400n 192 400.01n 127 600n 127 600.01n 128 800n 128 800.01n 64)
+Vhalf  half 0 0
 Bunitp0   unitp0_src 0 V = {vddd}*(V(code) > 15.5)
 Bunitp1   unitp1_src 0 V = {vddd}*(V(code) > 31.5)
 Bunitp2   unitp2_src 0 V = {vddd}*(V(code) > 47.5)
@@ -151,8 +151,6 @@ Xdut vdda vddd 0 vref_in ibias vrefp vrefn vc1p vcm vc1n vl3_0 vl3_1 vl3_2 vl3_3
 * three clock cycles after it applies a code, so the error is taken 30 ns
 * after each change against the value 170 ns later, in steps of the mean step
 * from code 128 to 192.
-alter @Vhalf[pwl] = [ 0 0 ]
-alter @Vcode[pwl] = [ 0 128 200n 128 200.01n 192 400n 192 400.01n 127 600n 127 600.01n 128 800n 128 800.01n 64 ]
 tran 0.1n 1000n 0 0.2n
 let error_p = v(vrefp) - v(xdut.vtop)
 let error_n = v(vrefn) - v(xdut.vrn)
