@@ -43,7 +43,8 @@ WHERE = re.compile(r"(?P<corner>\w+)(?P<changes>(?: [A-Za-z_]\w*=\S+)*)(?: sampl
 # Netlist of each bench. Every bench that holds refbuf_core simulates its
 # extraction in both buffers, except offset, which keeps the schematic core.
 VIEWS = {
-    "extracted core": ["top", "cal", "cal_seed", "trim", "trim_settle", "trim_carry", "trim_drift", "supply", "vrefp_loop", "vrefn_loop"],
+    "extracted core": ["top", "cal", "cal_seed", "trim", "trim_settle", "trim_carry", "trim_drift", "supply", "vrefp_loop", "vrefn_loop",
+                       "psrr"],
     "model and extracted core": ["model"],
     "model": ["model_long"],
     "schematic": ["offset", "chain", "r2_taps", "opamp_a_loop", "comparator_noise", "k_lock", "k_lock_loop"],
@@ -62,6 +63,10 @@ SHIFT_NAMES = ["shift_p_mv", "shift_n_mv", "shift_difference_mv"]
 SHIFT_ROWS = ["idle_shift_p", "idle_shift_n"]
 SUPPLY_KINDS = {"load": "over the load cycles", "cal": "during calibration", "held": "at code 128 with the comparator off"}
 LOOPS = [("opamp_a_loop", "Op-amp A around R1"), ("vrefp_loop", "Vrefp buffer"), ("vrefn_loop", "Vrefn buffer")]
+PSRR_TRANSFERS = [("p", "VREFP"), ("n", "VREFN"), ("diff", "VREFP - VREFN")]
+PSRR_MHZ = [1, 10, 100]
+PSRR_NAMES = ([f"psrr_{side}_{mhz}meg_db" for side, _ in PSRR_TRANSFERS for mhz in PSRR_MHZ]
+              + ["psrr_diff_worst_db", "psrr_diff_worst_mhz"])
 
 
 class DatasheetError(Exception):
@@ -415,6 +420,42 @@ def loop_curves(run, path):
     save(figure, path, f"{run.named(curves=True)}, loop benches at {', '.join(CORNERS)}")
 
 
+def psrr_runs(run):
+    """Folders of the psrr bench at every corner, and whether they are the curve runs'."""
+    # The bench is newer than some sign-off runs, which then take it from the
+    # runs named with --curves.
+    for curves in (False, True):
+        try:
+            return curves, {corner: run.bench("psrr", corner, curves=curves) for corner in CORNERS}
+        except DatasheetError:
+            continue
+    places = {str(run.folder)} | {str(run.curves)}
+    raise DatasheetError(f"no run of psrr at every corner of {', '.join(CORNERS)} in {' or '.join(sorted(places))}")
+
+
+def psrr_curves(run, path):
+    """Transfer from VDDA to each reference and to their difference at every corner."""
+    curves, folders = psrr_runs(run)
+    figure, axes = plt.subplots(len(PSRR_TRANSFERS), 1, figsize=(7, 7.2), sharex=True)
+    for corner in CORNERS:
+        source = folders[corner] / "psrr_curves.txt"
+        curve = parse_curve(need(source, "the psrr curves").read_text(),
+                            ["frequency"] + [f"psrr_{side}" for side, _ in PSRR_TRANSFERS], source)
+        frequency = curve["frequency"]
+        if frequency[0] > 1e3 * 1.001 or frequency[-1] < 1e9 * 0.999 or np.any(np.diff(frequency) <= 0):
+            raise DatasheetError(f"{source} does not sweep 1 kHz to 1 GHz")
+        for axis, (side, _) in zip(axes, PSRR_TRANSFERS):
+            axis.semilogx(frequency, curve[f"psrr_{side}"], lw=0.9, color=COLOURS[corner], label=corner)
+    for axis, (_, title) in zip(axes, PSRR_TRANSFERS):
+        axis.set_ylabel("transfer (dB)")
+        axis.set_title(f"VDDA to {title}", fontsize=9)
+        axis.grid(True, which="major", lw=0.4, color="0.85")
+    axes[0].legend(fontsize=7)
+    axes[-1].set_xlabel("frequency (Hz)")
+    figure.tight_layout(rect=(0, 0.015, 1, 1))
+    save(figure, path, f"{run.named(curves=curves)}, psrr bench at {', '.join(CORNERS)}")
+
+
 def layout_picture(run, path):
     sys.path.insert(0, str(ROOT / "scripts"))
     import plot_layout
@@ -666,6 +707,34 @@ def shift_text(run, figures):
     return text + f" {held}, and their status stands in the table of rows above."
 
 
+def psrr_figures(run):
+    """What the psrr bench printed at each corner, from its ngspice log."""
+    _, folders = psrr_runs(run)
+    found = {}
+    for corner, folder in folders.items():
+        source = need(folder / "run.log", f"the psrr log at {corner}")
+        printed = printed_figures(source.read_text(), source)
+        missing = [name for name in PSRR_NAMES if name not in printed]
+        if missing:
+            raise DatasheetError(f"{source} does not print {', '.join(missing)}")
+        found[corner] = printed
+    return found
+
+
+def psrr_table(figures):
+    body = [[corner, title] + [f"{figures[corner][f'psrr_{side}_{mhz}meg_db']:.1f}" for mhz in PSRR_MHZ]
+            for corner in CORNERS for side, title in PSRR_TRANSFERS]
+    return list_table(["Corner", "Output", "1 MHz (dB)", "10 MHz (dB)", "100 MHz (dB)"], body, [16, 24, 20, 20, 20])
+
+
+def psrr_text(run, figures):
+    curves, _ = psrr_runs(run)
+    worst = [f"{figures[corner]['psrr_diff_worst_db']:.1f} dB near {figures[corner]['psrr_diff_worst_mhz']:.0f} MHz "
+             f"({corner})" for corner in CORNERS]
+    return (f"The figures of this section come from the psrr bench of the {run.named(curves=curves)}. Over the whole "
+            f"sweep the transfer of the difference is largest at {', '.join(worst[:-1])} and {worst[-1]}.")
+
+
 # ----------------------------------------------------------------------------
 # Misses, layout and notes
 # ----------------------------------------------------------------------------
@@ -732,10 +801,23 @@ def curves_note(run):
             f"run did not yet write them. Those runs simulated the same cells as the sign-off run at every corner.")
 
 
+def apart(run):
+    """The parts of the datasheet that come from the curve runs."""
+    parts = ["the trim and loop curves of section 7"] if run.curves != run.folder else []
+    try:
+        if psrr_runs(run)[0]:
+            parts.append("the supply rejection of section 8")
+    except DatasheetError:
+        # Section 8 itself fails on the missing runs, after the checks of the run's own figures.
+        pass
+    return parts
+
+
 def origin(run):
     text = f"Every figure below comes from the {run.named()}, which ended in SIGNOFF {run.verdict}"
-    if run.curves != run.folder:
-        return text + f", except the trim and loop curves of section 7, which come from the {run.named(curves=True)}."
+    parts = apart(run)
+    if parts:
+        return text + f", except {' and '.join(parts)}, which come from the {run.named(curves=True)}."
     return text + "."
 
 
@@ -775,8 +857,9 @@ def values_for_text(run, drift):
 
 def generated(run):
     lines = [f".. Generated by scripts/datasheet.py from the {run.named()}: spec/table.md, values.csv and the bench folders"]
-    if run.curves != run.folder:
-        lines.append(f".. of that run, and the trim and loop curves of the {run.named(curves=True)}.")
+    parts = apart(run)
+    if parts:
+        lines.append(f".. of that run, and {' and '.join(parts)} of the {run.named(curves=True)}.")
     lines.append(".. Do not edit by hand. Run make datasheet instead.")
     return "\n".join(lines)
 
@@ -800,6 +883,7 @@ def page(run):
     supply = supply_figures(run)
     shift = shift_figures(run)
     fields = values_for_text(run, drift)
+    psrr = psrr_figures(run)
     fields.update(
         generated=generated(run),
         corners_table=corners_table(run),
@@ -810,6 +894,9 @@ def page(run):
         shift_table=shift_table(shift),
         shift_text=shift_text(run, shift),
         drift_table=drift_table(drift),
+        psrr_table=psrr_table(psrr),
+        psrr_text=psrr_text(run, psrr),
+        psrr_run=run.named(curves=psrr_runs(run)[0]),
         misses_table=misses_table(run),
         layout_table=layout_table(run),
     )
@@ -820,7 +907,8 @@ def page(run):
 
 
 def write(run, out):
-    pictures = {"sampling": sampling_curves, "trim": trim_curves, "loops": loop_curves, "layout": layout_picture}
+    pictures = {"sampling": sampling_curves, "trim": trim_curves, "loops": loop_curves, "psrr": psrr_curves,
+                "layout": layout_picture}
     for name, draw in pictures.items():
         draw(run, out / f"{name}.png")
 
@@ -831,7 +919,8 @@ def write(run, out):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--run", default="build/signoff/refdrive", help="folder of a finished signoff run of refdrive.toml")
-    parser.add_argument("--curves", help="folder of the runs that hold the trim and loop curves (default: the run)")
+    parser.add_argument("--curves", help="folder of the runs that hold the trim and loop curves, and psrr where the "
+                                         "run has none (default: the run)")
     parser.add_argument("--clone", help="the clone that made the run (default: three levels above it)")
     parser.add_argument("--out", default="doc/datasheet")
     args = parser.parse_args()
