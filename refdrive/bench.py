@@ -20,6 +20,20 @@ PARENTS = [ROOT / "circuits" / f"{name}.sp" for name in ("refbuf_p", "refbuf_n",
 SIDES = [16.3e-6, 11.5e-6] + [8.1e-6] * 7          # 0.4, 0.2, then 0.1 pF per side
 SWITCHES = [(20e-6, 40e-6), (10e-6, 20e-6)] + [(6e-6, 12e-6)] * 7
 
+# Flip-around amplifier of the amplifier load variant, one per stage side: Cf
+# equal to Cs, a top-plate parasitic of a quarter of Cs (input pair and
+# wiring), and a one-pole transconductance sized so that the closed loop
+# settles with a 0.45 ns time constant on its output load, about 10 time
+# constants in the 4.4 ns phase for 12 bits. The output load is the next
+# stage's Cs and Cf with its comparator and CMFB caps, and the 3-bit stage's
+# six comparator caps after stage 9.
+SAMPLING   = [0.4e-12, 0.2e-12] + [0.1e-12] * 7
+PARASITIC  = 0.25
+SETTLING   = 0.45e-9
+OPEN_GAIN  = 1e4
+NEXT_CAPS  = 0.03e-12
+FLASH_CAPS = 0.12e-12
+
 # KLU in the whole-circuit decks: 11 % less time than the default sparse solver on
 # top's calibration and load runs, with the same codes and errors to 1e-8 mV. It
 # stays out of the shared options, because it breaks .noise.
@@ -163,14 +177,21 @@ Xcal vddd 0 clk rst_n cmp {trims} pre sel swap stb pd ready refdrive_cal
 # MDAC load
 # ----------------------------------------------------------------------------
 
-def mdac_load(setting, start, cycles, seed):
-    """Nine sampling networks and the last stage. Phase 1, phase 2 and the comparator caps run
-    from time zero; the reference switches close only in the cycles from start on."""
+def draw_load(start, cycles, seed):
+    """Seeded stage codes for the loaded cycles and stage inputs for every cycle from time zero."""
     rng = np.random.default_rng(seed)
     before = int(round(start / PERIOD))
-    total = before + cycles
     codes = rng.integers(-1, 2, size=(9, cycles))
-    inputs = rng.uniform(0.5, 1.5, size=(10, 2, total))
+    inputs = rng.uniform(0.5, 1.5, size=(10, 2, before + cycles))
+    return before, codes, inputs
+
+
+def mdac_load(setting, start, cycles, seed, stage="mdac_stage", drawn=None):
+    """Nine sampling networks and the last stage. Phase 1, phase 2 and the comparator caps run
+    from time zero; the reference switches close only in the cycles from start on. The stage
+    subcircuit may be the amplifier variant, and drawn may give the codes and inputs."""
+    before, codes, inputs = drawn or draw_load(start, cycles, seed)
+    total = before + codes.shape[1]
     cycle_starts = PERIOD * np.arange(total)
 
     # Phase 1 is closed at time zero, so that every sampling cap has a DC path.
@@ -178,35 +199,53 @@ def mdac_load(setting, start, cycles, seed):
     phase2 = [(t + 5.2e-9, t + 9.6e-9) for t in cycle_starts]
     loaded = phase2[before:]
     vdd = setting.vdd
-    lines = [f".include {ROOT / 'benches' / 'mdac_load.sp'}", "* MDAC clocks from time zero"]
+    lines = [f".include {ROOT / 'benches' / 'mdac_load.sp'}"]
+    if stage != "mdac_stage":
+        lines.append(f".include {ROOT / 'benches' / (stage + '.sp')}")
+    lines.append("* MDAC clocks from time zero")
     for name, windows in (("p1", phase1), ("p2", phase2)):
         lines.append(f"V{name} {name}_src 0 pwl({pwl(pulses(windows, vdd))})")
         lines.append(f"R{name} {name}_src {name} 20")
         lines.append(f"V{name}b {name}b_src 0 pwl({pwl(pulses(windows, 0.0, vdd))})")
         lines.append(f"R{name}b {name}b_src {name}b 20")
     lines.append("Vcmx cmx_src 0 1.0\nRcmx cmx_src vcmx 10")
-    for stage in range(10):
+    for index in range(10):
         for side, name in enumerate(("p", "n")):
             # Each residue settles during phase 1, then is held while the stage samples it.
-            points = [(0.0, 1.0)] + [(t + 0.1e-9, level) for t, level in zip(cycle_starts[1:], inputs[stage, side, 1:])]
-            points = [(0.0, inputs[stage, side, 0])] + [q for (t, level) in points[1:] for q in ((t - 0.2e-9, None), (t, level))]
+            points = [(0.0, 1.0)] + [(t + 0.1e-9, level) for t, level in zip(cycle_starts[1:], inputs[index, side, 1:])]
+            points = [(0.0, inputs[index, side, 0])] + [q for (t, level) in points[1:] for q in ((t - 0.2e-9, None), (t, level))]
             points = _hold(points)
-            lines.append(f"Vin{stage}{name} in{stage}{name}_src 0 pwl({pwl(points)})")
-            lines.append(f"Rin{stage}{name} in{stage}{name}_src in{stage}{name} 50")
-    for stage in range(9):
+            lines.append(f"Vin{index}{name} in{index}{name}_src 0 pwl({pwl(points)})")
+            lines.append(f"Rin{index}{name} in{index}{name}_src in{index}{name} 50")
+    for index in range(9):
         controls = []
         for label, value in (("up", 1), ("dn", -1), ("md", 0)):
-            windows = [w for w, code in zip(loaded, codes[stage]) if code == value]
-            lines.append(f"V{label}{stage} {label}{stage}_src 0 pwl({pwl(pulses(windows, vdd))})")
-            lines.append(f"R{label}{stage} {label}{stage}_src {label}{stage} 20")
-            lines.append(f"V{label}{stage}b {label}{stage}b_src 0 pwl({pwl(pulses(windows, 0.0, vdd))})")
-            lines.append(f"R{label}{stage}b {label}{stage}b_src {label}{stage}b 20")
-            controls += [f"{label}{stage}", f"{label}{stage}b"]
-        wn, wp = SWITCHES[stage]
-        lines.append(f"Xstage{stage} vdda 0 vrefp vrefn vcmx vc1p vcm vc1n in{stage}p in{stage}n p1 p1b p2 p2b "
-                     f"{' '.join(controls)} mdac_stage side={SIDES[stage]:.3g} wn={wn:.3g} wp={wp:.3g}")
+            windows = [w for w, code in zip(loaded, codes[index]) if code == value]
+            lines.append(f"V{label}{index} {label}{index}_src 0 pwl({pwl(pulses(windows, vdd))})")
+            lines.append(f"R{label}{index} {label}{index}_src {label}{index} 20")
+            lines.append(f"V{label}{index}b {label}{index}b_src 0 pwl({pwl(pulses(windows, 0.0, vdd))})")
+            lines.append(f"R{label}{index}b {label}{index}b_src {label}{index}b 20")
+            controls += [f"{label}{index}", f"{label}{index}b"]
+        wn, wp = SWITCHES[index]
+        sizes = f"side={SIDES[index]:.3g} wn={wn:.3g} wp={wp:.3g}"
+        if stage != "mdac_stage":
+            sizes += " " + amplifier_cards(index, vdd)
+        lines.append(f"Xstage{index} vdda 0 vrefp vrefn vcmx vc1p vcm vc1n in{index}p in{index}n p1 p1b p2 p2b "
+                     f"{' '.join(controls)} {stage} {sizes}")
     lines.append("Xflash vdda 0 vl3_0 vl3_1 vl3_2 vl3_3 vl3_4 vl3_5 in9p p1 p1b p2 p2b flash3_load")
     return "\n".join(lines) + "\n", loaded
+
+
+def amplifier_cards(index, vdd):
+    """Parameters of one stage's flip-around amplifier: Cp, the output load, gm and the output
+    resistance that gives the open-loop gain."""
+    sampling = SAMPLING[index]
+    parasitic = PARASITIC * sampling
+    load = 2 * SAMPLING[index + 1] + NEXT_CAPS if index < 8 else FLASH_CAPS
+    feedback = sampling / (2 * sampling + parasitic)
+    effective = load + sampling * (sampling + parasitic) / (2 * sampling + parasitic)
+    gm = effective / (feedback * SETTLING)
+    return f"cp={parasitic:.4g} cl={load:.4g} gm={gm:.4g} ro={OPEN_GAIN / gm:.4g} vdd={vdd:g}"
 
 
 def _hold(points):

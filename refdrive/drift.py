@@ -42,12 +42,12 @@ def trim_sources(setting, side):
     return "\n".join(lines) + "\n"
 
 
-def search(side, temp):
+def search(side, temp=None, targets=TARGETS):
     """nutmeg lines that find the half step nearest the target of one buffer. The logic's
     swapped double search cancels the comparator offset, so a noiseless calibration lands on
     the nearest half step: a binary search, then the neighbours of its result."""
-    output, target = f"v(vref{side})", f"v({TARGETS[side]})"
-    lines = [f"option temp={temp}", f"set found{side} = 0"]
+    output, target = f"v(vref{side})", f"v({targets[side]})"
+    lines = ([] if temp is None else [f"option temp={temp}"]) + [f"set found{side} = 0"]
     for bit in (256, 128, 64, 32, 16, 8, 4, 2, 1):
         lines += [f"let trial = $found{side} + {bit}", "set trial = $&trial", f"alter vcode{side} dc = $trial", "op",
                   f"if {output} lt {target}", f"set found{side} = $trial", "end"]
@@ -64,16 +64,10 @@ def report(name):
     return ["op", "let error = 1000*((v(vrefp) - v(vrefn)) - (v(vtop) - v(vrn)))", f'echo "{name} = $&error"']
 
 
-def deck(setting, polarity):
-    offset_p, offset_n = OFFSETS[polarity]
-    control = []
-    for (start, end), order in zip(((COLD, HOT), (HOT, COLD)), ORDERS):
-        control += search("p", start) + search("n", start)
-        control += [f'echo "code_p_{order} = $bestp"', f'echo "code_n_{order} = $bestn"']
-        control += report(f"residue_{order}") + [f"option temp={end}"] + report(f"drift_{order}")
+def circuit(setting, offset_p=0.0, offset_n=0.0):
+    """The chain and both buffers behind forced input offsets, trim lines from code sources."""
     trims = {side: " ".join(bench.trim_lines(side)) for side in "pn"}
-    return f"""* trim drift bench, {polarity} offsets at {setting.corner}
-{setting.netlist()}
+    return f"""{setting.netlist()}
 {bench.supplies(setting)}
 * reference chain
 Xbias     vdda 0 ibias ib_opa ib_refp ib_refn ib_cmp ib_lock bias
@@ -91,7 +85,18 @@ Xrefbuf_n vdda 0 ib_refn isn vinn repn repn vrefn {trims['n']} refbuf_n
 
 * trim lines
 {trim_sources(setting, "p")}
-{trim_sources(setting, "n")}
+{trim_sources(setting, "n")}"""
+
+
+def deck(setting, polarity):
+    offset_p, offset_n = OFFSETS[polarity]
+    control = []
+    for (start, end), order in zip(((COLD, HOT), (HOT, COLD)), ORDERS):
+        control += search("p", start) + search("n", start)
+        control += [f'echo "code_p_{order} = $bestp"', f'echo "code_n_{order} = $bestn"']
+        control += report(f"residue_{order}") + [f"option temp={end}"] + report(f"drift_{order}")
+    return f"""* trim drift bench, {polarity} offsets at {setting.corner}
+{circuit(setting, offset_p, offset_n)}
 .control
 {chr(10).join(control)}
 .endc

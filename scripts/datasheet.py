@@ -44,7 +44,7 @@ WHERE = re.compile(r"(?P<corner>\w+)(?P<changes>(?: [A-Za-z_]\w*=\S+)*)(?: sampl
 # extraction in both buffers, except offset, which keeps the schematic core.
 VIEWS = {
     "extracted core": ["top", "cal", "cal_seed", "trim", "trim_settle", "trim_carry", "trim_drift", "supply", "vrefp_loop", "vrefn_loop",
-                       "psrr"],
+                       "psrr", "mdac_amp", "aggressor", "steady"],
     "model and extracted core": ["model"],
     "model": ["model_long"],
     "schematic": ["offset", "chain", "r2_taps", "opamp_a_loop", "comparator_noise", "k_lock", "k_lock_loop"],
@@ -65,6 +65,7 @@ SUPPLY_KINDS = {"load": "over the load cycles", "cal": "during calibration", "he
 LOOPS = [("opamp_a_loop", "Op-amp A around R1"), ("vrefp_loop", "Vrefp buffer"), ("vrefn_loop", "Vrefn buffer")]
 PSRR_TRANSFERS = [("p", "VREFP"), ("n", "VREFN"), ("diff", "VREFP - VREFN")]
 PSRR_MHZ = [1, 10, 100]
+PRODUCT_ROWS = ["ref_error", "amp_load_error", "aggressor_error"]
 PSRR_NAMES = ([f"psrr_{side}_{mhz}meg_db" for side, _ in PSRR_TRANSFERS for mhz in PSRR_MHZ]
               + ["psrr_diff_worst_db", "psrr_diff_worst_mhz"])
 
@@ -557,6 +558,40 @@ def corner_table(run):
     return list_table(["Name"] + list(CORNERS) + ["Unit"], body, [30, 16, 16, 16, 12])
 
 
+def product_figures(run):
+    """Per corner, the worst error at the sampling instants of each load bench, and the product
+    figure: the largest of them plus three sigma of VTOP - VRN."""
+    rows = {row["name"]: row for row in run.rows}
+    found = corner_figures(run)
+    chain = rows.get("chain_sigma")
+    if chain is None or chain["Worst"] is None:
+        raise DatasheetError("the run holds no figure of row chain_sigma")
+    figures = {}
+    for corner in CORNERS:
+        errors = {}
+        for name in PRODUCT_ROWS:
+            if corner not in found.get(name, {}):
+                raise DatasheetError(f"values.csv holds no figure of row {name} at {corner}")
+            errors[name] = max(value for value, _ in found[name][corner])
+        figures[corner] = dict(errors, chain=3 * chain["Worst"], product=max(errors.values()) + 3 * chain["Worst"])
+    return figures
+
+
+def product_table(figures, limit):
+    body = [[corner] + [fixed(figures[corner][name], 3) for name in PRODUCT_ROWS + ["chain", "product"]]
+            + [fixed(limit, 2)] for corner in CORNERS]
+    return list_table(["Corner", "top", "Amplifier load", "Aggressor", "Chain, 3 sigma", "Product figure", "Limit"],
+                      body, [12, 12, 14, 12, 14, 14, 10])
+
+
+def product_text(run, figures, limit):
+    over = [corner for corner in CORNERS if figures[corner]["product"] > limit]
+    if not over:
+        return f"The product figure is within {fixed(limit, 2)} mV at every corner."
+    return (f"The product figure exceeds {fixed(limit, 2)} mV at {', '.join(over)}, because the chain sigma of the "
+            f"{run.named()} takes {fixed(figures[CORNERS[0]]['chain'], 3)} mV at three sigma. It is listed in section 6.")
+
+
 def corners_table(run):
     body = []
     for name in CORNERS:
@@ -884,11 +919,14 @@ def page(run):
     shift = shift_figures(run)
     fields = values_for_text(run, drift)
     psrr = psrr_figures(run)
+    product = product_figures(run)
     fields.update(
         generated=generated(run),
         corners_table=corners_table(run),
         rows_table=rows_table(run),
         corner_table=corner_table(run),
+        product_table=product_table(product, limit_of(run, "ref_error", "max")),
+        product_text=product_text(run, product, limit_of(run, "ref_error", "max")),
         supply_table=supply_table(run, supply),
         supply_text=supply_text(run, supply),
         shift_table=shift_table(shift),

@@ -184,6 +184,10 @@ SPECS = [
     dict(name="pm_lock_gate", figure="k_lock_loop.gate_pm_deg", min=60, unit="deg", about="Phase margin of the lock's gate loop"),
     dict(name="follower_current_p", figure="model.sink_p_ma", min=3.58, max=3.95, unit="mA", corners=["typ"],
          reason="typical alone", about="Vrefp output follower current"),
+    dict(name="amp_load_error", figure="mdac_amp.error_mv", max=0.49, unit="mV", about="Error under the amplifier load"),
+    dict(name="aggressor_error", figure="aggressor.error_mv", max=0.49, unit="mV", about="Error under the supply aggressor"),
+    dict(name="chain_sigma", figure="chain.diff_mv", samples=30, statistic="sigma", max=0.15, unit="mV",
+         about="VTOP - VRN, sigma of 30 samples"),
 ]
 VALUES = {
     "ref_error": [("typ", 0.22), ("slow", 0.31), ("fast", 0.45)],
@@ -200,6 +204,9 @@ VALUES = {
     "lock_start": [("typ", 4.17), ("slow", 6.02), ("fast", 3.9)],
     "pm_lock_gate": [("typ", 71.0), ("slow", 68.0), ("fast", 73.0)],
     "follower_current_p": [("typ", 3.76)],
+    "amp_load_error": [("typ", 0.17), ("slow", 0.06), ("fast", 0.52)],
+    "aggressor_error": [("typ", 0.23), ("slow", 0.07), ("fast", 0.14)],
+    "chain_sigma": [("typ, sigma of 30 samples", 0.124)],
 }
 TOP = {"typ": (13.24, -0.18142, -0.15965, -0.02177), "slow": (12.61, -0.2011, -0.1874, -0.0137),
        "fast": (13.34, -0.2183, -0.2292, 0.0109)}
@@ -258,7 +265,8 @@ def synthetic(tmp_path):
         rows = [table_line(entry, values[entry["name"]]) for entry in specs if entry["name"] in values]
         (spec / "table.md").write_text(table(rows))
         units = {entry["name"]: entry["unit"] for entry in specs}
-        lines = [f"{name},{where},{value},{units[name]},schematic\n" for name, found in values.items() for where, value in found]
+        lines = [f"{name},{json.dumps(where) if ',' in where else where},{value},{units[name]},schematic\n"
+                 for name, found in values.items() for where, value in found]
         (spec / "values.csv").write_text("row,where,value,unit,netlist\n" + "".join(lines))
         for corner, figures in top.items():
             write_log(spec / "top" / corner, dict(zip(["idd_ma"] + datasheet.SHIFT_NAMES, figures)))
@@ -269,6 +277,13 @@ def synthetic(tmp_path):
                 "drift_cold_to_hot_forced_mv": forward, "drift_cold_to_hot_mirrored_mv": forward_mirrored,
                 "drift_hot_to_cold_forced_mv": reverse, "drift_hot_to_cold_mirrored_mv": reverse_mirrored,
                 "drift_error_mv": worst})
+
+        for corner in CORNERS:
+            psrr = spec / "psrr" / corner
+            psrr.mkdir(parents=True)
+            (psrr / "run.log").write_text("".join(f"{name} = -30.5\n" for name in datasheet.PSRR_NAMES))
+            (psrr / "psrr_curves.txt").write_text(" frequency psrr_p psrr_n psrr_diff\n"
+                                                  " 1e3 -62 -85 -63\n 1e6 -41 -49 -46\n 1e9 -20 -30 -22\n")
 
         layout = folder.parent / "refbuf_core"
         (layout / "spec").mkdir(parents=True)
@@ -315,6 +330,14 @@ def test_corner_table_gives_the_worse_temperature_of_an_at_row(synthetic):
     assert rows["trim_range_p_temp"] == ["16.943 at -40 C", "16.8 at 85 C", "18.1 at -40 C", "mV"]
     assert rows["supply_temp"] == ["15.1 at -40 C", "14.2 at -40 C", "17.6 at -40 C", "mA"]
     assert "supply_current" not in rows and "idle_shift_p" not in rows
+
+
+def test_product_figure_adds_three_sigma_of_the_chain_to_the_worst_load(synthetic):
+    figures = datasheet.product_figures(synthetic())
+    assert [round(figures[corner]["product"], 4) for corner in datasheet.CORNERS] == [0.602, 0.682, 0.892]
+    rows = cells(datasheet.product_table(figures, 0.49))
+    assert rows[1] == ["typ", "0.220", "0.170", "0.230", "0.372", "0.602", "0.49"]
+    assert "exceeds 0.49 mV at typ, slow, fast" in datasheet.product_text(synthetic(), figures, 0.49)
 
 
 def test_corner_table_picks_the_worse_in_either_order(synthetic):
