@@ -16,6 +16,7 @@ Calibration comparator input noise
 .include ../circuits/divider_r1.sp
 .include ../circuits/divider_r2.sp
 .include ../circuits/divider_r3.sp
+.include ../circuits/level_buffer.sp
 .include ../circuits/cal_comparator.sp
 
 * ----------------------------------------------------------------------------
@@ -31,11 +32,12 @@ RREF    vref_src vref_in 1k
 * ----------------------------------------------------------------------------
 * Reference chain
 * ----------------------------------------------------------------------------
-XBIAS   vdda 0 ibias ib_opa ib_refp ib_refn ib_cmp ib_lock bias
+XBIAS   vdda 0 ibias ib_opa ib_refp ib_refn ib_cmp ib_lock ib_lvl bias
 XOPA    vdda 0 ib_opa vref_in fb vtop opamp_a
 XR1     vtop fb 0 divider_r1
-XR2     vtop 0 vl3_0 vl3_1 vl3_2 vl3_3 vl3_4 vl3_5 divider_r2
-XR3     vtop 0 vc1p vcm vc1n vrn divider_r3
+XR2     vtopl 0 vl3_0 vl3_1 vl3_2 vl3_3 vl3_4 vl3_5 divider_r2
+XR3     vtop vtopl 0 vc1p vcm vc1n vrn divider_r3
+Xlevel  vdda 0 ib_lvl vtop vtopl vtopl level_buffer
 
 * Other bias consumers
 XPREFP  ib_refp ib_refp vdda vdda sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -15,6 +15,7 @@ Trim transfer of both buffers
 .include ../circuits/divider_r1.sp
 .include ../circuits/divider_r2.sp
 .include ../circuits/divider_r3.sp
+.include ../circuits/level_buffer.sp
 .include ../circuits/ea_vrefp.sp
 .include ../circuits/ea_vrefn.sp
 .include ../circuits/refbuf_core.sp
@@ -41,11 +42,12 @@ Rbiasdc  vdda ibiasdc 10meg
 Vcodedc  codedc 0 128
 Vhalfdc  halfdc 0 0
 
-Xbiasdc  vdda 0 ibiasdc ibopadc ibrefpdc ibrefndc ibcmpdc iblockdc bias
+Xbiasdc  vdda 0 ibiasdc ibopadc ibrefpdc ibrefndc ibcmpdc iblockdc iblvldc bias
 Xopadc   vdda 0 ibopadc vrefdc fbdc vtopdc opamp_a
 Xr1dc    vtopdc fbdc 0 divider_r1
-Xr2dc    vtopdc 0 l30dc l31dc l32dc l33dc l34dc l35dc divider_r2
-Xr3dc    vtopdc 0 vc1pdc vcmdc vc1ndc vrndc divider_r3
+Xr2dc    vtopldc 0 l30dc l31dc l32dc l33dc l34dc l35dc divider_r2
+Xr3dc    vtopdc vtopldc 0 vc1pdc vcmdc vc1ndc vrndc divider_r3
+Xleveldc vdda 0 iblvldc vtopdc vtopldc vtopldc level_buffer
 XPcmpdc  ibcmpdc ibcmpdc vdda vdda sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 XLpdc    codedc halfdc tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 bp0 bp1 bp2 bp3 hp trim_lines

@@ -15,6 +15,7 @@ Trim carries of both buffers under mismatch
 .include ../circuits/divider_r1.sp
 .include ../circuits/divider_r2.sp
 .include ../circuits/divider_r3.sp
+.include ../circuits/level_buffer.sp
 .include ../circuits/ea_vrefp.sp
 .include ../circuits/ea_vrefn.sp
 .include ../circuits/refbuf_core.sp
@@ -35,11 +36,12 @@ Rbias   vdda ibias       10meg
 * ----------------------------------------------------------------------------
 * Reference chain and buffers
 * ----------------------------------------------------------------------------
-Xbias   vdda 0 ibias ib_opa ib_refp ib_refn ib_cmp ib_lock bias
+Xbias   vdda 0 ibias ib_opa ib_refp ib_refn ib_cmp ib_lock ib_lvl bias
 Xopa    vdda 0 ib_opa vref_in fb vtop opamp_a
 Xr1     vtop fb 0 divider_r1
-Xr2     vtop 0 vl3_0 vl3_1 vl3_2 vl3_3 vl3_4 vl3_5 divider_r2
-Xr3     vtop 0 vc1p vcm vc1n vrn divider_r3
+Xr2     vtopl 0 vl3_0 vl3_1 vl3_2 vl3_3 vl3_4 vl3_5 divider_r2
+Xr3     vtop vtopl 0 vc1p vcm vc1n vrn divider_r3
+Xlevel  vdda 0 ib_lvl vtop vtopl vtopl level_buffer
 XPcmp   ib_cmp ib_cmp vdda vdda sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 Xlock   vdda 0 ib_lock vtop lockg lockg lockn lockn isp isn k_lock

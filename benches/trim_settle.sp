@@ -17,6 +17,7 @@ Trim bit settling of both buffers through the level shifters
 .include ../circuits/divider_r1.sp
 .include ../circuits/divider_r2.sp
 .include ../circuits/divider_r3.sp
+.include ../circuits/level_buffer.sp
 .include ../circuits/cal_comparator.sp
 .include ../circuits/level_shifter.sp
 .include ../circuits/ea_vrefp.sp

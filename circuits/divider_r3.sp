@@ -3,9 +3,11 @@
 * Comparator, common-mode and Vrefn target levels
 *-----------------------------------------------------------------------
 
-.subckt divider_r3 VTOP VSS VC1P VCM VC1N VRN
+.subckt divider_r3 VTOP VTOPL VSS VC1P VCM VC1N VRN
 
 * Level string
+* Its top is VTOPL, the level buffer's copy of VTOP, so that the tap charge
+* never reaches VTOP and VRN.
 * 800 Ohm units of 2054 um2 for ratio matching, 0.16 mA at 1.5 V
 XR1     L1   VSS  VSS  rppd w=26u l=79u
 XR2     L2   L1   VSS  rppd w=26u l=79u
@@ -18,7 +20,7 @@ XR8     VCM  VC1N VSS  rppd w=26u l=79u
 XR9     VC1P VCM  VSS  rppd w=26u l=79u
 XR10    L10  VC1P VSS  rppd w=26u l=79u
 XR11    L11  L10  VSS  rppd w=26u l=79u
-XR12    VTOP L11  VSS  rppd w=26u l=79u
+XR12    VTOPL L11  VSS  rppd w=26u l=79u
 
 * VRN string
 * Kept free of the comparator and CMFB loads so that their kicks never shift the
@@ -39,14 +41,14 @@ XN12    VTOP M11  VSS  rppd w=26u l=79u
 
 * Tap decoupling
 * Nine stages of comparator and CMFB caps land on these taps at every phase 2.
-* Without decoupling the taps jumped by 60 to 150 mV and VTOP by 4 mV. 20 pF
-* each keeps the charge that reaches VTOP smaller than the flash load's on R2.
+* Without decoupling the taps jumped by 60 to 150 mV. 20 pF each keeps the
+* charge that reaches VTOPL smaller than the flash load's on R2.
 XCT1    VC1P VSS  cap_cmim w=115.4u l=115.4u
 XCT2    VCM  VSS  cap_cmim w=115.4u l=115.4u
 XCT3    VC1N VSS  cap_cmim w=115.4u l=115.4u
 
 * Wire loads
-XCW1    VTOP VSS  cparasitic c=50f
+XCW1    VTOPL VSS cparasitic c=50f
 XCW2    VC1P VSS  cparasitic c=30f
 XCW3    VCM  VSS  cparasitic c=30f
 XCW4    VC1N VSS  cparasitic c=30f

@@ -53,8 +53,9 @@ XM4     N2   D1   VSS  VSS  sg13_hv_nmos w=60u  l=26u  ng=4  as=15.3p  ad=10.2p 
 * ----------------------------------------------------------------------------
 * Second stage
 * ----------------------------------------------------------------------------
-* Source of 1.2 mA, of which the R1, R2 and R3 strings take 0.75 to 0.9 mA
-XM7     OUT  IB   VDDA VDDA sg13_hv_pmos w=480u l=2u   ng=24 as=88.4p  ad=81.6p  ps=528.8u pd=488.2u
+* Source of 0.8 mA, of which R1, the VRN string and the lock's tap string take
+* about 0.42 mA. R2 and the R3 level string hang on the level buffer.
+XM7     OUT  IB   VDDA VDDA sg13_hv_pmos w=320u l=2u   ng=16 as=57.8p  ad=54.4p  ps=345.4u pd=325.4u
 
 * Common source, 0.3 to 0.45 mA and gm 3.7 to 5.5 mS
 XM6     OUT  X    VSS  VSS  sg13_hv_nmos w=400u l=1u   ng=20 as=74.8p  ad=68p    ps=447.5u pd=406.8u

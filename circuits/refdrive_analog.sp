@@ -10,11 +10,12 @@
 + PRE SEL SWAP STB PD CMP
 
 * bias and reference chain
-Xbias     VDDA VSS IBIAS IB_OPA IB_REFP IB_REFN IB_CMP IB_LOCK bias
+Xbias     VDDA VSS IBIAS IB_OPA IB_REFP IB_REFN IB_CMP IB_LOCK IB_LVL bias
 Xopamp_a  VDDA VSS IB_OPA VREF_IN FB VTOP opamp_a
 Xr1       VTOP FB VSS divider_r1
-Xr2       VTOP VSS VL3_0 VL3_1 VL3_2 VL3_3 VL3_4 VL3_5 divider_r2
-Xr3       VTOP VSS VC1P VCM VC1N VRN divider_r3
+Xr2       VTOPL VSS VL3_0 VL3_1 VL3_2 VL3_3 VL3_4 VL3_5 divider_r2
+Xr3       VTOP VTOPL VSS VC1P VCM VC1N VRN divider_r3
+Xlevel    VDDA VSS IB_LVL VTOP VTOPL VTOPL level_buffer
 
 * buffers and their k-locked sink bias
 Xlock     VDDA VSS IB_LOCK VTOP LOCKG LOCKG LOCKN LOCKN ISP ISN k_lock

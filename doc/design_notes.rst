@@ -227,6 +227,15 @@ Each failure met on the way is listed below with its cause and fix. Where a bloc
    * - CI on a clean clone of bf74009, the first with the lock: top took 15.0 to 16.0 minutes a corner and cal_seed 16.7 against the 15 minutes that every bench run must keep, the whole run 29.3 minutes.
      - The trim rows at both temperature ends ran the whole trim deck, about 3 minutes each with its transient through the level shifters, six times more, beside the calibration runs.
      - The trim bench takes the DC transfer alone (17 s for a corner and both its temperature ends), and a bench of its own, trim_settle, runs the bit settling at the three corners, with the settled step taken from code 128 to 192 instead of the span above mid code. cal_seed's settled points run as six decks side by side instead of three. CI on a clean clone of 99de5f3 then took 25.3 minutes, but top still took 16.2 to 16.8 minutes a corner (11 to 12 of them in its calibration run) and cal at slow 15.0, so the whole-circuit decks now use KLU, which took 8.6 minutes against 9.7 on top's calibration run at typ and 108 s against 122 s on one load part, with the same codes and errors equal within 1e-8 mV (scratch runs of the CI decks, one at a time).
+   * - The steady bench at typ, top's four 16-cycle load parts against the same 64 cycles back to back at the same codes: 0.224 mV for the parts, 0.370 mV for the long run (python3 -m refdrive.environment steady on a snapshot of the working tree after 84735aa).
+     - VTOP wandered by about 0.6 mV over the 640 ns and VRN by a third of it, so VTOP - VRN moved by 0.3 mV. Scratch runs of the first 30 cycles at typ: with the comparator, CMFB and flash caps taken out of the load VTOP held within 3 uV, and with the reference switches on ideal sources it wandered as before. Each cycle those caps draw a random charge from R2 and the R3 level string, whose low-frequency part reaches VTOP, and op-amp A corrects it only near its 0.8 MHz crossing. A part that starts from an operating point never sees the wander build up.
+     - R2 and the R3 level string hang on a level buffer (a five-transistor amplifier around an NMOS follower that the strings' 0.41 mA biases), so only its gate touches VTOP, and op-amp A's output source drops from 1.2 to 0.8 mA, which keeps the supply within 0.05 mA of before. With an ideal buffer in its place VTOP held within 3 uV in the same scratch run. The steady bench at typ then gave 0.292 mV for the parts and 0.294 mV for the long run (0.003 mV apart), with VTOP - VRN within 0.10 mV over the 64 cycles. Level buffer at typ, slow and fast: 84.6, 85.2 and 84.0 degrees, 0.9, -2.3 and 4.1 mV of systematic offset, R2 taps within 2.8, 2.8 and 4.1 mV (signoff sim of level_loop and r2_taps). Op-amp A then gave 75.1, 79.5 and 70.9 degrees. The parts' figure rose from 0.224 to 0.292 mV because the wander no longer cancels part of the Vrefn load shift (idle_shift_n) at the worst instant.
+   * - The code search of the environment benches took 5 minutes at typ (24 operating points of the whole analog top, about 12 s each).
+     - The 45 level shifters and the comparator were in every operating point, though they only relay the code.
+     - The search runs on the chain and both buffers with their trim lines at VDDA levels, the circuit of the trim drift bench, in about one minute.
+   * - The first psrr deck spent most of 2.5 minutes looking up its figures in a control-block loop over 241 points.
+     - ngspice steps such a loop one statement at a time.
+     - The index is found with vector comparisons and vecmin, and a corner takes about 30 s. Inside a control-block let, < and > read as redirection, so the deck compares with ge and lt.
 
 2 Layout of the buffer core
 ---------------------------

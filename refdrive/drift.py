@@ -70,11 +70,12 @@ def circuit(setting, offset_p=0.0, offset_n=0.0):
     return f"""{setting.netlist()}
 {bench.supplies(setting)}
 * reference chain
-Xbias     vdda 0 ibias ib_opa ib_refp ib_refn ib_cmp ib_lock bias
+Xbias     vdda 0 ibias ib_opa ib_refp ib_refn ib_cmp ib_lock ib_lvl bias
 Xopamp_a  vdda 0 ib_opa vref_in fb vtop opamp_a
 Xr1       vtop fb 0 divider_r1
-Xr2       vtop 0 vl3_0 vl3_1 vl3_2 vl3_3 vl3_4 vl3_5 divider_r2
-Xr3       vtop 0 vc1p vcm vc1n vrn divider_r3
+Xr2       vtopl 0 vl3_0 vl3_1 vl3_2 vl3_3 vl3_4 vl3_5 divider_r2
+Xr3       vtop vtopl 0 vc1p vcm vc1n vrn divider_r3
+Xlevel    vdda 0 ib_lvl vtop vtopl vtopl level_buffer
 
 * buffers behind their forced input offsets, on the k-locked sink bias
 Xlock     vdda 0 ib_lock vtop lockg lockg lockn lockn isp isn k_lock

@@ -81,7 +81,7 @@ def inputs(sides="pn"):
 def bias_block(used):
     """The bias block and the k-locked sink bias on VTOP, with each branch that no buffer here
     takes ending in a diode of its own kind."""
-    lines = ["* bias block", "Xbias vdda 0 ibias ib_opa ib_refp ib_refn ib_cmp ib_lock bias"]
+    lines = ["* bias block", "Xbias vdda 0 ibias ib_opa ib_refp ib_refn ib_cmp ib_lock ib_lvl bias"]
     for pin in ("ib_opa", "ib_refp", "ib_refn", "ib_cmp"):
         if pin not in used:
             lines.append(f"XPd_{pin} {pin} {pin} vdda vdda sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u")
