@@ -140,32 +140,25 @@ def print_codes(codes):
 # Benches
 # ----------------------------------------------------------------------------
 
-def amplifier(setting):
-    """The MDAC stages with flip-around amplifiers, beside the ideal virtual ground on the same
-    codes and inputs."""
-    codes = calibrated(setting)
-    found = side_by_side(setting, {"amplifier": load_deck(setting, codes, "amplifier", stage="mdac_amp_stage"),
-                                   "ideal": load_deck(setting, codes, "ideal")})
-    print_codes(codes)
-    print_worst("error", found["amplifier"]["error"])
-    print_worst("error_ideal", found["ideal"]["error"])
-    for side in "pn":
-        print_worst(f"miss_{side}", found["amplifier"][f"miss_{side}"] - np.mean(found["ideal"][f"miss_{side}"]))
-        print_worst(f"miss_{side}_ideal", found["ideal"][f"miss_{side}"] - np.mean(found["ideal"][f"miss_{side}"]))
-    print_worst("chain", found["amplifier"]["chain"])
-
-
-def aggression(setting):
-    """The specification's load on a supply with aggressor bounces, beside a clean supply."""
+def loads(setting):
+    """The specification's load, the MDAC stages with flip-around amplifiers, and the
+    specification's load on a supply with aggressor bounces, side by side on the same codes
+    and inputs."""
     codes = calibrated(setting)
     supply = aggressor(setting, WARMUP + CYCLES, SEED)
-    found = side_by_side(setting, {"aggressor": load_deck(setting, codes, "aggressor", supply=supply),
-                                   "clean": load_deck(setting, codes, "clean")})
+    found = side_by_side(setting, {"ideal": load_deck(setting, codes, "ideal"),
+                                   "amplifier": load_deck(setting, codes, "amplifier", stage="mdac_amp_stage"),
+                                   "aggressor": load_deck(setting, codes, "aggressor", supply=supply)})
     print_codes(codes)
-    print_worst("error", found["aggressor"]["error"])
-    print_worst("error_clean", found["clean"]["error"])
-    print_worst("aggressor_shift", found["aggressor"]["error"] - found["clean"]["error"])
-    print_worst("chain", found["aggressor"]["chain"])
+    print_worst("ideal_error", found["ideal"]["error"])
+    print_worst("amp_error", found["amplifier"]["error"])
+    print_worst("aggressor_error", found["aggressor"]["error"])
+    print_worst("aggressor_shift", found["aggressor"]["error"] - found["ideal"]["error"])
+    for side in "pn":
+        quiet = np.mean(found["ideal"][f"miss_{side}"])
+        print_worst(f"amp_residue_{side}", found["amplifier"][f"miss_{side}"] - quiet)
+        print_worst(f"ideal_residue_{side}", found["ideal"][f"miss_{side}"] - quiet)
+    print_worst("chain", found["amplifier"]["chain"])
 
 
 def steady(setting):
@@ -194,11 +187,11 @@ def steady(setting):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["amplifier", "aggressor", "steady"])
+    parser.add_argument("bench", choices=["loads", "steady"])
     parser.add_argument("--corner")
     args = parser.parse_args()
     setting = bench.Setting(f"environment_{args.bench}", args.corner)
-    {"amplifier": amplifier, "aggressor": aggression, "steady": steady}[args.bench](setting)
+    {"loads": loads, "steady": steady}[args.bench](setting)
     setting.wall()
 
 

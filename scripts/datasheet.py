@@ -44,7 +44,7 @@ WHERE = re.compile(r"(?P<corner>\w+)(?P<changes>(?: [A-Za-z_]\w*=\S+)*)(?: sampl
 # extraction in both buffers, except offset, which keeps the schematic core.
 VIEWS = {
     "extracted core": ["top", "cal", "cal_seed", "trim", "trim_settle", "trim_carry", "trim_drift", "supply", "vrefp_loop", "vrefn_loop",
-                       "psrr", "mdac_amp", "aggressor", "steady"],
+                       "psrr", "environment", "steady"],
     "model and extracted core": ["model"],
     "model": ["model_long"],
     "schematic": ["offset", "chain", "r2_taps", "opamp_a_loop", "comparator_noise", "k_lock", "k_lock_loop"],

@@ -184,8 +184,8 @@ SPECS = [
     dict(name="pm_lock_gate", figure="k_lock_loop.gate_pm_deg", min=60, unit="deg", about="Phase margin of the lock's gate loop"),
     dict(name="follower_current_p", figure="model.sink_p_ma", min=3.58, max=3.95, unit="mA", corners=["typ"],
          reason="typical alone", about="Vrefp output follower current"),
-    dict(name="amp_load_error", figure="mdac_amp.error_mv", max=0.49, unit="mV", about="Error under the amplifier load"),
-    dict(name="aggressor_error", figure="aggressor.error_mv", max=0.49, unit="mV", about="Error under the supply aggressor"),
+    dict(name="amp_load_error", figure="environment.amp_error_mv", max=0.49, unit="mV", about="Error under the amplifier load"),
+    dict(name="aggressor_error", figure="environment.aggressor_error_mv", max=0.49, unit="mV", about="Error under the supply aggressor"),
     dict(name="chain_sigma", figure="chain.diff_mv", samples=30, statistic="sigma", max=0.15, unit="mV",
          about="VTOP - VRN, sigma of 30 samples"),
 ]
