@@ -1,11 +1,12 @@
 # miyra-refdrive
 
-miyra-refdrive is the reference driver of a 12-bit, 100 MS/s pipelined ADC on IHP SG13G2 (sg13_hv MOS). It holds Vrefp - Vrefn within 0.49 mV of 1.000 V at every MDAC sampling instant after a start-up calibration. Op-amp A forces a tap of the rppd divider R1 to the 1.2 V bandgap input, so VTOP sits at 1.5 V. R2 gives the six levels of the 3-bit last stage, R3 the comparator and common-mode levels, and a separate unloaded string gives VRN (0.5 V). Each of the Vrefp and Vrefn buffers closes an error-amplifier loop around a replica NMOS follower at one eighth of the current. A PMOS follower (1.25 mA in the Vrefp buffer, 1.5 mA in the Vrefn one) drives the gate that the replica shares with the output follower, which sits outside the loop with an 8-bit trim of its width plus a half cell. The gate carries no capacitor, so that the charge that each MDAC kick pushes through the follower's Cgs returns within the phase. The trim is worth k = I/(gm + gmb) of the output follower per unit of ln W, so a k-locked bias sets both followers' sinks: a pair of follower fingers at sqrt(2) and 1/sqrt(2) of the mid-code density is held at a source difference of VTOP/20, which holds k flat over process, supply and temperature (near 105 mV for the Vrefn follower and 102 mV for the Vrefp one, whose copy of the lock current is 15 % smaller). A start-up search trims each output against its target through a preamp and StrongARM comparator, twice with swapped inputs, and applies the average. The top four trim bits drive 15 equal thermometer units. The buffer core, replica and output follower with their trim cells, is drawn in common centroid, and its extracted netlist stands in both buffers of every bench but the offset bench.
+miyra-refdrive is the reference driver of a 12-bit, 100 MS/s pipelined ADC on IHP SG13G2 (sg13_hv MOS). It holds Vrefp - Vrefn within 0.49 mV of 1.000 V at every MDAC sampling instant after a start-up calibration. Op-amp A forces a tap of the rppd divider R1 to the 1.2 V bandgap input, so VTOP sits at 1.5 V. R2 gives the six levels of the 3-bit last stage and R3 the comparator and common-mode levels, both from a level buffer that copies VTOP, so that the charge of the comparator caps never reaches VTOP. A separate unloaded string on VTOP gives VRN (0.5 V). Each of the Vrefp and Vrefn buffers closes an error-amplifier loop around a replica NMOS follower at one eighth of the current. A PMOS follower (1.25 mA in the Vrefp buffer, 1.5 mA in the Vrefn one) drives the gate that the replica shares with the output follower, which sits outside the loop with an 8-bit trim of its width plus a half cell. The gate carries no capacitor, so that the charge that each MDAC kick pushes through the follower's Cgs returns within the phase. The trim is worth k = I/(gm + gmb) of the output follower per unit of ln W, so a k-locked bias sets both followers' sinks: a pair of follower fingers at sqrt(2) and 1/sqrt(2) of the mid-code density is held at a source difference of VTOP/20, which holds k flat over process, supply and temperature (near 105 mV for the Vrefn follower and 102 mV for the Vrefp one, whose copy of the lock current is 15 % smaller). A start-up search trims each output against its target through a preamp and StrongARM comparator, twice with swapped inputs, and applies the average. The top four trim bits drive 15 equal thermometer units. The buffer core, replica and output follower with their trim cells, is drawn in common centroid, and its extracted netlist stands in both buffers of every bench but the offset bench.
 
 ```
  VREF_IN 1.2V ->[A]-> VTOP 1.5V --+--[R1: tap 4/5 -> A(-)]
-                                  +--[R2: taps 5,6,7,9,10,11 of 12]--> VL3[5:0]
-                                  +--[R3: 9=VC1P 8=VCM 7=VC1N of 12] [VRN string, unloaded]
+                                  +--[VRN string, unloaded: 4 of 12 = VRN]
+                                  +--[level buffer]-- VTOPL --+--[R2: taps 5,6,7,9,10,11 of 12]--> VL3[5:0]
+                                                              +--[R3: 9=VC1P 8=VCM 7=VC1N of 12]
    VTOP -> [EA_P]->[PMOS driver]--VGP--+--replica 1/8 --> EA_P(-)
                                        +--output follower, 15 + 4 + half trim --> VREFP, 20 pF
    VRN  -> [EA_N]->[PMOS driver]--VGN--+--replica 1/8 --> EA_N(-)
