@@ -236,6 +236,15 @@ Each failure met on the way is listed below with its cause and fix. Where a bloc
    * - The first psrr deck spent most of 2.5 minutes looking up its figures in a control-block loop over 241 points.
      - ngspice steps such a loop one statement at a time.
      - The index is found with vector comparisons and vecmin, and a corner takes about 30 s. Inside a control-block let, < and > read as redirection, so the deck compares with ge and lt.
+   * - model_long with op-amp A, the strings and the tap loads: its stage inputs sat at 1.5 to 2.5 V.
+     - ngspice adds trrandom to the source's DC value, which was already the 1 V centre. With the tap loads that pushed tens of uA into the R3 taps.
+     - The inputs take their centre from the DC value alone. This by itself moved the bench's figure at fast from 0.140 to 0.247 mV on ideal VTOP and VRN.
+   * - The first fit of the op-amp A model gave a loop crossing of 0.74 MHz and 95 degrees against 0.87 MHz and 70 degrees on transistors.
+     - The fit could not separate Rz, Cc and a feedback capacitor below the zero, and it had no mirror doublet.
+     - Rz is read from a copy of the device at the corner, and the first stage carries a mirror and a cascode pole found by grid search. Model and transistors then agree within 1.5 degrees and 1 % of the crossing and of VTOP's impedance.
+   * - One 10,000-cycle model_long run took about 9 minutes.
+     - The 66 clocked switches of the tap loads and every rppd instance cost time at each step, and the lock's 20-unit string more.
+     - The lock string is one unit of the same length, and the run is two seeded parts of 5,000 cycles side by side. ngspice keeps the first seed option that it reads, so each part's seed goes ahead of the corner's header.
 
 2 Layout of the buffer core
 ---------------------------

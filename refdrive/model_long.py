@@ -39,12 +39,16 @@ LEVELS = ["vl3_0", "vl3_1", "vl3_2", "vl3_3", "vl3_4", "vl3_5"]
 # Reference chain
 # ----------------------------------------------------------------------------
 
-def strings():
-    """R1, R2 and R3 with the other loads that VTOP and VRN carry in the chip."""
-    return f"""* reference strings
+def strings(bias_block=False):
+    """R1, R2 and R3 with the other loads that VTOP and VRN carry in the chip. R2 and the R3
+    level string hang on the level buffer, which takes its 10 uA from the bias block where the
+    deck holds one."""
+    source = "" if bias_block else "Ilevel   ib_lvl 0 10u\n"
+    return f"""* reference strings, the loaded ones on the level buffer
 Xr1      vtop fb 0 divider_r1
-Xr2      vtop 0 {' '.join(LEVELS)} divider_r2
-Xr3      vtop 0 vc1p vcm vc1n vrn divider_r3
+Xlevel   vdda 0 ib_lvl vtop vtopl vtopl level_buffer
+{source}Xr2      vtopl 0 {' '.join(LEVELS)} divider_r2
+Xr3      vtop vtopl 0 vc1p vcm vc1n vrn divider_r3
 
 * Error amplifier gate and comparator input on each target, estimated as in
 * the op-amp A loop bench, and the wires of the analog top.
@@ -116,7 +120,7 @@ def opamp_deck(setting):
 {model.supplies(setting, 1e-3)}
 {bandgap()}
 * bias and k-locked sink bias
-Xbias vdda 0 ibias ib_opa ib_refp ib_refn ib_cmp ib_lock bias
+Xbias vdda 0 ibias ib_opa ib_refp ib_refn ib_cmp ib_lock ib_lvl bias
 {diodes}
 Xlock vdda 0 ib_lock vtop lockg lockg lockn lockn isp isn k_lock
 {sinks}
@@ -124,7 +128,7 @@ Xlock vdda 0 ib_lock vtop lockg lockg lockn lockn isp isn k_lock
 * op-amp A
 Xopa vdda 0 ib_opa vref_in inn out opamp_a
 Vsense out vtop 0
-{strings()}
+{strings(bias_block=True)}
 {injections()}
 * A copy of Rz at the output's level gives its value at the corner.
 Vrz rz_probe 0 {PROBE:g}
@@ -146,6 +150,7 @@ def check_deck(setting, found):
     return f"""* op-amp A model check at {setting.corner}
 {setting.netlist()}
 .include {OPAMP_MODEL}
+{model.supplies(setting)}
 {bandgap()}
 {model_line(found, "inn")}
 {strings()}
