@@ -141,23 +141,19 @@ def print_codes(codes):
 # ----------------------------------------------------------------------------
 
 def loads(setting):
-    """The specification's load, the MDAC stages with flip-around amplifiers, and the
-    specification's load on a supply with aggressor bounces, side by side on the same codes
-    and inputs."""
+    """The MDAC stages with flip-around amplifiers, and the specification's load on a supply with
+    aggressor bounces, side by side on the same codes and inputs. top gives the specification's
+    load on a clean supply."""
     codes = calibrated(setting)
     supply = aggressor(setting, WARMUP + CYCLES, SEED)
-    found = side_by_side(setting, {"ideal": load_deck(setting, codes, "ideal"),
-                                   "amplifier": load_deck(setting, codes, "amplifier", stage="mdac_amp_stage"),
+    found = side_by_side(setting, {"amplifier": load_deck(setting, codes, "amplifier", stage="mdac_amp_stage"),
                                    "aggressor": load_deck(setting, codes, "aggressor", supply=supply)})
     print_codes(codes)
-    print_worst("ideal_error", found["ideal"]["error"])
     print_worst("amp_error", found["amplifier"]["error"])
     print_worst("aggressor_error", found["aggressor"]["error"])
-    print_worst("aggressor_shift", found["aggressor"]["error"] - found["ideal"]["error"])
     for side in "pn":
-        quiet = np.mean(found["ideal"][f"miss_{side}"])
-        print_worst(f"amp_residue_{side}", found["amplifier"][f"miss_{side}"] - quiet)
-        print_worst(f"ideal_residue_{side}", found["ideal"][f"miss_{side}"] - quiet)
+        print_worst(f"amp_miss_{side}", found["amplifier"][f"miss_{side}"])
+        print_worst(f"aggressor_miss_{side}", found["aggressor"][f"miss_{side}"])
     print_worst("chain", found["amplifier"]["chain"])
 
 

@@ -39,15 +39,23 @@ LEVELS = ["vl3_0", "vl3_1", "vl3_2", "vl3_3", "vl3_4", "vl3_5"]
 # Reference chain
 # ----------------------------------------------------------------------------
 
+# Level buffer in the long run: 1/gm of its follower at the strings' 0.41 mA,
+# its output resistance above the 2.2 MHz crossing of its loop. The transistors
+# took a third more time over the 10,000 cycles.
+LEVEL_OUTPUT = 150
+
+
 def strings(bias_block=False):
     """R1, R2 and R3 with the other loads that VTOP and VRN carry in the chip. R2 and the R3
-    level string hang on the level buffer, which takes its 10 uA from the bias block where the
-    deck holds one."""
-    source = "" if bias_block else "Ilevel   ib_lvl 0 10u\n"
+    level string hang on the level buffer: on transistors where the deck holds the bias block,
+    else as a copy of VTOP behind the output resistance of its follower."""
+    if bias_block:
+        level = "Xlevel   vdda 0 ib_lvl vtop vtopl vtopl level_buffer\n"
+    else:
+        level = f"Elevel   vtopl_copy 0 vtop 0 1\nRlevel   vtopl_copy vtopl {LEVEL_OUTPUT:g}\n"
     return f"""* reference strings, the loaded ones on the level buffer
 Xr1      vtop fb 0 divider_r1
-Xlevel   vdda 0 ib_lvl vtop vtopl vtopl level_buffer
-{source}Xr2      vtopl 0 {' '.join(LEVELS)} divider_r2
+{level}Xr2      vtopl 0 {' '.join(LEVELS)} divider_r2
 Xr3      vtop vtopl 0 vc1p vcm vc1n vrn divider_r3
 
 * Error amplifier gate and comparator input on each target, estimated as in
