@@ -245,6 +245,9 @@ Each failure met on the way is listed below with its cause and fix. Where a bloc
    * - One 10,000-cycle model_long run took about 9 minutes.
      - The 66 clocked switches of the tap loads and every rppd instance cost time at each step, and the lock's 20-unit string more.
      - The lock string is one unit of the same length, and the run is two seeded parts of 5,000 cycles side by side. ngspice keeps the first seed option that it reads, so each part's seed goes ahead of the corner's header.
+   * - Two CI runs on clean clones of 0972e05 and 7d4499b were stopped after top's calibration decks had run for 18 to 22 minutes at all three corners, against 11 to 12 minutes in the runs of d02e209, and cal at slow took 19.9 minutes.
+     - Four copies of top's calibration deck at typ ran side by side on an otherwise idle machine, with the circuits of 7d4499b, of the landing before the level buffer, with op-amp A's output source at its old width and with the level buffer as an ideal copy. None had finished after 14 minutes (they were then stopped), against 8.6 minutes for the same deck in the scratch runs of d02e209. The first 600 ns of the deck took 2.2 minutes with and without the level buffer. The machine of these runs is slower, and the first of the two CI runs also ran model_long at twice its old cost beside top.
+     - model_long holds the level buffer as a copy of VTOP behind its follower's output resistance (5.0 against 7.1 minutes at fast), environment drops the run on the clean specification's load that top already gives, environment and steady run at nice 10, and the time-outs of top, cal and cal_seed are 30 minutes. The wall times over 15 minutes stand on the pending list.
 
 2 Layout of the buffer core
 ---------------------------

@@ -47,7 +47,7 @@ VIEWS = {
                        "psrr", "environment", "steady"],
     "model and extracted core": ["model"],
     "model": ["model_long"],
-    "schematic": ["offset", "chain", "r2_taps", "opamp_a_loop", "comparator_noise", "k_lock", "k_lock_loop"],
+    "schematic": ["offset", "chain", "r2_taps", "opamp_a_loop", "level_loop", "comparator_noise", "k_lock", "k_lock_loop"],
     "RTL": ["logic_sim"],
     "routed logic": ["logic_flow"],
 }
