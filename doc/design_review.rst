@@ -139,7 +139,7 @@ The plan was reviewed before design work. A second review of the plan added five
      - serious
      - The calibration trims each buffer to its own target, so VTOP - VRN (op-amp A offset, R1 and R3 ratios) is never corrected: a chain sigma of 0.142 mV, three sigma 0.43 mV, beside a nominal error of 0.369 mV at fast.
      - The product figure becomes the worst nominal error plus three sigma of the chain; op-amp A's offset is cut by area or chopping and the strings are drawn in common centroid.
-     - chain prints the sigma of VTOP - VRN on 30 samples (chain_sigma, 0.124 mV in signoff sim of a403f49). The product figure, the cut and the drawn chain are not built yet.
+     - chain prints the sigma of VTOP - VRN on 30 samples (chain_sigma, 0.143 mV in the CI run of 1d9a961). The datasheet gives the product figure per corner (Electrical characteristics) from the same run, and signoff/pending lists it while it exceeds 0.49 mV. The cut of op-amp A's offset and the drawn chain are not built yet.
    * - LR2
      - serious
      - The corners tie ss to -40 C and ff to 85 C, while the trim step is largest at ss and 85 C and the span smallest at ff and -40 C: on the landed design steps of 0.251 and 0.273 mV at ss, 3.135 V and 85 C, ranges of 14.17 and 15.47 mV at ff, 3.465 V and -40 C.
@@ -154,12 +154,12 @@ The plan was reviewed before design work. A second review of the plan added five
      - serious
      - top runs its 64 cycles as four parts of 16, each from an operating point, while VTOP's wander under the tap loads decays through op-amp A with about 200 ns, and model_long drives VTOP and VRN from ideal sources.
      - Each part starts after three time constants of running tap loads, or one long run shows that the parts agree; model_long gains op-amp A, the strings and their loads.
-     - Not built yet.
+     - The steady bench runs top's four parts and the same 64 cycles back to back on the same codes at typ (row steady_state, 0.003 mV apart in the CI run of 1d9a961). Its first run found VTOP wandering by 0.6 mV under the tap loads (0.370 against 0.224 mV), and R2 and the R3 level string now hang on a level buffer (Design notes, section 1). model_long runs op-amp A as a model fitted to block runs, the strings, the level buffer and the tap loads over 10,000 cycles.
    * - LR5
      - serious
      - The MDAC load has an ideal virtual ground, so all of Cs (Vref - Vin) arrives within about 40 ps, while a flip-around amplifier draws about half of it during its own settling, about 1.4 to 1.75 times the residue at the sampling instant.
      - A load variant with a behavioural amplifier per stage, judged by an own row at every corner; the locked row keeps the specification's load.
-     - Not built yet.
+     - The environment bench runs both buffers and the chain under stages with flip-around amplifiers at every corner (row amp_load_error, 0.287 mV at worst in the CI run of 1d9a961). Beside the ideal virtual ground on the same codes it gave 0.171 against 0.165 mV at typ and 0.142 against 0.215 mV at fast before the level buffer, so the late charge did not raise the error as the estimate feared.
    * - LR6
      - moderate
      - READY is never simulated under load: the last Vrefn code lands 40 ns before READY while the trim needs more than 30 ns to settle, and top assumes idle cycles after READY that the port table does not promise.
@@ -214,7 +214,7 @@ The plan was reviewed before design work. A second review of the plan added five
      - moderate
      - Aggressor edges at every clock edge coincide with the sampling edge, while real logic draws its current 0.2 to 2 ns after the edge.
      - Seeded delays of 0 to 5 ns, plus one edge whose bounce ends 0.5 to 1 ns before the sampling instant.
-     - Not built yet.
+     - The environment bench runs the MDAC load on a VDDA with seeded bounces after each clock edge and one that ends 0.75 ns before each sampling instant, at every corner (row aggressor_error, 0.361 mV at worst in the CI run of 1d9a961). The psrr bench gives the transfer from VDDA at every corner.
    * - DR21
      - moderate
      - top already takes 14 to 18 minutes a corner against its 20-minute limit, and the lock, the extracted chain and the yield run add CPU.

@@ -33,74 +33,81 @@ The IP has the ports below. Digital ports are at the VDDD level.
 
 ## 2 Status and results
 
-The datasheet, [doc/datasheet/datasheet.rst](doc/datasheet/datasheet.rst), gives the design, its ports and operation, every row with its figure, corner and view, the supply at every corner and temperature end, the loaded-against-idle shifts, the drift after calibration, the listed misses, and the typical curves and layout. `make datasheet` builds it from a finished sign-off run, and CI builds it after `make check`; the committed copy comes from the CI run of df84292 named below.
+The datasheet, [doc/datasheet/datasheet.rst](doc/datasheet/datasheet.rst), gives the design, its ports and operation, every row with its figure, corner and view, the product figure per corner, the supply at every corner and temperature end, the loaded-against-idle shifts, the drift after calibration, the supply rejection, the listed misses, and the typical curves and layout. `make datasheet` builds it from a finished sign-off run; the committed copy comes from the CI run of 1d9a961 named below.
 
-The whole circuit runs at transistor level and does its job at all three corners: the reference chain, the k-locked sink bias, both buffers, 45 level shifters, the calibration comparator, the calibration logic through d_cosim and the MDAC load. The buffer core is drawn (doc/refbuf_core_layout.png), passes KLayout DRC and netgen LVS in `signoff run signoff/refbuf_core.toml`, and its extraction stands in both buffers. After calibration Vrefp - Vrefn stays within 0.224 mV (typ), 0.156 mV (slow) and 0.386 mV (fast) of 1.000 V at all 64 sampling instants (0.49 mV allowed). The references are read where phase 2 starts to fall, because the reference switches of the load push their own channel charge back into VREFP and VREFN during the edge.
+The whole circuit runs at transistor level and does its job at all three corners: the reference chain with its level buffer, the k-locked sink bias, both buffers, 45 level shifters, the calibration comparator, the calibration logic through d_cosim and the MDAC load. The buffer core is drawn (doc/refbuf_core_layout.png), passes KLayout DRC and netgen LVS in `signoff run signoff/refbuf_core.toml`, and its extraction stands in both buffers. After calibration Vrefp - Vrefn stays within 0.292 mV (typ), 0.095 mV (slow) and 0.464 mV (fast) of 1.000 V at all 64 sampling instants (0.49 mV allowed). The references are read where phase 2 starts to fall, because the reference switches of the load push their own channel charge back into VREFP and VREFN during the edge.
 
-The k-locked bias holds the trim weight flat, so every trim row holds at every corner and at both temperature ends of each: the Vrefp range is at least 16.94 mV and its step at most 0.207 mV, the Vrefn range at least 17.43 mV and its step at most 0.213 mV. A part calibrated at -40 C and read at 85 C, or the reverse, with three sigma of offset on the difference, is at most 0.121 mV off (trim_drift, 2.3 mV before the lock). The supply is 14.24 mA at typ after READY and 14.79 mA during calibration. Before the lock landed, top at typ drew 13.24 mA with the Vrefn follower cut from 5.2 to 4.0 mA (signoff sim of the cut alone). The follower current now follows temperature, and the static current is largest at ff and -40 C (19.97 mA).
+The k-locked bias holds the trim weight flat, so every trim row holds at every corner and at both temperature ends of each: the Vrefp range is at least 16.94 mV and its step at most 0.207 mV, the Vrefn range at least 17.43 mV and its step at most 0.213 mV. A part calibrated at -40 C and read at 85 C, or the reverse, with three sigma of offset on the difference, is at most 0.121 mV off (trim_drift, 2.3 mV before the lock). The supply is 14.29 mA at typ after READY and 14.84 mA during calibration. Before the lock landed, top at typ drew 13.24 mA with the Vrefn follower cut from 5.2 to 4.0 mA (signoff sim of the cut alone). The follower current now follows temperature, and the static current is largest at ff and -40 C (20.06 mA).
 
-The table below is spec/table.md of `signoff run signoff/refdrive.toml` in CI on a clean clone of commit df84292 beside the shared folder, which ended in SIGNOFF OPEN with every failure on the pending list (lock check passed; refbuf_core: SIGNOFF PASS; faults: 4 of 4 caught, and the layout fault of refbuf_core). The commits after it change only documents.
+The references were also run where the IP will live. Under MDAC stages with flip-around amplifiers (Cf = Cs, a top-plate parasitic, one pole for a 0.45 ns settling constant) the error stays within 0.287 mV (typ), 0.139 mV (slow) and 0.278 mV (fast), and on a VDDA with seeded 20 mV bounces after every clock edge, one of them ending 0.75 ns before each sampling instant, within 0.289, 0.116 and 0.361 mV (environment bench, at the codes where a noiseless calibration lands). The 64 load cycles of top, run back to back instead of as four parts from operating points, give the same worst error within 0.003 mV (steady bench at typ). Its first run found VTOP wandering by 0.6 mV under the comparator, CMFB and flash caps, which op-amp A corrects only near 0.8 MHz, so R2 and the R3 level string now hang on a level buffer. The transfer from VDDA to Vrefp - Vrefn is -47 to -50 dB at 1 MHz and worst near 100 to 150 MHz at -21 to -22 dB (psrr bench). The product figure, the worst of these errors plus three sigma of VTOP - VRN (0.43 mV), is 0.72, 0.57 and 0.89 mV at typ, slow and fast, over 0.49 mV until op-amp A's offset is cut and the chain is drawn.
 
-The rows of top, cal, cal_seed, trim, trim_settle, trim_carry, trim_drift, supply, model, model_long, vrefp_loop and vrefn_loop simulate the extracted refbuf_core in both buffers (Magic's netlist with its parallel fingers merged, which the same run checks against the schematic by LVS) and every other block from its schematic; the two model rows and follower_current_p come from the Verilog-A model and its block runs. signoff's status column says "on the schematic" for every row, because every bench holds schematic blocks. The offset rows stay on the schematic core, as the specification asks, and chain, r2_taps, opamp_a_loop, comparator_noise, k_lock and k_lock_loop hold no core.
+The table below is spec/table.md of `signoff run signoff/refdrive.toml` in CI on a clean clone of commit 1d9a961 beside the shared folder, which ended in SIGNOFF OPEN with every failure on the pending list (lock check passed; refbuf_core: SIGNOFF PASS; faults: 5 of 5 caught, and the layout fault of refbuf_core). The CI run then stopped in `make datasheet`, which lacked a view for level_loop. The commit after it (a5d4f18) adds that view and changes no circuit or bench, and its `make datasheet` on the same run folder built the committed datasheet. No whole CI run of a5d4f18 was made.
+
+The rows of top, cal, cal_seed, environment, steady, psrr, trim, trim_settle, trim_carry, trim_drift, supply, model, vrefp_loop and vrefn_loop simulate the extracted refbuf_core in both buffers (Magic's netlist with its parallel fingers merged, which the same run checks against the schematic by LVS) and every other block from its schematic; the two model rows and follower_current_p come from the Verilog-A model and its block runs. signoff's status column says "on the schematic" for every row, because every bench holds schematic blocks. The offset rows stay on the schematic core, as the specification asks, and chain, r2_taps, opamp_a_loop, level_loop, comparator_noise, k_lock and k_lock_loop hold no core.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit at typical: worst \|Vrefp - Vrefn - 1.000 V\| at the sampling instants after calibration | at most 0.49 | 0.22403 | mV | typ | 0.22403 | 0.22403 | met on the schematic |
-| Differential reference error after calibration, every sampling instant over 64 cycles of random codes | at most 0.49 | 0.38555 | mV | fast | 0.15596 | 0.38555 | met on the schematic |
-| Untrimmed Vrefp buffer offset, sigma of 30 mismatch samples at typical | at most 3 | 1.3049 | mV | typ, sigma of 30 samples | 1.3049 | 1.3049 | met on the schematic |
-| Untrimmed Vrefn buffer offset, sigma of 30 mismatch samples at typical | at most 3 | 1.1393 | mV | typ, sigma of 30 samples | 1.1393 | 1.1393 | met on the schematic |
+| Whole circuit at typical: worst \|Vrefp - Vrefn - 1.000 V\| at the sampling instants after calibration | at most 0.49 | 0.29191 | mV | typ | 0.29191 | 0.29191 | met on the schematic |
+| Differential reference error after calibration, every sampling instant over 64 cycles of random codes | at most 0.49 | 0.46428 | mV | fast | 0.09511 | 0.46428 | met on the schematic |
+| Untrimmed Vrefp buffer offset, sigma of 30 mismatch samples at typical | at most 3 | 1.0952 | mV | typ, sigma of 30 samples | 1.0952 | 1.0952 | met on the schematic |
+| Untrimmed Vrefn buffer offset, sigma of 30 mismatch samples at typical | at most 3 | 1.289 | mV | typ, sigma of 30 samples | 1.289 | 1.289 | met on the schematic |
 | Vrefp trim range, the smaller of the spans above and below mid code | at least 16 | 16.955 | mV | slow | 16.955 | 17.067 | met on the schematic |
 | Vrefp trim step, the largest of the 255 steps | at most 0.25 | 0.20727 | mV | slow | 0.20609 | 0.20727 | met on the schematic |
 | Vrefn trim range, the smaller of the spans above and below mid code | at least 16 | 17.431 | mV | slow | 17.431 | 17.596 | met on the schematic |
 | Vrefn trim step, the largest of the 255 steps | at most 0.25 | 0.21227 | mV | slow | 0.21176 | 0.21227 | met on the schematic |
-| R2 tap error, worst of the six taps against their ideal levels, under the last-stage load | at most 10 | 2.6833 | mV | slow | 2.154 | 2.6833 | met on the schematic |
-| Phase margin of op-amp A around R1 | at least 60 | 65.104 | deg | fast | 65.104 | 74.806 | met on the schematic |
-| Phase margin of the Vrefp buffer loop | at least 60 | 81.682 | deg | fast | 81.682 | 83.518 | met on the schematic |
-| Phase margin of the Vrefn buffer loop | at least 60 | 83.182 | deg | fast | 83.182 | 83.463 | met on the schematic |
+| R2 tap error, worst of the six taps against their ideal levels, under the last-stage load | at most 10 | 4.1105 | mV | fast | 2.7679 | 4.1105 | met on the schematic |
+| Phase margin of op-amp A around R1 | at least 60 | 70.89 | deg | fast | 70.89 | 79.501 | met on the schematic |
+| Phase margin of the Vrefp buffer loop | at least 60 | 81.603 | deg | fast | 81.603 | 83.476 | met on the schematic |
+| Phase margin of the Vrefn buffer loop | at least 60 | 83.175 | deg | fast | 83.175 | 83.459 | met on the schematic |
 | Time from reset release to ready | at most 2.5 | 2.1362 | us | typ | 2.1362 | 2.1362 | met on the schematic |
-| Vrefp after calibration against its target, in trim steps at the applied code | at most 1 | 0.505 | steps | fast | 0.2432 | 0.505 | met on the schematic |
+| Vrefp after calibration against its target, in trim steps at the applied code | at most 1 | 0.5049 | steps | fast | 0.2432 | 0.5049 | met on the schematic |
 | Vrefn after calibration against its target, in trim steps at the applied code | at most 1 | 0.134 | steps | fast | 0.0342 | 0.134 | met on the schematic |
-| VDDA supply current, mean over the 64 load cycles | at most 15 | 14.242 | mA | typ | 14.242 | 14.242 | met on the schematic |
-| Settled error at the sampling instant, model against transistors, worst instant | at most 0.15 | 0.06109 | mV | fast | 0.04826 | 0.06109 | met on the schematic |
+| VDDA supply current, mean over the 64 load cycles | at most 15 | 14.289 | mA | typ | 14.289 | 14.289 | met on the schematic |
+| Settled error at the sampling instant, model against transistors, worst instant | at most 0.15 | 0.06109 | mV | fast | 0.04503 | 0.06109 | met on the schematic |
 | Failed checks of the self-checking bench around the model, and unknown outputs after reset | at most 0 | 0 | checks | typ | 0 | 0 | met |
 | Worst setup slack of the routed logic at its slow and fast corners | at least 0 | 5.346 | ns | typ | 5.346 | 5.346 | met |
 | Worst hold slack of the routed logic at its slow and fast corners | at least 0 | 0.0958 | ns | typ | 0.0958 | 0.0958 | met |
 | Routing, antenna and DRC markers of the routed logic | at most 0 | 0 | markers | typ | 0 | 0 | met |
-| Worst error over 10,000 cycles of random codes, on the model | at most 0.49 | 0.14048 | mV | fast | 0.02666 | 0.14048 | met on the schematic (stretch) |
-| Calibration comparator input noise, rms, estimated from .noise | at most 0.1 | 0.085731 | mV | fast | 0.068503 | 0.085731 | met on the schematic (stretch) |
-| Mean of Vrefp at the sampling instants under random codes against the idle cycles before them | at least -0.02, at most 0.02 | -0.20959 | mV | fast | -0.20959 | -0.18142 | missed on the schematic |
-| Mean of Vrefn at the sampling instants under random codes against the idle cycles before them | at least -0.02, at most 0.02 | -0.23254 | mV | fast | -0.23254 | -0.16028 | missed on the schematic |
-| Vrefn after calibration on mismatch seed 20, in trim steps at the applied code | at most 1 | 0.9611 | steps | typ | 0.9611 | 0.9611 | met on the schematic |
-| Largest gap between VREFN - VRN at a strobe of the Vrefn searches and its settled value at the same codes | at most 0.25 | 0.7896 | steps | typ | 0.7896 | 0.7896 | missed on the schematic |
-| VTOP - VRN, the uncalibrated part of the difference (op-amp A, R1, R3), sigma of 30 mismatch samples | at most 0.15 | 0.12381 | mV | typ, sigma of 30 samples | 0.12381 | 0.12381 | met on the schematic |
-| Vrefp trim, largest carry error of the 15 thermometer carries against the local mean step, 30 mismatch samples | at most 1 | 1.1201 | steps | typ, 3sigma of 30 samples | -0.036126 | 1.1201 | missed on the schematic |
-| Vrefn trim, largest carry error of the 15 thermometer carries against the local mean step, 30 mismatch samples | at most 1 | 0.91276 | steps | typ, 3sigma of 30 samples | 0.12115 | 0.91276 | met on the schematic |
-| Trim drift: calibrated at -40 C and read at 85 C with frozen codes, and the reverse, on three sigma of forced offset, at each corner's process and supply | at most 0.49 | 0.12106 | mV | fast | 0.02939 | 0.12106 | met on the schematic |
+| Worst error over 10,000 cycles of random codes, on the model | at most 0.49 |  | mV |  |  |  | not measured (stretch) |
+| Calibration comparator input noise, rms, estimated from .noise | at most 0.1 | 0.099857 | mV | fast | 0.081711 | 0.099857 | met on the schematic (stretch) |
+| Mean of Vrefp at the sampling instants under random codes against the idle cycles before them | at least -0.02, at most 0.02 | 0.07789 | mV | fast | 0.04406 | 0.07789 | missed on the schematic |
+| Mean of Vrefn at the sampling instants under random codes against the idle cycles before them | at least -0.02, at most 0.02 | -0.15507 | mV | fast | -0.15507 | -0.09973 | missed on the schematic |
+| Vrefn after calibration on mismatch seed 20, in trim steps at the applied code | at most 1 | 0.4523 | steps | typ | 0.4523 | 0.4523 | met on the schematic |
+| Largest gap between VREFN - VRN at a strobe of the Vrefn searches and its settled value at the same codes | at most 0.25 | 0.8026 | steps | typ | 0.8026 | 0.8026 | missed on the schematic |
+| VTOP - VRN, the uncalibrated part of the difference (op-amp A, R1, R3), sigma of 30 mismatch samples | at most 0.15 | 0.1429 | mV | typ, sigma of 30 samples | 0.1429 | 0.1429 | met on the schematic |
+| Vrefp trim, largest carry error of the 15 thermometer carries against the local mean step, 30 mismatch samples | at most 1 | 1.0761 | steps | typ, 3sigma of 30 samples | 0.045206 | 1.0761 | missed on the schematic |
+| Vrefn trim, largest carry error of the 15 thermometer carries against the local mean step, 30 mismatch samples | at most 1 | 0.94596 | steps | typ, 3sigma of 30 samples | -0.020329 | 0.94596 | met on the schematic |
+| Trim drift: calibrated at -40 C and read at 85 C with frozen codes, and the reverse, on three sigma of forced offset, at each corner's process and supply | at most 0.49 | 0.12107 | mV | fast | 0.0294 | 0.12107 | met on the schematic |
 | Vrefp output follower current, from the model's block run at mid code | at least 3.58, at most 3.95 | 3.7644 | mA | typ | 3.7644 | 3.7644 | met on the schematic |
-| Lock pair source difference against its VTOP tap, after start-up from a supply ramp | at least -0.5, at most 0.5 | 0.004162 | mV | fast | 0.0017268 | 0.004162 | met on the schematic |
-| Start-up of the k-locked sink bias: VDDA at 90 % until its output current stays within 1 % | at most 10 | 4.3468 | us | slow | 4.0667 | 4.3468 | met on the schematic |
+| Lock pair source difference against its VTOP tap, after start-up from a supply ramp | at least -0.5, at most 0.5 | 0.0041621 | mV | fast | 0.0017268 | 0.0041621 | met on the schematic |
+| Start-up of the k-locked sink bias: VDDA at 90 % until its output current stays within 1 % | at most 10 | 4.3015 | us | slow | 4.0052 | 4.3015 | met on the schematic |
 | Phase margin of the lock's current loop | at least 60 | 81.1 | deg | fast | 81.1 | 83.802 | met on the schematic |
-| Phase margin of the lock's gate loop | at least 60 | 86.635 | deg | fast | 86.635 | 87.57 | met on the schematic |
+| Phase margin of the lock's gate loop | at least 60 | 86.633 | deg | fast | 86.633 | 87.569 | met on the schematic |
 | Vrefp trim range at both temperature ends of each corner's process and supply | at least 16 | 16.943 | mV | typ temp=-40 | 16.943 | 17.067 | met on the schematic |
 | Vrefp trim step at both temperature ends of each corner's process and supply | at most 0.25 | 0.20727 | mV | slow temp=-40 | 0.206 | 0.20727 | met on the schematic |
 | Vrefn trim range at both temperature ends of each corner's process and supply | at least 16 | 17.431 | mV | slow temp=-40 | 17.431 | 17.596 | met on the schematic |
 | Vrefn trim step at both temperature ends of each corner's process and supply | at most 0.25 | 0.21337 | mV | fast temp=-40 | 0.21044 | 0.21337 | met on the schematic |
-| Vrefp trim settling, error 30 ns after the largest code moves of the search against the settled value, in mean steps from code 128 to 192 | at most 0.25 | 1.9625 | steps | fast | 1.167 | 1.9625 | missed on the schematic (stretch) |
-| Vrefn trim settling, error 30 ns after the largest code moves of the search against the settled value, in mean steps from code 128 to 192 | at most 0.25 | 2.4972 | steps | fast | 1.3275 | 2.4972 | missed on the schematic (stretch) |
-| VDDA supply current during calibration, comparator on, mean from reset release to READY | at most 15 | 14.79 | mA | typ | 14.79 | 14.79 | met on the schematic |
-| VDDA current at code 128 with the comparator off, at both temperature ends (printed; the supply row holds at typical) | at most 15 | 19.965 | mA | fast temp=-40 | 11.223 | 19.965 | missed on the schematic (stretch) |
+| Vrefp trim settling, error 30 ns after the largest code moves of the search against the settled value, in mean steps from code 128 to 192 | at most 0.25 | 1.9702 | steps | fast | 1.1698 | 1.9702 | missed on the schematic (stretch) |
+| Vrefn trim settling, error 30 ns after the largest code moves of the search against the settled value, in mean steps from code 128 to 192 | at most 0.25 | 2.4992 | steps | fast | 1.3284 | 2.4992 | missed on the schematic (stretch) |
+| VDDA supply current during calibration, comparator on, mean from reset release to READY | at most 15 | 14.836 | mA | typ | 14.836 | 14.836 | met on the schematic |
+| VDDA current at code 128 with the comparator off, at both temperature ends (printed; the supply row holds at typical) | at most 15 | 20.06 | mA | fast temp=-40 | 11.228 | 20.06 | missed on the schematic (stretch) |
+| Differential reference error at the sampling instants under MDAC stages with flip-around amplifiers, 16 cycles at calibrated codes | at most 0.49 | 0.28745 | mV | typ | 0.13879 | 0.28745 | met on the schematic |
+| Differential reference error at the sampling instants with 20 mV bounces on VDDA after every clock edge, 16 cycles at calibrated codes | at most 0.49 | 0.36145 | mV | fast | 0.11558 | 0.36145 | met on the schematic |
+| Worst error of 64 consecutive load cycles against that of top's four 16-cycle parts on the same codes and inputs | at least -0.02, at most 0.02 | 0.00258 | mV | typ | 0.00258 | 0.00258 | met on the schematic |
+| Largest transfer from VDDA to VREFP - VREFN from 1 kHz to 1 GHz, code 128 (printed; the aggressor row judges the supply) | at most -20 | -21.167 | dB | slow | -22.231 | -21.167 | met on the schematic (stretch) |
+| Phase margin of the level buffer, which drives R2 and the R3 level string from VTOP | at least 60 | 83.954 | deg | fast | 83.954 | 85.168 | met on the schematic |
 
 The plot below is Vrefp - Vrefn around the first sampling instants of the first load part and at all 16 of its instants, drawn by `python3 -m refdrive.plot` from the typical top run of the same CI run.
 
 ![Vrefp - Vrefn at the sampling instants, typical corner](doc/top_typ.png)
 
-From the same run, top took 13.6 to 14.2 minutes per corner, cal 11.2 to 13.0, cal_seed 12.8, trim 0.1 to 0.2 per corner and temperature end, trim_settle 1.1, trim_drift 2.1 to 2.5, model 1.4 to 1.8 and model_long 1.9 to 2.1, logic_flow 2.6 (scripts/wall_times.py in CI), and the whole CI run 22.2 minutes on 8 cores. CI on clean clones of 4922b41 and d02e209, with the same circuits and benches, gave the same table in 22.8 and 21.4 minutes, with top at 13.7 to 14.4 and 12.1 to 13.3 minutes. The first CI run with the lock (bf74009) took 29.3 minutes, with top at 15.0 to 16.0 minutes a corner and cal_seed at 16.7, against the 15 minutes that every bench run must keep. The trim bench then took only its DC transfer, so that its rows at both temperature ends cost seconds, and the bit settling moved to trim_settle (99de5f3: 25.3 minutes, top still 16.2 to 16.8); the whole-circuit decks then took KLU, 11 % faster on the same codes and errors. top also printed the largest kicks (-40.5 and 45.7 mV at fast) and the residues at the sampling instants (-0.40 and -0.32 mV at fast). cal landed within 0.51 step (Vrefp) and 0.13 step (Vrefn) at every corner, at fast on codes 126.5 (Vrefp) and 127.5 (Vrefn) from 128.
+From the same run, top took 27.1 to 27.8 minutes per corner, cal 22.4 to 24.6, cal_seed 23.7, steady 15.1, environment 9.5 to 10.0, model 3.4 to 4.0, logic_flow 7.5 (scripts/wall_times.py in CI), and the whole CI run 59.2 minutes on 8 cores, against 22.2 minutes with top at 13.6 to 14.2 in the run of df84292. On this machine top's calibration deck alone ran for over 14 minutes at typ with the circuits of this landing and of the landing before the level buffer alike, against 8.6 minutes in the scratch runs of d02e209, so the machine is slower. model_long did not finish within its 15 minutes at any corner beside top and cal (nice 10), and its stretch row stands as not measured; alone it gave 0.255 mV at fast in 5.0 minutes. Both stand on the pending list.
 
-The Verilog-A buffer model (model/refbuf.va) takes every parameter from block runs of each buffer at the corner, inside its bench, and agrees with the transistors within 0.055 mV (typ), 0.048 mV (slow) and 0.061 mV (fast) on 16 cycles of the same forced codes (0.15 mV allowed). Alone over 10,000 cycles under a behavioural load it gives 0.027 to 0.140 mV (Design notes, section 6).
+The Verilog-A buffer model (model/refbuf.va) takes every parameter from block runs of each buffer at the corner, inside its bench, and agrees with the transistors within 0.055 mV (typ), 0.045 mV (slow) and 0.061 mV (fast) on 16 cycles of the same forced codes (0.15 mV allowed). model_long runs it over 10,000 cycles under a behavioural load with op-amp A as a macromodel fitted to its block runs, the R1, R2 and R3 strings, the level buffer and the switched tap loads; alone it gave 0.255 mV at fast (Design notes, section 6), and in the CI run it was not measured (above).
 
-The calibration logic goes through the stock OpenROAD flow on sg13g2_stdcell (`make logic_flow`, Design notes, section 5): 480 cells in a 110 um core, filled by IHP's filler, with no routing, antenna, final-report, DRC or density marker, a worst setup slack of 5.346 ns (slow) and a worst hold slack of 0.096 ns (fast) under the 5 % derate. The planted faults are the op-amp A Miller cap drawn at 2 pF (caught by pm_opamp_a), the half bit dropped from the logic's average (logic_failures), the Vrefp sink diode drawn at twice its width (follower_current_p, from the model's block run), the lock pair drawn at equal densities (lock_error) and a replica cell left out of the drawn core (LVS of refbuf_core).
+The calibration logic goes through the stock OpenROAD flow on sg13g2_stdcell (`make logic_flow`, Design notes, section 5): 480 cells in a 110 um core, filled by IHP's filler, with no routing, antenna, final-report, DRC or density marker, a worst setup slack of 5.346 ns (slow) and a worst hold slack of 0.096 ns (fast) under the 5 % derate. The planted faults are the op-amp A Miller cap drawn at 2 pF (caught by pm_opamp_a), the half bit dropped from the logic's average (logic_failures), the Vrefp sink diode drawn at twice its width (follower_current_p, from the model's block run), the lock pair drawn at equal densities (lock_error), the level buffer's follower drawn 4 um wide (r2_tap_error at slow) and a replica cell left out of the drawn core (LVS of refbuf_core).
 
-Open in signoff/pending, each with its attempts in doc/design_notes.rst: the Vrefp carry error on 30 mismatch samples (1.12 steps against 1, out of reach within the supply with the landed core), the loaded-against-idle shift of each output (-0.16 to -0.23 mV against 0.02, out of reach by design), the Vrefn strobe gap of cal_seed (0.79 step against 0.25, since the lock's devices changed seed 20's draws to a die with 4.3 mV of comparator offset), and the project's trim settling figure (1.2 to 2.5 steps 30 ns after four units switch, against a quarter step).
+Open in signoff/pending, each with its attempts in doc/design_notes.rst: the Vrefp carry error on 30 mismatch samples (1.08 steps against 1, out of reach within the supply with the landed core), the loaded-against-idle shift of each output (+0.04 to +0.08 mV on Vrefp and -0.10 to -0.16 mV on Vrefn against 0.02, out of reach by design), the Vrefn strobe gap of cal_seed (0.80 step against 0.25, from seed 20's 4.3 mV of comparator offset), the project's trim settling figure (1.2 to 2.5 steps 30 ns after four units switch, against a quarter step), the product figure (0.57 to 0.89 mV against 0.49), and the wall times above.
 
 ## 3 Tools
 
