@@ -105,10 +105,12 @@ def pulses(windows, high, low=0.0):
     return points
 
 
-def supplies(setting):
+def supplies(setting, vdda=None):
+    """Sources of the whole-circuit decks. vdda may replace the DC value of the VDDA source, for
+    example by a PWL waveform."""
     return f"""
 * supplies, bandgap, bias and clock through their source impedances
-Vvdda  vdda_src 0 {setting.vdd}
+Vvdda  vdda_src 0 {vdda or setting.vdd}
 Rvdda  vdda_src vdda 0.2
 Vvddd  vddd_src 0 {setting.vddd}
 Rvddd  vddd_src vddd 1

@@ -65,7 +65,7 @@ def bounce(start, amplitude):
 
 
 def aggressor(setting, cycles, seed):
-    """VDDA source with the bounces of every cycle, summed where they overlap."""
+    """VDDA waveform with the bounces of every cycle, summed where they overlap."""
     rng = np.random.default_rng(seed)
     events = []
     for cycle in range(cycles):
@@ -76,18 +76,15 @@ def aggressor(setting, cycles, seed):
     times = sorted({t for event in events for t, _ in event} | {0.0})
     levels = sum(np.interp(times, [t for t, _ in event], [v for _, v in event], left=0.0, right=0.0) for event in events)
     points = [(t, setting.vdd + level) for t, level in zip(times, levels)]
-    return f"Vvdda  vdda_src 0 pwl({bench.pwl(points)})"
+    return f"pwl({bench.pwl(points)})"
 
 
 def load_deck(setting, codes, name, stage="mdac_stage", drawn=None, supply=None, cycles=CYCLES, seed=SEED):
     load, _ = bench.mdac_load(setting, WARMUP * bench.PERIOD, cycles, seed, stage=stage, drawn=drawn)
-    supplies = bench.supplies(setting)
-    if supply:
-        supplies = supplies.replace(f"Vvdda  vdda_src 0 {setting.vdd}", supply)
     stop = (WARMUP + cycles + 0.5) * bench.PERIOD
     vectors = " ".join(SAVED)
     return f"""* {name} at {setting.corner}
-{setting.netlist()}{bench.SOLVER}{supplies}
+{setting.netlist()}{bench.SOLVER}{bench.supplies(setting, supply)}
 {bench.held(setting, codes)}
 {load}
 .control
