@@ -589,7 +589,7 @@ def product_text(run, figures, limit):
     if not over:
         return f"The product figure is within {fixed(limit, 2)} mV at every corner."
     return (f"The product figure exceeds {fixed(limit, 2)} mV at {', '.join(over)}, because the chain sigma of the "
-            f"{run.named()} takes {fixed(figures[CORNERS[0]]['chain'], 3)} mV at three sigma. It is listed in section 6.")
+            f"{run.named()} takes {fixed(figures[CORNERS[0]]['chain'], 3)} mV at three sigma. It stands on the pending list as product_figure.")
 
 
 def corners_table(run):
