@@ -41,7 +41,7 @@ The k-locked bias holds the trim weight flat, so every trim row holds at every c
 
 The references were also run where the IP will live. Under MDAC stages with flip-around amplifiers (Cf = Cs, a top-plate parasitic, one pole for a 0.45 ns settling constant) the error stays within 0.287 mV (typ), 0.139 mV (slow) and 0.278 mV (fast), and on a VDDA with seeded 20 mV bounces after every clock edge, one of them ending 0.75 ns before each sampling instant, within 0.289, 0.116 and 0.361 mV (environment bench, at the codes where a noiseless calibration lands). The 64 load cycles of top, run back to back instead of as four parts from operating points, give the same worst error within 0.003 mV (steady bench at typ). Its first run found VTOP wandering by 0.6 mV under the comparator, CMFB and flash caps, which op-amp A corrects only near 0.8 MHz, so R2 and the R3 level string now hang on a level buffer. The transfer from VDDA to Vrefp - Vrefn is -47 to -50 dB at 1 MHz and worst near 100 to 150 MHz at -21 to -22 dB (psrr bench). The product figure, the worst of these errors plus three sigma of VTOP - VRN (0.43 mV), is 0.72, 0.57 and 0.89 mV at typ, slow and fast, over 0.49 mV until op-amp A's offset is cut and the chain is drawn.
 
-The table below is spec/table.md of `signoff run signoff/refdrive.toml` in CI on a clean clone of commit 1d9a961 beside the shared folder, which ended in SIGNOFF OPEN with every failure on the pending list (lock check passed; refbuf_core: SIGNOFF PASS; faults: 5 of 5 caught, and the layout fault of refbuf_core). The CI run then stopped in `make datasheet`, which lacked a view for level_loop. The commit after it (a5d4f18) adds that view and changes no circuit or bench, and its `make datasheet` on the same run folder built the committed datasheet. No whole CI run of a5d4f18 was made.
+The table below is spec/table.md of `signoff run signoff/refdrive.toml` in CI on a clean clone of commit 1d9a961 beside the shared folder, which ended in SIGNOFF OPEN with every failure on the pending list (lock check passed; refbuf_core: SIGNOFF PASS; faults: 5 of 5 caught, and the layout fault of refbuf_core). The CI run then stopped in `make datasheet`, which lacked a view for level_loop. The commits after it add that view (a5d4f18), pass the aggressor's VDDA waveform to the supply text instead of rewriting it (968624d, decks byte-identical) and mend one sentence of the datasheet (570fec3). They change no circuit, and `make datasheet` on the same run folder built the committed datasheet. No whole CI run of these commits was made.
 
 The rows of top, cal, cal_seed, environment, steady, psrr, trim, trim_settle, trim_carry, trim_drift, supply, model, vrefp_loop and vrefn_loop simulate the extracted refbuf_core in both buffers (Magic's netlist with its parallel fingers merged, which the same run checks against the schematic by LVS) and every other block from its schematic; the two model rows and follower_current_p come from the Verilog-A model and its block runs. signoff's status column says "on the schematic" for every row, because every bench holds schematic blocks. The offset rows stay on the schematic core, as the specification asks, and chain, r2_taps, opamp_a_loop, level_loop, comparator_noise, k_lock and k_lock_loop hold no core.
 
