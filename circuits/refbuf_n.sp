@@ -15,11 +15,21 @@ XMB     IB    IB    VDDA  VDDA  sg13_hv_pmos w=4u    l=2u   ng=1   as=1.36p ad=1
 * follower runs at 80 times it, as in the Vrefp buffer.
 XMsd    BS    BS    VSS   VSS   sg13_hv_nmos w=20u   l=2u   ng=2   as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
+* Error amplifier bias, a 10 uA diode fed from the k-locked sink line. The
+* amplifier's currents then fall with temperature as the lock's do, which holds
+* the pair's I/gm nearly flat. On the fixed IBIAS copy, the pair's length draw
+* over a gm that fell with heat moved the trimmed output by 0.064 mV per sigma
+* of each device from -40 to 85 C (0.009 mV on the lock), and the fold sinks
+* and the mirror 0.05 mV more between them (kit sensitivity runs at typ).
+* The gate driver's source stays on IB.
+XMNE    IBE   BS    VSS   VSS   sg13_hv_nmos w=3.5u  l=2u   ng=1   as=1.19p ad=1.19p ps=7.68u pd=7.68u
+XMBE    IBE   IBE   VDDA  VDDA  sg13_hv_pmos w=4u    l=2u   ng=1   as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
 * ----------------------------------------------------------------------------
 * Error amplifier
 * ----------------------------------------------------------------------------
 * FB on the inverting input: a higher EAOUT lifts VG and REP.
-XEA     VDDA  VSS   IB    VIN   FB    EAOUT ea_vrefn
+XEA     VDDA  VSS   IBE   VIN   FB    EAOUT ea_vrefn
 
 * dominant pole, 3.3 pF and 10 pF
 * The second capacitor holds EAOUT against the kick that the driver's Cgs
@@ -71,6 +81,7 @@ XCout1  OUT   VSS   cap_cmim w=81.6u l=81.6u
 * Wire loads
 * ----------------------------------------------------------------------------
 XCw_ib    IB    VSS cparasitic c=30f
+XCw_ibe   IBE   VSS cparasitic c=30f
 XCw_bs    BS    VSS cparasitic c=150f
 XCw_eaout EAOUT VSS cparasitic c=50f
 XCw_vg    VG    VSS cparasitic c=100f

@@ -248,6 +248,18 @@ Each failure met on the way is listed below with its cause and fix. Where a bloc
    * - Two CI runs on clean clones of 0972e05 and 7d4499b were stopped after top's calibration decks had run for 18 to 22 minutes at all three corners, against 11 to 12 minutes in the runs of d02e209, and cal at slow took 19.9 minutes.
      - Four copies of top's calibration deck at typ ran side by side on an otherwise idle machine, with the circuits of 7d4499b, of the landing before the level buffer, with op-amp A's output source at its old width and with the level buffer as an ideal copy. None had finished after 14 minutes (they were then stopped), against 8.6 minutes for the same deck in the scratch runs of d02e209. The first 600 ns of the deck took 2.2 minutes with and without the level buffer. The machine of these runs is slower, and the first of the two CI runs also ran model_long at twice its old cost beside top.
      - model_long holds the level buffer as a copy of VTOP behind its follower's output resistance (5.0 against 7.1 minutes at fast), environment drops the run on the clean specification's load that top already gives, environment and steady run at nice 10, and the time-outs of top, cal and cal_seed are 30 minutes. The wall times over 15 minutes stand on the pending list.
+   * - A part calibrated at one temperature end and read at the other moved Vrefp - Vrefn by up to 0.81 mV (typ, kit mismatch seeds 1 to 8, the chain and both buffers with the merged core, scratch runs of the nearest-half-step search), while trim_drift gave 0.121 mV on forced offsets.
+     - A forced offset has no temperature coefficient, so trim_drift saw only the trim weight. Kit sensitivity runs at typ (one parameter of one device moved at a time) put the drift in length draws: 3 nm on the replica moves the trimmed output by 0.91 mV at -40 C and 0.60 mV at 85 C, through the threshold's length dependence, and 0.25 mV the other way on the follower base. Threshold and mobility draws stay put under the lock. In the error amplifiers a length draw on the Vrefp load mirror (0.06 mV per sigma) or the Vrefn pair (0.06 mV) moves over a pair gm that falls with heat on the fixed IBIAS copy.
+     - The schematic and the merged extraction give all fingers of a set one draw, while Magic's netlist of the drawn core gives every finger its own. The new row trim_drift_mismatch reads that netlist on 16 samples: 0.518 mV on sample 12 before the repair (signoff sim). Attempts follow.
+   * - trim_drift_mismatch, attempt 1: the Vrefn error amplifier biased from the k-locked sink line (a 3.5 um by 2 um device on the sink gate line feeds its bias diode), its currents 1.5 times the typical value at -40 C and 0.7 times at 85 C.
+     - The lock holds I/gm of an NMOS follower flat, and the PMOS pair's I/gm follows it within a few percent: the pair's length draw moves by 0.009 mV per sigma over the range instead of 0.064, and the nominal Vrefn offset stays within 0.003 mV.
+     - Kept. Vrefn loop phase margin 82.9 to 83.7 degrees over the corners, Vrefn trim settling unchanged (1.86 and 2.54 steps at typ and fast against 1.88 and 2.50), offset sigma 1.21 mV.
+   * - trim_drift_mismatch, attempt 2: the Vrefp error amplifier on the lock's current as well.
+     - The Vrefp buffer's nominal offset then moves by 0.15 mV from -40 C to 85 C. The load mirror's diode node follows its Vsg, which falls with the current, away from the amplifier output, and the difference reaches the input over the amplifier's gain of about 1,300.
+     - Not kept. A self-biased PMOS cascode on the load (rppd of 12 um) cut that to 0.07 mV at typ and 0.10 mV at fast, but its drop squeezes the NMOS cascodes to 0.16 V at slow and -40 C, where the lock current is largest.
+   * - trim_drift_mismatch, attempt 3: the Vrefp load mirror at 92 um by 4 um (from 46 um by 2 um) on the fixed current, with attempt 1.
+     - 16 samples at typ, linear estimate from code 128: rms 0.107 mV and worst 0.24 mV on the difference, against 0.145 and 0.34 mV with attempt 1 alone. The mirror pole falls and the Vrefp loop's phase margin drops from 81.6 to 74.5 degrees at fast, with trim settling of 1.83 and 2.42 steps at typ and fast against 1.53 and 1.97.
+     - Not kept, because the slower Vrefp settling bears on every calibration strobe (design review, DR3) while attempt 1 alone meets the row: 0.357 mV worst on 16 samples at typ, Vrefp 0.118 mV rms and Vrefn 0.068 mV rms from cold to hot (signoff sim). The Vrefp mirror's length draw is the largest term left.
 
 2 Layout of the buffer core
 ---------------------------
@@ -320,37 +332,18 @@ The figures below come from ``signoff run signoff/refbuf_core.toml`` in CI on a 
 
 A replica short by one two-finger cell moves V(OUT) - V(REP) by about 2.6 mV (ln(84/82) times the 0.11 V of I/(gm + gmb) behind the 0.17 mV trim step), so the 1 mV bound of the row catches it. The planted layout fault takes one replica cell out of each middle row. LVS reports a replica of 120 um against 126 um, and the row, run at typ on a copy with the fault, reads 5.16 mV.
 
-Magic extracts one device for every finger, because each gate stripe between two contacted diffusions is a gate region of its own, and no drawing of separate fingers changes that. Two such cores would add about 2060 PSP devices to a top bench that already carries about 1400. ``make extracted`` therefore runs ``signoff extract`` and then scripts/merge_fingers.py, which gives each set of parallel fingers (same nets, model, W and L) one instance with m and the mean of their junction areas, and keeps every capacitor: 45 instances. An instance with m simulates exactly as its fingers side by side (a check of 16 fingers against m = 16 gave the same current to ten digits), and refdrive.toml names the merged netlist as the core's extraction, which signoff matches against the schematic by LVS in every run. top took 16.5 to 16.7 minutes a corner with it (CI run of 57bb395).
+Magic extracts one device for every finger, because each gate stripe between two contacted diffusions is a gate region of its own, and no drawing of separate fingers changes that. Two such cores would add about 2060 PSP devices to a top bench that already carries about 1400. ``make extracted`` therefore runs ``signoff extract`` and then scripts/merge_fingers.py, which gives each set of parallel fingers (same nets, model, W and L) one instance with m and the mean of their junction areas, and keeps every capacitor: 45 instances. Without mismatch an instance with m simulates exactly as its fingers side by side (a check of 16 fingers against m = 16 gave the same current to ten digits). Under the kit's mismatch it draws one length and width for all its fingers, where Magic's netlist draws one for each, so the drift_mismatch bench reads Magic's netlist itself (section 3). refdrive.toml names the merged netlist as the core's extraction, which signoff matches against the schematic by LVS in every run. top took 16.5 to 16.7 minutes a corner with it (CI run of 57bb395).
 
 3 Trim drift over temperature
 -----------------------------
 
-A part calibrates at start-up and then holds its codes over the whole temperature range. The trim_drift bench calibrates both buffers at -40 C by operating points, freezes the codes, and reads the differential error at 85 C, and then runs the reverse order. A forced offset in series with each buffer input stands for a part at three sigma on the difference (2.1 sigma on each buffer, of opposite sign, so +2.73 mV on Vrefp and -2.39 mV on Vrefn from the offset sigmas of 1.30 and 1.14 mV of signoff sim of a403f49), and the mirrored polarity runs as well.
+A part calibrates at start-up and then holds its codes over the whole temperature range. Two rows judge what that leaves. trim_drift_mismatch runs the chain, the k-locked bias and both buffers on 16 kit mismatch samples at typ, with the drawn core as Magic's netlist of one device per finger, sweeps both codes over 64 half steps either side of mid code at -40 C and at 85 C, calibrates at one end to the half step nearest each target, and reads Vrefp - Vrefn at the other. trim_drift puts forced offsets without mismatch at the buffer inputs (2.1 sigma on each buffer, of opposite sign, from the offset sigmas of 1.10 and 1.21 mV of signoff sim), so it sees the trim weight alone.
 
-The width trim is worth k = I/(gm + gmb) of the output follower per unit of ln W. At a fixed current k grew 1.40 times from -40 C to 85 C, so a correction made cold was 40 % wrong hot, and the row gave 2.28 to 2.31 mV against 0.49 mV with the core of the last landing (CI run of e741fc4). The k-locked bias of section 7 holds k flat instead, so the correction made at one end holds at the other. The table below gives the worst drift of the difference at each corner's process and supply, from signoff sim of commit 79a651a (the committed lock with the offset sigmas above).
+The width trim is worth k = I/(gm + gmb) of the output follower per unit of ln W. At a fixed current k grew 1.40 times from -40 C to 85 C, and trim_drift gave 2.28 to 2.31 mV before the k-locked bias of section 7 held k flat. With the lock it gives 0.039, 0.053 and 0.085 mV at typ, slow and fast (signoff sim of the commit that adds trim_drift_mismatch).
 
-.. list-table::
-   :header-rows: 1
-   :widths: 25 25 25 25
+With k flat, what moves is the offset of each buffer itself. Threshold and mobility draws of the kit give offsets that stay put, but its length and width draws do not: they are not scaled by area, and the threshold's dependence on length changes with temperature. One 3 nm length draw on the replica moves the trimmed output by 0.31 mV from -40 C to 85 C, and one on the follower base by 0.25 mV (kit sensitivity runs at typ). In the drawn core every finger draws its own length, so the replica's 84 fingers and the base's 544 take that term down by their square roots. The merged netlist of the other benches, like the schematic, gives a whole set one draw, and on it the design before the repair drifted by 0.32 mV rms on Vrefp and 0.30 mV rms on Vrefn (16 samples at code 128, scratch runs), so the row reads Magic's netlist.
 
-   * - Corner
-     - Cold to hot, worst (mV)
-     - Hot to cold, worst (mV)
-     - Row figure (mV)
-   * - typ
-     - -0.022
-     - -0.029
-     - 0.029
-   * - slow
-     - -0.075
-     - 0.069
-     - 0.075
-   * - fast
-     - 0.027
-     - -0.121
-     - 0.121
-
-What remains is the half-step quantization of each search and the small change of k with the lock's own offsets, which do not drift. The coarse trim by rppd taps, planned for a drift of this kind, is not needed.
+In the error amplifiers a current or length draw reaches the input over the pair's gm, which falls with heat on a fixed current. The Vrefn amplifier takes its bias from the k-locked sink line, whose current falls with temperature and holds the pair's I/gm nearly flat. The Vrefp amplifier stays on IBIAS (section 1, attempts 2 and 3), and its load mirror's length draw is the largest term left: from cold to hot Vrefp moves by 0.118 mV rms and Vrefn by 0.068 mV rms over the 16 samples, and the worst move of the difference is 0.357 mV (signoff sim of drift_mismatch at typ, against 0.518 mV before the repair).
 
 4 Crossings
 -----------

@@ -4,7 +4,7 @@ Design review
 1 Cases and their coverage
 --------------------------
 
-The plan was reviewed before design work. A second review of the plan added five cases (SR1 to SR5), and a review of the changed plan added DR11 to DR13. The review of the drawn core and of the rows added with it, by reading its changes and the runs named below, added RV1 to RV6. A third round, a review of the landed design (LR1 to LR9) and of the plan past the specification (DR14 to DR21), follows them. The table below gives each failing case, its severity, the fix and the test or run that covers it. Where that test is not built yet the table says so, and signoff/pending lists it.
+The plan was reviewed before design work. A second review of the plan added five cases (SR1 to SR5), and a review of the changed plan added DR11 to DR13. The review of the drawn core and of the rows added with it, by reading its changes and the runs named below, added RV1 to RV6. A third round, a review of the landed design (LR1 to LR9) and of the plan past the specification (DR14 to DR21), follows them. MD1 came from a mismatch run of the landed design. The table below gives each failing case, its severity, the fix and the test or run that covers it. Where that test is not built yet the table says so, and signoff/pending lists it.
 
 .. list-table::
    :header-rows: 1
@@ -220,3 +220,8 @@ The plan was reviewed before design work. A second review of the plan added five
      - top already takes 14 to 18 minutes a corner against its 20-minute limit, and the lock, the extracted chain and the yield run add CPU.
      - Each change measures top's wall time on a clean clone, keeps every bench run under 15 minutes here, and buys back what it adds.
      - make check prints the wall times of every bench run (scripts/wall_times.py); the README gives top's wall time in the CI run of this landing.
+   * - MD1
+     - serious
+     - A trimmed part moved Vrefp - Vrefn by up to 0.8 mV between -40 C and 85 C, because kit length draws make offsets drift.
+     - Vrefn amplifier on the k-locked current.
+     - trim_drift_mismatch, 16 samples at typ.

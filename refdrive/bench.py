@@ -16,6 +16,7 @@ RESET_RELEASE = 200e-9
 STDCELLS = corners.PDK / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 COSIM = ROOT / "build" / "cosim" / "refdrive_cal.so"
 EXTRACTED = ROOT / "build" / "extracted" / "refbuf_core_merged.spice"
+FINGERS = ROOT / "build" / "extracted" / "refbuf_core.spice"
 PARENTS = [ROOT / "circuits" / f"{name}.sp" for name in ("refbuf_p", "refbuf_n", "refdrive_analog")]
 SIDES = [16.3e-6, 11.5e-6] + [8.1e-6] * 7          # 0.4, 0.2, then 0.1 pF per side
 SWITCHES = [(20e-6, 40e-6), (10e-6, 20e-6)] + [(6e-6, 12e-6)] * 7
@@ -56,19 +57,26 @@ class Setting:
         self.folder.mkdir(parents=True, exist_ok=True)
         self.started = clock.monotonic()
 
-    def netlist(self, seed=None, own=()):
+    def netlist(self, seed=None, own=(), fingers=False):
         """Models and cells. With a seed, the models carry mismatch drawn from that seed: signoff
         gives mismatch only to rows with samples, and one sample of a whole calibration is all
         that a chosen-seed run needs. Inside signoff, the blocks named in own come from their
-        schematics instead of signoff's netlist, which must then leave them out."""
+        schematics instead of signoff's netlist, which must then leave them out. With fingers,
+        the drawn core is Magic's netlist of one device per finger, which signoff's netlist must
+        leave out too."""
+        core = [FINGERS] if fingers else []
+        if fingers and not FINGERS.is_file():
+            raise FileNotFoundError(f"{FINGERS} is missing: run make extracted")
         if self.inside:
             header = corners.header(self.corner, seed) if seed else f".include {os.environ['SIGNOFF_HEADER']}\n"
-            files = [ROOT / "circuits" / f"{name}.sp" for name in own] + PARENTS
+            files = [ROOT / "circuits" / f"{name}.sp" for name in own] + core + PARENTS
             return header + f".include {os.environ['SIGNOFF_NETLIST']}\n" + "".join(f".include {path}\n" for path in files)
         # By hand, the drawn core as make extracted leaves it, except for the blocks named in own
         cells = [path for path in sorted((ROOT / "circuits").glob("*.sp")) if path.stem != "refbuf_core"]
         if "refbuf_core" in own:
             cells.append(ROOT / "circuits" / "refbuf_core.sp")
+        elif fingers:
+            cells += core
         elif EXTRACTED.is_file():
             cells.append(EXTRACTED)
         else:

@@ -7,6 +7,7 @@ import csv
 import fnmatch
 import io
 import json
+import math
 import os
 import re
 import shutil
@@ -45,6 +46,7 @@ WHERE = re.compile(r"(?P<corner>\w+)(?P<changes>(?: [A-Za-z_]\w*=\S+)*)(?: sampl
 VIEWS = {
     "extracted core": ["top", "cal", "cal_seed", "trim", "trim_settle", "trim_carry", "trim_drift", "supply", "vrefp_loop", "vrefn_loop",
                        "psrr", "environment", "steady"],
+    "extracted core, one device per finger": ["drift_mismatch"],
     "model and extracted core": ["model"],
     "model": ["model_long"],
     "schematic": ["offset", "chain", "r2_taps", "opamp_a_loop", "level_loop", "comparator_noise", "k_lock", "k_lock_loop"],
@@ -59,6 +61,7 @@ DRIFT_NAMES = [
     "drift_hot_to_cold_forced_mv", "drift_hot_to_cold_mirrored_mv",
     "drift_error_mv",
 ]
+MISMATCH_NAMES = ["move_p_cold_to_hot_mv", "move_n_cold_to_hot_mv", "move_cold_to_hot_mv", "move_hot_to_cold_mv", "move_mv"]
 SHIFT_NAMES = ["shift_p_mv", "shift_n_mv", "shift_difference_mv"]
 SHIFT_ROWS = ["idle_shift_p", "idle_shift_n"]
 SUPPLY_KINDS = {"load": "over the load cycles", "cal": "during calibration", "held": "at code 128 with the comparator off"}
@@ -645,10 +648,39 @@ def drift_text(run, figures):
     corner = max(CORNERS, key=lambda name: abs(figures[name]["drift_error_mv"]))
     worst = abs(figures[corner]["drift_error_mv"])
     limit = limit_of(run, "trim_drift", "max")
-    text = f"The worst error at the far temperature is {worst:.3f} mV, at {corner}, against the {limit:g} mV of row trim_drift"
+    text = (f"On these forced offsets, which have no temperature coefficient, the trim weight alone leaves at most "
+            f"{worst:.3f} mV at the far temperature, at {corner}, against the {limit:g} mV of row trim_drift")
     if worst <= limit:
-        return text + (", so on the three-sigma offsets of the bench a correction made at one temperature end holds at "
-                       "the other within that figure.")
+        return text + "."
+    return text + ", which it exceeds, so the trim weight itself drifts."
+
+
+def mismatch_figures(run):
+    """Moves that each mismatch sample of the drift_mismatch bench printed, by sample number."""
+    spec = next((spec for spec in run.config.specs if spec["name"] == "trim_drift_mismatch"), None)
+    if spec is None or not spec.get("samples"):
+        raise DatasheetError("the configuration gives row trim_drift_mismatch no samples")
+    return {sample: bench_log(run, "drift_mismatch", f"{CORNERS[0]}_sample_{sample}", MISMATCH_NAMES)
+            for sample in range(1, spec["samples"] + 1)}
+
+
+def rms(values):
+    return math.sqrt(sum(value * value for value in values) / len(values))
+
+
+def mismatch_table(figures):
+    body = [[str(sample)] + [fixed(values[name], 3) for name in MISMATCH_NAMES] for sample, values in figures.items()]
+    return list_table(["Sample", "Vrefp, cold to hot (mV)", "Vrefn, cold to hot (mV)", "Difference, cold to hot (mV)",
+                       "Difference, hot to cold (mV)", "Row figure (mV)"], body, [10, 18, 18, 18, 18, 18])
+
+
+def mismatch_text(run, figures):
+    sample = max(figures, key=lambda number: figures[number]["move_mv"])
+    worst = figures[sample]["move_mv"]
+    limit = limit_of(run, "trim_drift_mismatch", "max")
+    text = f"The largest move is {worst:.3f} mV, on sample {sample}, against the {limit:g} mV of row trim_drift_mismatch"
+    if worst <= limit:
+        return text + ", so a part calibrated at one temperature end holds its difference within that figure at the other."
     return text + (", which it exceeds. An application that needs the full accuracy over temperature must calibrate "
                    "again after the die temperature has moved.")
 
@@ -856,7 +888,7 @@ def origin(run):
     return text + "."
 
 
-def values_for_text(run, drift):
+def values_for_text(run, drift, mismatch):
     by_name = {row["name"]: row for row in run.rows}
 
     def worst(name):
@@ -883,6 +915,10 @@ def values_for_text(run, drift):
         "forced_p": f"{offsets['offset_p_forced_mv']:+.2f}",
         "forced_n": f"{offsets['offset_n_forced_mv']:+.2f}",
         "drift_text": drift_text(run, drift),
+        "mismatch_worst": f"{max(values['move_mv'] for values in mismatch.values()):.3f}",
+        "mismatch_samples": str(len(mismatch)),
+        "mismatch_rms_p": f"{rms([values['move_p_cold_to_hot_mv'] for values in mismatch.values()]):.3f}",
+        "mismatch_rms_n": f"{rms([values['move_n_cold_to_hot_mv'] for values in mismatch.values()]):.3f}",
     }
 
 
@@ -915,9 +951,10 @@ def build(run, out):
 def page(run):
     """The template filled from the run."""
     drift = drift_figures(run)
+    mismatch = mismatch_figures(run)
     supply = supply_figures(run)
     shift = shift_figures(run)
-    fields = values_for_text(run, drift)
+    fields = values_for_text(run, drift, mismatch)
     psrr = psrr_figures(run)
     product = product_figures(run)
     fields.update(
@@ -932,6 +969,8 @@ def page(run):
         shift_table=shift_table(shift),
         shift_text=shift_text(run, shift),
         drift_table=drift_table(drift),
+        mismatch_table=mismatch_table(mismatch),
+        mismatch_text=mismatch_text(run, mismatch),
         psrr_table=psrr_table(psrr),
         psrr_text=psrr_text(run, psrr),
         psrr_run=run.named(curves=psrr_runs(run)[0]),

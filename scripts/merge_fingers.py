@@ -7,7 +7,9 @@
 # the same nets, model, W and L become one instance with m equal to their
 # count and the mean of their junction areas and perimeters, so each finger is
 # still simulated as the single-finger device that Magic extracted. Every
-# capacitor is kept as it is.
+# capacitor is kept as it is. Under the kit's mismatch an instance with m draws
+# one length and width for all its fingers, so rows that hinge on those draws
+# read Magic's netlist instead.
 import argparse
 import re
 from collections import defaultdict

@@ -180,6 +180,8 @@ SPECS = [
     dict(name="trim_range_p_temp", figure="trim.range_p_mv", min=16, unit="mV", at=AT,
          about="Vrefp trim range at both temperature ends"),
     dict(name="trim_drift", figure="trim_drift.drift_error_mv", max=0.49, unit="mV", about="Trim drift"),
+    dict(name="trim_drift_mismatch", figure="drift_mismatch.move_mv", samples=3, max=0.49, unit="mV",
+         about="Move of Vrefp - Vrefn over temperature, 3 mismatch samples"),
     dict(name="lock_start", figure="k_lock.start_us", max=10, unit="us", about="Start-up of the k-locked sink bias"),
     dict(name="pm_lock_gate", figure="k_lock_loop.gate_pm_deg", min=60, unit="deg", about="Phase margin of the lock's gate loop"),
     dict(name="follower_current_p", figure="model.sink_p_ma", min=3.58, max=3.95, unit="mA", corners=["typ"],
@@ -201,6 +203,7 @@ VALUES = {
     "trim_range_p_temp": [("typ temp=-40", 16.943), ("typ temp=85", 17.054), ("slow temp=-40", 17.4),
                           ("slow temp=85", 16.8), ("fast temp=-40", 18.1), ("fast temp=85", 18.2)],
     "trim_drift": [("typ", 0.009), ("slow", 0.012), ("fast", 0.081)],
+    "trim_drift_mismatch": [("typ sample 1", 0.12), ("typ sample 2", 0.31), ("typ sample 3", 0.05)],
     "lock_start": [("typ", 4.17), ("slow", 6.02), ("fast", 3.9)],
     "pm_lock_gate": [("typ", 71.0), ("slow", 68.0), ("fast", 73.0)],
     "follower_current_p": [("typ", 3.76)],
@@ -212,6 +215,8 @@ TOP = {"typ": (13.24, -0.18142, -0.15965, -0.02177), "slow": (12.61, -0.2011, -0
        "fast": (13.34, -0.2183, -0.2292, 0.0109)}
 DRIFT = {"typ": (0.0086, -0.0032, -0.0001, 0.0034), "slow": (0.012, 0.004, -0.011, 0.002),
          "fast": (0.081, -0.02, 0.03, -0.05)}
+# Vrefp and Vrefn cold to hot, then the difference cold to hot and hot to cold, for each sample
+MISMATCH = {1: (0.1, -0.02, 0.12, -0.11), 2: (-0.2, 0.11, -0.31, 0.3), 3: (0.03, -0.02, 0.05, -0.05)}
 
 
 def toml(value):
@@ -248,7 +253,7 @@ def write_log(folder, figures):
 def synthetic(tmp_path):
     """A clone holding a finished run of known figures, made from the specs, values and logs given."""
 
-    def make(specs=SPECS, values=VALUES, top=TOP, drift=DRIFT):
+    def make(specs=SPECS, values=VALUES, top=TOP, drift=DRIFT, mismatch=MISMATCH):
         clone = Path(tempfile.mkdtemp(dir=tmp_path))
         (clone / "signoff").mkdir()
         corners = "".join(f"\n[[corner]]\nname = \"{name}\"\nprocess = \"{process}\"\nvdd = {vdd}\ntemp = {temp}\n"
@@ -277,6 +282,10 @@ def synthetic(tmp_path):
                 "drift_cold_to_hot_forced_mv": forward, "drift_cold_to_hot_mirrored_mv": forward_mirrored,
                 "drift_hot_to_cold_forced_mv": reverse, "drift_hot_to_cold_mirrored_mv": reverse_mirrored,
                 "drift_error_mv": worst})
+        for sample, (vrefp, vrefn, forward, reverse) in mismatch.items():
+            write_log(spec / "drift_mismatch" / f"typ_sample_{sample}", {
+                "move_p_cold_to_hot_mv": vrefp, "move_n_cold_to_hot_mv": vrefn, "move_cold_to_hot_mv": forward,
+                "move_hot_to_cold_mv": reverse, "move_mv": max(abs(forward), abs(reverse))})
 
         for corner in CORNERS:
             psrr = spec / "psrr" / corner
@@ -474,8 +483,8 @@ def test_drift_table_and_text(synthetic):
         ["fast", "0.081", "-0.020", "0.030", "-0.050", "0.081"],
     ]
     assert datasheet.drift_text(run, figures) == (
-        "The worst error at the far temperature is 0.081 mV, at fast, against the 0.49 mV of row trim_drift, so on the "
-        "three-sigma offsets of the bench a correction made at one temperature end holds at the other within that figure.")
+        "On these forced offsets, which have no temperature coefficient, the trim weight alone leaves at most 0.081 mV at "
+        "the far temperature, at fast, against the 0.49 mV of row trim_drift.")
 
 
 @pytest.mark.parametrize("drift, corner", [
@@ -485,8 +494,9 @@ def test_drift_table_and_text(synthetic):
 def test_drift_text_names_the_worst_wherever_it_stands(synthetic, drift, corner):
     run = synthetic(drift=drift)
     text = datasheet.drift_text(run, datasheet.drift_figures(run))
-    assert text.startswith(f"The worst error at the far temperature is 0.620 mV, at {corner}, against the 0.49 mV of "
-                           "row trim_drift, which it exceeds.")
+    assert text == (f"On these forced offsets, which have no temperature coefficient, the trim weight alone leaves at "
+                    f"most 0.620 mV at the far temperature, at {corner}, against the 0.49 mV of row trim_drift, which "
+                    "it exceeds, so the trim weight itself drifts.")
 
 
 def test_drift_needs_its_log(synthetic):
@@ -494,6 +504,37 @@ def test_drift_needs_its_log(synthetic):
     (run.folder / "spec" / "trim_drift" / "slow" / "command.log").unlink()
     with pytest.raises(DatasheetError, match="trim_drift log at slow is missing"):
         datasheet.drift_figures(run)
+
+
+def test_mismatch_table_and_text(synthetic):
+    run = synthetic()
+    figures = datasheet.mismatch_figures(run)
+    assert cells(datasheet.mismatch_table(figures))[1:] == [
+        ["1", "0.100", "-0.020", "0.120", "-0.110", "0.120"],
+        ["2", "-0.200", "0.110", "-0.310", "0.300", "0.310"],
+        ["3", "0.030", "-0.020", "0.050", "-0.050", "0.050"],
+    ]
+    assert datasheet.mismatch_text(run, figures) == (
+        "The largest move is 0.310 mV, on sample 2, against the 0.49 mV of row trim_drift_mismatch, so a part "
+        "calibrated at one temperature end holds its difference within that figure at the other.")
+
+
+@pytest.mark.parametrize("mismatch, sample", [
+    (MISMATCH | {1: (0.3, -0.3, 0.6, -0.62)}, 1),
+    (MISMATCH | {3: (0.3, -0.3, 0.62, -0.6)}, 3),
+])
+def test_mismatch_text_names_the_worst_sample_wherever_it_stands(synthetic, mismatch, sample):
+    run = synthetic(mismatch=mismatch)
+    text = datasheet.mismatch_text(run, datasheet.mismatch_figures(run))
+    assert text.startswith(f"The largest move is 0.620 mV, on sample {sample}, against the 0.49 mV of row "
+                           "trim_drift_mismatch, which it exceeds.")
+
+
+def test_mismatch_needs_every_sample(synthetic):
+    run = synthetic()
+    (run.folder / "spec" / "drift_mismatch" / "typ_sample_3" / "command.log").unlink()
+    with pytest.raises(DatasheetError, match="drift_mismatch log at typ_sample_3 is missing"):
+        datasheet.mismatch_figures(run)
 
 
 def test_page_fills_every_field_from_the_run(synthetic):

@@ -5,6 +5,7 @@ import math
 import re
 from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
 from refdrive import bench, drift, measure
@@ -78,3 +79,61 @@ def test_worst_drift_takes_the_largest_magnitude(first, second):
         "mirrored": {"drift_cold_to_hot": second[0], "drift_hot_to_cold": second[1]},
     }
     assert drift.worst_drift(results) == pytest.approx(1.2)
+
+
+# ----------------------------------------------------------------------------
+# Mismatch samples
+# ----------------------------------------------------------------------------
+
+STEP = 0.1e-3
+POINTS = 2 * drift.WINDOW + 1
+
+
+def transfers(offset_p=(0.0, 0.0), offset_n=(0.0, 0.0)):
+    """Swept waves of a part whose outputs rise by STEP a half step and sit offset from their
+    targets at mid code, cold in row 0 and hot in row 1."""
+    steps = np.arange(POINTS) - drift.WINDOW
+    waves = {"v(vtop)": np.full((2, POINTS), 1.5), "v(vrn)": np.full((2, POINTS), 0.5)}
+    waves["v(vrefp)"] = np.array([1.5 + offset + STEP * steps for offset in offset_p])
+    waves["v(vrefn)"] = np.array([0.5 + offset + STEP * steps for offset in offset_n])
+    return waves
+
+
+def test_a_part_whose_offset_stays_put_does_not_move():
+    values = drift.mismatch_figures(transfers((1.2e-3, 1.2e-3), (-0.7e-3, -0.7e-3)))
+    assert values["code_p_cold_to_hot"] == pytest.approx((drift.MID - 12) / 2)
+    assert values["code_n_hot_to_cold"] == pytest.approx((drift.MID + 7) / 2)
+    for order in drift.ORDERS:
+        assert values[f"move_{order}"] == pytest.approx(0.0, abs=1e-9)
+        assert values[f"residue_{order}"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_a_drifting_offset_moves_the_difference_by_its_change_in_both_orders():
+    # Vrefp 0.3 mV higher hot than cold, Vrefn 0.2 mV lower: the difference gains 0.5 mV
+    # from cold to hot, and loses it the other way.
+    values = drift.mismatch_figures(transfers((1.0e-3, 1.3e-3), (0.4e-3, 0.2e-3)))
+    assert values["move_cold_to_hot"] == pytest.approx(0.5)
+    assert values["move_hot_to_cold"] == pytest.approx(-0.5)
+    assert values["move_p_cold_to_hot"] == pytest.approx(0.3)
+    assert values["move_n_cold_to_hot"] == pytest.approx(-0.2)
+    assert values["error_cold_to_hot"] == pytest.approx(0.5)
+
+
+def test_the_nearest_half_step_wins_and_not_the_floor():
+    # 0.8 of a half step above the target at the code below: the code above is nearer.
+    values = drift.mismatch_figures(transfers((-0.08e-3, -0.08e-3)))
+    assert values["code_p_cold_to_hot"] == pytest.approx((drift.MID + 1) / 2)
+    assert values["residue_cold_to_hot"] == pytest.approx(0.02)
+
+
+def test_a_target_outside_the_window_fails():
+    with pytest.raises(measure.MeasureError, match="edge"):
+        drift.mismatch_figures(transfers((-8e-3, -8e-3)))
+
+
+def test_a_short_or_missing_raw_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        drift.swept(tmp_path / "missing.raw", POINTS)
+    (tmp_path / "cut.raw").write_bytes(b"Title: cut\nNo. Points: 3\n")
+    with pytest.raises(measure.MeasureError):
+        drift.swept(tmp_path / "cut.raw", POINTS)
