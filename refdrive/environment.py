@@ -30,7 +30,7 @@ def search_deck(setting):
     """The chain and both buffers with their trim lines at VDDA levels, as the trim drift bench
     holds them: the level shifters only relay the code, and the whole analog top took four
     times as long for each operating point."""
-    control = drift.search("p") + drift.search("n") + ['echo "code_p = $bestp"', 'echo "code_n = $bestn"']
+    control = drift.search() + ['echo "code_p = $bestp"', 'echo "code_n = $bestn"']
     return f"""* calibrated codes by operating points at {setting.corner}
 {drift.circuit(setting)}
 .control
