@@ -250,7 +250,7 @@ Each failure met on the way is listed below with its cause and fix. Where a bloc
      - model_long holds the level buffer as a copy of VTOP behind its follower's output resistance (5.0 against 7.1 minutes at fast), environment drops the run on the clean specification's load that top already gives, environment and steady run at nice 10, and the time-outs of top, cal and cal_seed are 30 minutes. The wall times over 15 minutes stand on the pending list.
    * - A part calibrated at one temperature end and read at the other moved Vrefp - Vrefn by up to 0.81 mV (typ, kit mismatch seeds 1 to 8, the chain and both buffers with the merged core, scratch runs of the nearest-half-step search), while trim_drift gave 0.121 mV on forced offsets.
      - A forced offset has no temperature coefficient, so trim_drift saw only the trim weight. Kit sensitivity runs at typ (one parameter of one device moved at a time) put the drift in length draws: 3 nm on the replica moves the trimmed output by 0.91 mV at -40 C and 0.60 mV at 85 C, through the threshold's length dependence, and 0.25 mV the other way on the follower base. Threshold and mobility draws stay put under the lock. In the error amplifiers a length draw on the Vrefp load mirror (0.06 mV per sigma) or the Vrefn pair (0.06 mV) moves over a pair gm that falls with heat on the fixed IBIAS copy.
-     - The schematic and the merged extraction give all fingers of a set one draw, while Magic's netlist of the drawn core gives every finger its own. The new row trim_drift_mismatch reads that netlist on 16 samples: 0.518 mV on sample 12 before the repair (signoff sim). Attempts follow.
+     - The schematic and the merged extraction give all fingers of a set one draw, while Magic's netlist of the drawn core gives every finger its own. The new row trim_drift_mismatch reads that netlist on 16 samples: 0.518 mV on sample 12 before the repair (the bench run by hand on a copy with the earlier circuits, seeds 1 to 16). Attempts follow.
    * - trim_drift_mismatch, attempt 1: the Vrefn error amplifier biased from the k-locked sink line (a 3.5 um by 2 um device on the sink gate line feeds its bias diode), its currents 1.5 times the typical value at -40 C and 0.7 times at 85 C.
      - The lock holds I/gm of an NMOS follower flat, and the PMOS pair's I/gm follows it within a few percent: the pair's length draw moves by 0.009 mV per sigma over the range instead of 0.064, and the nominal Vrefn offset stays within 0.003 mV.
      - Kept. Vrefn loop phase margin 82.9 to 83.7 degrees over the corners, Vrefn trim settling unchanged (1.86 and 2.54 steps at typ and fast against 1.88 and 2.50), offset sigma 1.21 mV.
@@ -343,7 +343,7 @@ The width trim is worth k = I/(gm + gmb) of the output follower per unit of ln W
 
 With k flat, what moves is the offset of each buffer itself. Threshold and mobility draws of the kit give offsets that stay put, but its length and width draws do not: they are not scaled by area, and the threshold's dependence on length changes with temperature. One 3 nm length draw on the replica moves the trimmed output by 0.31 mV from -40 C to 85 C, and one on the follower base by 0.25 mV (kit sensitivity runs at typ). In the drawn core every finger draws its own length, so the replica's 84 fingers and the base's 544 take that term down by their square roots. The merged netlist of the other benches, like the schematic, gives a whole set one draw, and on it the design before the repair drifted by 0.32 mV rms on Vrefp and 0.30 mV rms on Vrefn (16 samples at code 128, scratch runs), so the row reads Magic's netlist.
 
-In the error amplifiers a current or length draw reaches the input over the pair's gm, which falls with heat on a fixed current. The Vrefn amplifier takes its bias from the k-locked sink line, whose current falls with temperature and holds the pair's I/gm nearly flat. The Vrefp amplifier stays on IBIAS (section 1, attempts 2 and 3), and its load mirror's length draw is the largest term left: from cold to hot Vrefp moves by 0.118 mV rms and Vrefn by 0.068 mV rms over the 16 samples, and the worst move of the difference is 0.357 mV (signoff sim of drift_mismatch at typ, against 0.518 mV before the repair).
+In the error amplifiers a current or length draw reaches the input over the pair's gm, which falls with heat on a fixed current. The Vrefn amplifier takes its bias from the k-locked sink line, whose current falls with temperature and holds the pair's I/gm nearly flat. The Vrefp amplifier stays on IBIAS (section 1, attempts 2 and 3), and its load mirror's length draw is the largest term left: from cold to hot Vrefp moves by 0.118 mV rms and Vrefn by 0.068 mV rms over the 16 samples, and the worst move of the difference is 0.357 mV (signoff sim of drift_mismatch at typ, against 0.518 mV before the repair, the bench run by hand on a copy with the earlier circuits).
 
 4 Crossings
 -----------
