@@ -149,14 +149,14 @@ write {RAW}
 KINDS = ("code_p", "code_n", "residue", "drift")
 
 
-def figures(log, kinds=KINDS):
+def figures(log):
     """Codes, residues and drifts that one deck echoed, in both orders."""
     values = {}
     for line in log.splitlines():
         name, _, value = line.partition(" = ")
         if name.strip() and value:
             values[name.strip()] = value.strip()
-    names = [f"{kind}_{order}" for kind in kinds for order in ORDERS]
+    names = [f"{kind}_{order}" for kind in KINDS for order in ORDERS]
     missing = [name for name in names if name not in values]
     if missing:
         raise measure.MeasureError(f"not printed: {', '.join(missing)}")

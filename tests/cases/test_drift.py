@@ -120,7 +120,8 @@ def test_a_drifting_offset_moves_the_difference_by_its_change_in_both_orders():
 
 
 def test_the_nearest_half_step_wins_and_not_the_floor():
-    # 0.8 of a half step above the target at the code below: the code above is nearer.
+    # 0.8 of a half step below the target at mid code and 0.2 above it one half step up:
+    # the code above is nearer.
     values = drift.mismatch_figures(transfers((-0.08e-3, -0.08e-3)))
     assert values["code_p_cold_to_hot"] == pytest.approx((drift.MID + 1) / 2)
     assert values["residue_cold_to_hot"] == pytest.approx(0.02)
