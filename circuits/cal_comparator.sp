@@ -58,6 +58,16 @@ XMP_bufn    VBUFN ENNB  MBUF  VDDA  sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p p
 XMN_tgtn    VTGTN ENN   MTGT  VSS   sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMP_tgtn    VTGTN ENNB  MTGT  VDDA  sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
+* Dummy of half the width on the Vrefn target, gated by the complement. It
+* takes back the channel charge that XMN_tgtn leaves on VRN when power-down
+* opens the mux; at 0.5 V only the NMOS has a channel. VRN is a 2.1 kOhm tap
+* that carries the Vrefn buffer's input pair. Without the dummy it dipped 15 mV
+* at the edge and took 8 ns to return, which put Vrefp - Vrefn 0.8 mV high
+* 10 ns later; with it VRN is back within 0.7 ns and the difference within
+* 0.04 mV (finish bench at typ). VTOP and both buffer outputs are driven, so
+* their switches need none.
+XMN_tgtn_dm VTGTN ENNB  VTGTN VSS   sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
 * precharge puts the buffer on both inputs
 XMN_bpos    MBUF  TGTPB INP   VSS   sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMP_bpos    MBUF  TGTP  INP   VDDA  sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -68,11 +78,19 @@ XMP_bneg    MBUF  TGTN  INN   VDDA  sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p p
 XMN_tneg    MTGT  TGTN  INN   VSS   sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMP_tneg    MTGT  TGTNB INN   VDDA  sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* parking in power-down
-XMN_park_mbuf MBUF  PD    VSS   VSS   sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN_park_mtgt MTGT  PD    VSS   VSS   sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN_park_inp INP   PD    VSS   VSS   sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN_park_inn INN   PD    VSS   VSS   sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* parking in power-down, once both pairs are off: PARK = NOR(PDB, ENP, ENN)
+* Parked on PD itself, the nodes were pulled low while the target switch was
+* still closed, and VRN dipped 24 mV instead of 15 mV (finish bench at typ).
+XMN_pka     PARK  PDB   VSS   VSS   sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN_pkp     PARK  ENP   VSS   VSS   sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN_pkn     PARK  ENN   VSS   VSS   sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP_pka     pk_M1 PDB   VDDA  VDDA  sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMP_pkp     pk_M2 ENP   pk_M1 VDDA  sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMP_pkn     PARK  ENN   pk_M2 VDDA  sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMN_park_mbuf MBUF  PARK  VSS   VSS   sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMN_park_mtgt MTGT  PARK  VSS   VSS   sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMN_park_inp INP   PARK  VSS   VSS   sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMN_park_inn INN   PARK  VSS   VSS   sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ----------------------------------------------------------------------------
 * Preamp
@@ -82,6 +100,13 @@ XMN_park_inn INN   PD    VSS   VSS   sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.1
 * bias. The pair carries a tenth of the input noise, so halving it costs
 * little, and the loads double to keep the output common mode.
 XMP_ibsw    IB    PD    BIASP VDDA  sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* In power-down IB moves to a diode of its own, the same as XMP_diode, so that
+* the bias block's sink keeps its drain near 2.2 V. Left without a load, the
+* drain fell to VSS and pulled IBIAS, the gate line of every block's bias, down
+* by 28 mV through the sink's gate capacitance; VTOP - VRN then moved by
+* 0.8 mV for over 100 ns (finish bench at typ).
+XMP_ibdump  IB    PDB   DUMP  VDDA  sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMP_dump    DUMP  DUMP  VDDA  VDDA  sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMP_diode   BIASP BIASP VDDA  VDDA  sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMP_bpoff   BIASP PDB   VDDA  VDDA  sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP_tail    TAIL  BIASP VDDA  VDDA  sg13_hv_pmos w=200u l=1u ng=50 as=39.2p ad=38p ps=227.6u pd=219u

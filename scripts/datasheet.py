@@ -45,7 +45,7 @@ WHERE = re.compile(r"(?P<corner>\w+)(?P<changes>(?: [A-Za-z_]\w*=\S+)*)(?: sampl
 # extraction in both buffers, except offset, which keeps the schematic core.
 VIEWS = {
     "extracted core": ["top", "cal", "cal_seed", "trim", "trim_settle", "trim_carry", "trim_drift", "supply", "vrefp_loop", "vrefn_loop",
-                       "psrr", "environment", "steady"],
+                       "psrr", "environment", "steady", "finish"],
     "extracted core, one device per finger": ["drift_mismatch"],
     "model and extracted core": ["model"],
     "model": ["model_long"],
@@ -905,6 +905,8 @@ def values_for_text(run, drift, mismatch):
         "curves_run": run.named(curves=True),
         "curves_note": curves_note(run),
         "ready_us": f"{worst('cal_ready'):.2f}",
+        "finish_mv": f"{worst('finish_error'):.3f}",
+        "finish_where": where_text(by_name["finish_error"]["Where"]),
         "lock_start_us": f"{worst('lock_start'):.2f}",
         "lock_start_where": where_text(by_name["lock_start"]["Where"]),
         "follower_p_ma": f"{worst('follower_current_p'):.2f}",

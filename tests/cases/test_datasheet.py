@@ -173,6 +173,7 @@ SPECS = [
     dict(name="idle_shift_n", figure="top.shift_n_mv", min=-0.02, max=0.02, unit="mV", corners=["typ", "fast"],
          reason="typical and fast", about="Idle shift of Vrefn"),
     dict(name="cal_ready", figure="cal.ready_us", max=2.5, unit="us", about="Time from reset release to ready"),
+    dict(name="finish_error", figure="finish.error_mv", max=0.49, unit="mV", about="Error from READY on after the finish edge"),
     dict(name="cal_supply", figure="cal.idd_ma", max=14, unit="mA", corners=["typ"], reason="typical alone",
          about="VDDA supply current during calibration"),
     dict(name="supply_temp", figure="supply.idd_ma", max=15, unit="mA", at=AT, stretch=True,
@@ -197,6 +198,7 @@ VALUES = {
     "idle_shift_p": [("typ", -0.181), ("fast", -0.218)],
     "idle_shift_n": [("typ", -0.16), ("fast", -0.229)],
     "cal_ready": [("typ", 2.136), ("slow", 2.136), ("fast", 2.136)],
+    "finish_error": [("typ", 0.251), ("slow", 0.091), ("fast", 0.307)],
     "cal_supply": [("typ", 13.91)],
     "supply_temp": [("typ temp=-40", 15.1), ("typ temp=85", 11.8), ("slow temp=-40", 14.2), ("slow temp=85", 10.9),
                     ("fast temp=-40", 17.6), ("fast temp=85", 12.3)],
@@ -544,6 +546,7 @@ def test_page_fills_every_field_from_the_run(synthetic):
     assert "no later than 6.02 us after VDDA reaches 90 % (worst at slow)" in text
     assert "at most 15 mA over the load cycles (row supply_current)" in text
     assert "holds the calibration at typ to at most 14 mA" in text
+    assert "stays within 0.307 mV (row finish_error, worst at fast)" in text
     for old in ("5.2 mA", "4.0 mA", "1.25 mA", "proportional", "three sigma part uses up"):
         assert old not in text
 
