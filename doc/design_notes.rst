@@ -260,7 +260,7 @@ Each failure met on the way is listed below with its cause and fix. Where a bloc
    * - trim_drift_mismatch, attempt 3: the Vrefp load mirror at 92 um by 4 um (from 46 um by 2 um) on the fixed current, with attempt 1.
      - 16 samples at typ, linear estimate from code 128: rms 0.107 mV and worst 0.24 mV on the difference, against 0.145 and 0.34 mV with attempt 1 alone. The mirror pole falls and the Vrefp loop's phase margin drops from 81.6 to 74.5 degrees at fast, with trim settling of 1.83 and 2.42 steps at typ and fast against 1.53 and 1.97.
      - Not kept, because the slower Vrefp settling bears on every calibration strobe (design review, DR3) while attempt 1 alone meets the row: 0.357 mV worst on 16 samples at typ, Vrefp 0.118 mV rms and Vrefn 0.068 mV rms from cold to hot (signoff sim). The Vrefp mirror's length draw is the largest term left.
-   * - The finish bench (the edge that ends the Vrefn search and powers the comparator down, then the MDAC load from the first phase 2 after READY, four cycles later): 0.687 mV at typ (signoff sim of 2822961), 0.491 mV at slow and 1.189 mV at fast (the bench by hand on a copy of 2822961), worst 34.6 ns after READY at typ and fast. No bench had crossed that edge: cal stops where READY rises, and top's load parts start from an operating point with the comparator off.
+   * - The finish bench (the edge that ends the Vrefn search and powers the comparator down, then the MDAC load from the first phase 2 after READY, four cycles later): 0.687 mV at typ (signoff sim of 2822961), 0.491 mV at slow and 1.189 mV at fast (the bench by hand on a copy of 2822961), worst 34.6 ns after READY at typ and fast. Cut from 40 to 20 load cycles for CI time, the bench gives 0.694, 0.499 and 1.209 mV on that comparator (by hand on a copy). No bench had crossed that edge: cal stops where READY rises, and top's load parts start from an operating point with the comparator off.
      - Two effects, told apart by an instrumented copy of the bench at typ. Power-down opened the preamp's bias switch, so the bias block's comparator sink lost its load; its drain fell from 2.2 V to VSS and pulled IBIAS, the gate line of every block's bias, 28 mV down, and VTOP - VRN moved by 0.8 mV for over 100 ns. The Vrefn mux opened while the park devices, on PD itself, already pulled its nodes low, and the target switch left its channel charge on VRN, a 2.1 kOhm tap that carries the Vrefn buffer's input pair: VRN dipped 24 mV and Vrefp - Vrefn rose 1.15 mV 10 ns after the edge.
      - Attempts follow, each on a copy run by hand at typ with the one before it.
    * - Finish, attempt 1: in power-down the comparator's 10 uA moves to a PMOS diode of its own, a copy of the preamp's bias diode, so that the sink's drain stays near 2.2 V.
@@ -270,7 +270,7 @@ Each failure met on the way is listed below with its cause and fix. Where a bloc
      - VRN dips 15 mV and is back within 0.75 mV only 8 ns later; Vrefp - Vrefn is 0.80 mV high 10 ns after the edge and 0.25 mV at READY: 0.416 mV at the first sampling instant.
      - Kept.
    * - Finish, attempt 3: a dummy NMOS of half the target switch's width on VRN, drain and source tied, gated by the switch's complement.
-     - It takes back the channel charge as the switch lets go of it. VRN returns within 0.7 ns, and Vrefp - Vrefn stays within 0.04 mV of its value before the edge from 5 ns after it on, and within 0.014 mV 1 ns before READY, at every corner. Row finish_error: 0.251, 0.091 and 0.307 mV at typ, slow and fast (signoff sim), the load's own error, which the first instant after READY no longer exceeds.
+     - It takes back the channel charge as the switch lets go of it. VRN returns within 0.7 ns, and Vrefp - Vrefn stays within 0.04 mV of its value before the edge from 5 ns after it on, and within 0.014 mV 1 ns before READY, at every corner. Row finish_error: 0.251, 0.091 and 0.307 mV at typ, slow and fast with 40 load cycles, and 0.222, 0.090 and 0.284 mV with 20 (signoff sim), the load's own error: the first instant after READY gives 0.118, 0.064 and 0.118 mV.
      - Kept. READY stays four cycles after the edge: with the Vrefn code one thermometer unit low before the edge, the first sampling instant gave 0.013 mV (typ) and 0.023 mV (fast) more (the bench by hand), and the settling of larger code moves stays with trim_settle. The comparator draws 10 uA more while powered down.
 
 2 Layout of the buffer core

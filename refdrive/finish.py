@@ -17,9 +17,9 @@ from refdrive import bench, environment, measure, top
 # With the Vrefn code one thermometer unit low before the edge, this bench run
 # by hand gave 0.013 mV (typ) and 0.023 mV (fast) more at the first sampling
 # instant; the settling of larger moves is trim_settle's part.
-EDGE_CYCLE = 6
+EDGE_CYCLE = 2
 STROBE_EVERY = 4
-LOADED = 40
+LOADED = 20
 SEED = 2040
 SAVED = ["v(vrefp)", "v(vrefn)", "v(p2)", "v(xdut.vtop)", "v(xdut.vrn)"]
 RTL = bench.ROOT / "rtl" / "refdrive_cal.sv"
