@@ -270,8 +270,11 @@ Each failure met on the way is listed below with its cause and fix. Where a bloc
      - VRN dips 15 mV and is back within 0.75 mV only 8 ns later; Vrefp - Vrefn is 0.80 mV high 10 ns after the edge and 0.25 mV at READY: 0.416 mV at the first sampling instant.
      - Kept.
    * - Finish, attempt 3: a dummy NMOS of half the target switch's width on VRN, drain and source tied, gated by the switch's complement.
-     - It takes back the channel charge as the switch lets go of it. VRN returns within 0.7 ns, and Vrefp - Vrefn stays within 0.04 mV of its value before the edge from 5 ns after it on, and within 0.014 mV 1 ns before READY, at every corner. Row finish_error: 0.251, 0.091 and 0.307 mV at typ, slow and fast with 40 load cycles, and 0.222, 0.090 and 0.284 mV with 20 (signoff sim), the load's own error: the first instant after READY gives 0.118, 0.064 and 0.118 mV.
+     - It takes back the channel charge as the switch lets go of it. VRN returns within 0.7 ns, and Vrefp - Vrefn stays within 0.04 mV of its value before the edge from 5 ns after it on, and within 0.014 mV 1 ns before READY, at every corner. Row finish_error: 0.251, 0.091 and 0.307 mV at typ, slow and fast with 40 load cycles, and 0.222, 0.090 and 0.284 mV with 20 (signoff sim, and the CI run of 75bf167), the load's own error: the first instant after READY gives 0.118, 0.064 and 0.118 mV.
      - Kept. READY stays four cycles after the edge: with the Vrefn code one thermometer unit low before the edge, the first sampling instant gave 0.013 mV (typ) and 0.023 mV (fast) more (the bench by hand), and the settling of larger code moves stays with trim_settle. The comparator draws 10 uA more while powered down.
+   * - CI on a clean clone of 63ede68, the first with the finish bench: 37.7 minutes against 35.0 for 2db9c35, with finish at 8.7 to 9.3 minutes a corner, 8.5 of them in its transient.
+     - The bench ran 40 load cycles after READY under the load of the other benches, while the disturbance of the edge and its repair lie within the first 150 ns after READY, and top holds the later cycles.
+     - 20 load cycles, and the edge after one strobe cycle from the operating point: 3.3 to 3.8 minutes a corner alone. CI then took 37.1 minutes on fff8824 (finish 5.5 to 5.8 minutes a corner, top 16.5 to 17.4) and 32.3 minutes on 75bf167 an hour later on the same machine (finish 4.8 to 5.1, top 13.1 to 13.5). The machine's load moves the whole run by more than the bench costs, about 11 minutes of one core over the three corners.
 
 2 Layout of the buffer core
 ---------------------------

@@ -164,7 +164,7 @@ The plan was reviewed before design work. A second review of the plan added five
      - moderate
      - READY is never simulated under load: the last Vrefn code lands 40 ns before READY while the trim needs more than 30 ns to settle, and top assumes idle cycles after READY that the port table does not promise.
      - READY after the trim settles, and top's first reference phase right after READY.
-     - finish bench, row finish_error: the power-down edge, then load from the first phase after READY; 0.222, 0.090 and 0.284 mV (signoff sim), 1.21 mV at fast before the comparator's repair. Larger last-code moves stay with trim_settle.
+     - finish bench, row finish_error: the power-down edge, then load from the first phase after READY; 0.222, 0.090 and 0.284 mV (CI run of 75bf167), 1.21 mV at fast before the comparator's repair. Larger last-code moves stay with trim_settle.
    * - LR7
      - moderate
      - The supply row is taken after READY with the comparator off, while the preamp adds about 1 mA during the 2.1 us of calibration, near 15.6 mA at typ.
