@@ -14,9 +14,10 @@ from refdrive import bench, environment, measure, top
 # after its strobe cycle, PD rises, SEL and SWAP drop. READY follows the
 # logic's finish cycles later, and the MDAC reference switches close from the
 # first phase 2 that starts after READY. The codes are held through the edge.
-# With the Vrefn code one thermometer unit low before the edge, this bench run
-# by hand gave 0.013 mV (typ) and 0.023 mV (fast) more at the first sampling
-# instant; the settling of larger moves is trim_settle's part.
+# With the Vrefn code one thermometer unit low before the edge, the bench's
+# first cut (40 load cycles, edge six cycles in), run by hand, gave 0.013 mV
+# (typ) and 0.023 mV (fast) more at the first sampling instant; the settling of
+# larger moves is trim_settle's part.
 EDGE_CYCLE = 2
 STROBE_EVERY = 4
 LOADED = 20
@@ -56,7 +57,7 @@ def controls(setting, codes, edge):
         lines += [f"V{node} {node}_src 0 {level * vddd}", f"R{node} {node}_src {node} 1k"]
     lines.append("Xdut vdda vddd 0 vref_in ibias vrefp vrefn vc1p vcm vc1n vl3_0 vl3_1 vl3_2 vl3_3 vl3_4 vl3_5")
     lines.append(f"+ {' '.join(bench.TRIMS)} pre sel swap stb pd cmp refdrive_analog")
-    # The SR latch starts cleared, as power-down leaves it.
+    # The SR latch gets a defined start, cleared.
     lines.append(f".nodeset v(xdut.xcmp.q)=0 v(xdut.xcmp.qb)={setting.vdd}")
     return "\n".join(lines) + "\n"
 
