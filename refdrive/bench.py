@@ -158,15 +158,17 @@ def code_of(side, levels):
 TRIMS = trim_lines("p") + trim_lines("n")
 
 
-def held(setting, codes):
+def held(setting, codes, controls=None):
     """The analog top with its trim lines held at the codes from VDDD sources through 1 kOhm, as the
-    logic holds them after READY, and the comparator powered down."""
+    logic holds them after READY, and the comparator powered down. controls may give the comparator's
+    lines other sources, by node."""
     nodes = {"pre": 0, "sel": 0, "swap": 0, "stb": 0, "pd": 1}
     for side in "pn":
         nodes |= line_levels(side, *codes[side])
-    lines = ["* trim lines held at the calibrated codes, comparator powered down"]
-    for node, level in nodes.items():
-        lines += [f"V{node} {node}_src 0 {level * setting.vddd}", f"R{node} {node}_src {node} 1k"]
+    sources = {node: f"{level * setting.vddd}" for node, level in nodes.items()} | (controls or {})
+    lines = ["* trim lines held at the calibrated codes, comparator " + ("lines driven" if controls else "powered down")]
+    for node, value in sources.items():
+        lines += [f"V{node} {node}_src 0 {value}", f"R{node} {node}_src {node} 1k"]
     lines.append("Xdut vdda vddd 0 vref_in ibias vrefp vrefn vc1p vcm vc1n vl3_0 vl3_1 vl3_2 vl3_3 vl3_4 vl3_5")
     lines.append(f"+ {' '.join(TRIMS)} pre sel swap stb pd cmp refdrive_analog")
     return "\n".join(lines) + "\n"

@@ -36,7 +36,8 @@ def finish_cycles():
 
 
 def controls(setting, codes, edge):
-    """Trim lines held at the codes; the comparator's lines at VDDD levels with EDGE ramps."""
+    """The analog top with its trim lines held at the codes and the comparator's lines at VDDD levels
+    with EDGE ramps."""
     vddd = setting.vddd
     strobes = [(edge - (k * STROBE_EVERY + 1) * bench.PERIOD, edge - k * STROBE_EVERY * bench.PERIOD)
                for k in range(EDGE_CYCLE // STROBE_EVERY + 1) if edge - (k * STROBE_EVERY + 1) * bench.PERIOD > 0]
@@ -47,19 +48,8 @@ def controls(setting, codes, edge):
         "sel": f"pwl({bench.pwl(bench.pulses([(0.0, edge)], vddd))})",
         "swap": f"pwl({bench.pwl(bench.pulses([(0.0, edge)], vddd))})",
     }
-    lines = ["* comparator on the Vrefn pair until the edge, trim lines held at the codes"]
-    for node, wave in waves.items():
-        lines += [f"V{node} {node}_src 0 {wave}", f"R{node} {node}_src {node} 1k"]
-    levels = {}
-    for side in "pn":
-        levels |= bench.line_levels(side, *codes[side])
-    for node, level in levels.items():
-        lines += [f"V{node} {node}_src 0 {level * vddd}", f"R{node} {node}_src {node} 1k"]
-    lines.append("Xdut vdda vddd 0 vref_in ibias vrefp vrefn vc1p vcm vc1n vl3_0 vl3_1 vl3_2 vl3_3 vl3_4 vl3_5")
-    lines.append(f"+ {' '.join(bench.TRIMS)} pre sel swap stb pd cmp refdrive_analog")
     # The SR latch gets a defined start, cleared.
-    lines.append(f".nodeset v(xdut.xcmp.q)=0 v(xdut.xcmp.qb)={setting.vdd}")
-    return "\n".join(lines) + "\n"
+    return bench.held(setting, codes, waves) + f".nodeset v(xdut.xcmp.q)=0 v(xdut.xcmp.qb)={setting.vdd}\n"
 
 
 def deck(setting, codes, edge, start):
