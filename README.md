@@ -41,7 +41,7 @@ The k-locked bias holds the trim weight flat, so every trim row holds at every c
 
 The references were also run where the IP will live. Under MDAC stages with flip-around amplifiers (Cf = Cs, a top-plate parasitic, one pole for a 0.45 ns settling constant) the error stays within 0.286 mV (typ), 0.137 mV (slow) and 0.268 mV (fast), and on a VDDA with seeded 20 mV bounces after every clock edge, one of them ending 0.75 ns before each sampling instant, within 0.288, 0.114 and 0.352 mV (environment bench, at the codes where a noiseless calibration lands). The 64 load cycles of top, run back to back instead of as four parts from operating points, give the same worst error within 0.002 mV (steady bench at typ). Its first run found VTOP wandering by 0.6 mV under the comparator, CMFB and flash caps, which op-amp A corrects only near 0.8 MHz, so R2 and the R3 level string now hang on a level buffer. The transfer from VDDA to Vrefp - Vrefn is -47 to -50 dB at 1 MHz and worst near 100 to 150 MHz at -21 to -22 dB (psrr bench). The product figure, the worst of these errors plus three sigma of VTOP - VRN (0.43 mV), is 0.72, 0.57 and 0.88 mV at typ, slow and fast, over 0.49 mV until op-amp A's offset is cut and the chain is drawn.
 
-The table below is spec/table.md of `signoff run signoff/refdrive.toml` in CI on a clean clone of commit 75bf167 beside the shared folder, in which `.ci/run` passed: `make check` ended in SIGNOFF OPEN with every failure on the pending list (lock check passed; refbuf_core: SIGNOFF PASS; faults: 5 of 5 caught, and the layout fault of refbuf_core), and `make datasheet` built the committed datasheet. The commit after it adds the datasheet and the plot of that run and changes only the README, the pending list and the design notes and review.
+The table below is spec/table.md of `signoff run signoff/refdrive.toml` in CI on a clean clone of commit 75bf167 beside the shared folder, in which `.ci/run` passed: `make check` ended in SIGNOFF OPEN with every failure on the pending list (lock check passed; refbuf_core: SIGNOFF PASS; faults: 5 of 5 caught, and the layout fault of refbuf_core), and `make datasheet` built the committed datasheet. The commit after it adds the datasheet and the plot of that run and changes only the README, the pending list and the design notes and review. CI on a clean clone of 2c97cd9, whose two commits after that one mend two comments of the finish bench and have its deck take the analog top from bench.held, passed as well in 35.6 minutes, with the same figures in every row of the table and the same four listed failures.
 
 The rows of top, cal, cal_seed, environment, steady, finish, psrr, trim, trim_settle, trim_carry, trim_drift, supply, model, vrefp_loop and vrefn_loop simulate the extracted refbuf_core in both buffers (Magic's netlist with its parallel fingers merged, which the same run checks against the schematic by LVS) and every other block from its schematic; the two model rows and follower_current_p come from the Verilog-A model and its block runs. signoff's status column says "on the schematic" for every row, because every bench holds schematic blocks. drift_mismatch simulates Magic's netlist of the core as extracted, one device per finger, because under the kit's mismatch a merged instance gives all its fingers one length and width draw. The offset rows stay on the schematic core, as the specification asks, and chain, r2_taps, opamp_a_loop, level_loop, comparator_noise, k_lock and k_lock_loop hold no core.
 
