@@ -13,6 +13,7 @@ ROOT = corners.ROOT
 PERIOD = 10e-9
 EDGE = 100e-12
 RESET_RELEASE = 200e-9
+PHASE2_START = 5.2e-9                       # MDAC phase 2 closes this far into each cycle
 STDCELLS = corners.PDK / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 COSIM = ROOT / "build" / "cosim" / "refdrive_cal.so"
 EXTRACTED = ROOT / "build" / "extracted" / "refbuf_core_merged.spice"
@@ -208,7 +209,7 @@ def mdac_load(setting, start, cycles, seed, stage="mdac_stage", drawn=None):
 
     # Phase 1 is closed at time zero, so that every sampling cap has a DC path.
     phase1 = [(0.0, 4.6e-9)] + [(t + 0.2e-9, t + 4.6e-9) for t in cycle_starts[1:]]
-    phase2 = [(t + 5.2e-9, t + 9.6e-9) for t in cycle_starts]
+    phase2 = [(t + PHASE2_START, t + 9.6e-9) for t in cycle_starts]
     loaded = phase2[before:]
     vdd = setting.vdd
     lines = [f".include {ROOT / 'benches' / 'mdac_load.sp'}"]

@@ -105,8 +105,8 @@ def main():
     codes = environment.calibrated(setting)
     edge = (EDGE_CYCLE + 0.5) * bench.PERIOD
     ready = edge + finish_cycles() * bench.PERIOD
-    # the first phase 2 that starts after READY: phase 2 starts 5.2 ns into each cycle
-    start = np.ceil((ready - 5.2e-9) / bench.PERIOD - 1e-6) * bench.PERIOD
+    # the first cycle whose phase 2 starts after READY
+    start = np.ceil((ready - bench.PHASE2_START) / bench.PERIOD - 1e-6) * bench.PERIOD
     setting.run("finish", deck(setting, codes, edge, start))
     environment.print_codes(codes)
     report(setting, setting.folder / "finish.raw", edge, ready)
